@@ -1,0 +1,121 @@
+"""Checkerboard error count"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import checker  # noqa: E402
+from benchgen import BITS, CRITICAL_BIT, checker_cycles, checker_word, expected_reads  # noqa: E402
+
+PERIOD_NS = 5.0
+VDD = 1.2
+
+
+def waves(samples, flip=()):
+    """Q waveforms that hold each expected level around its sample time"""
+    levels = {}
+    for index, (at, bit, level) in enumerate(samples):
+        levels.setdefault(at, {})[bit] = 1 - level if index in flip else level
+    time = [0.0]
+    values = [[0.0] * BITS]
+    for at in sorted(levels):
+        row = list(values[-1])
+        for bit, level in levels[at].items():
+            row[bit] = level * VDD
+        time += [at * 1e-9 - 0.2e-9, at * 1e-9 + 0.01e-9]
+        values += [row, row]
+    time.append(time[-1] + 5e-9)
+    values.append(values[-1])
+    return numpy.array(time), numpy.full(len(time), VDD), numpy.array(values)
+
+
+def write_table(path, time, supply, q_waves):
+    columns = [time, supply]
+    for bit in range(BITS):
+        columns += [time, q_waves[:, bit]]
+    numpy.savetxt(path, numpy.column_stack(columns))
+
+
+def test_checkerboard_words():
+    assert checker_word(0) == 0xAAAA
+    assert checker_word(1) == 0x5555
+    assert checker_word(1, inverse=True) == 0xAAAA
+
+
+def test_reads_cover_every_real_cell_twice():
+    samples = expected_reads(checker_cycles(), PERIOD_NS)
+    assert len(samples) == 2 * (16 + 15)
+    critical = [s for s in samples if s[1] == CRITICAL_BIT]
+    assert len(critical) == 32
+    # sampled 50 ps before the next rising edge
+    first_read = 1 + 16
+    assert samples[0][0] == pytest.approx((first_read + 2) * PERIOD_NS - 0.05)
+
+
+def test_clean_run_has_no_errors():
+    samples = expected_reads(checker_cycles(), PERIOD_NS)
+    assert checker.count_errors(*waves(samples), samples) == 0
+
+
+def test_each_wrong_bit_counts_once():
+    samples = expected_reads(checker_cycles(), PERIOD_NS)
+    assert checker.count_errors(*waves(samples, flip={0, 7, 40}), samples) == 3
+
+
+def test_inverted_critical_column_counts_every_read():
+    samples = expected_reads(checker_cycles(), PERIOD_NS)
+    critical = {i for i, s in enumerate(samples) if s[1] == CRITICAL_BIT}
+    assert checker.count_errors(*waves(samples, flip=critical), samples) == 32
+
+
+def test_mid_rail_is_an_error():
+    samples = expected_reads(checker_cycles(), PERIOD_NS)
+    time, supply, q_waves = waves(samples)
+    q_waves[:, CRITICAL_BIT] = 0.5 * VDD
+    assert checker.count_errors(time, supply, q_waves, samples) == 32
+
+
+def test_short_waveform_fails():
+    samples = expected_reads(checker_cycles(), PERIOD_NS)
+    time, supply, q_waves = waves(samples)
+    keep = time < samples[-1][0] * 1e-9 - 1e-9
+    with pytest.raises(ValueError):
+        checker.count_errors(time[keep], supply[keep], q_waves[keep], samples)
+
+
+def run_post(folder):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "checker.py"), "--period", "5"],
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
+                          capture_output=True, text=True)
+
+
+def test_post_script_prints_errors(tmp_path):
+    samples = expected_reads(checker_cycles(), PERIOD_NS)
+    write_table(tmp_path / "checker_q.txt", *waves(samples, flip={3}))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "errors = 1"
+
+
+def test_missing_file_fails(tmp_path):
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "errors" not in result.stdout
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "checker_q.txt").write_text("time q0\n1e-9 nonsense\n")
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_missing_column_fails(tmp_path):
+    samples = expected_reads(checker_cycles(), PERIOD_NS)
+    time, supply, q_waves = waves(samples)
+    numpy.savetxt(tmp_path / "checker_q.txt", numpy.column_stack([time, supply, time]))
+    assert run_post(tmp_path).returncode != 0

@@ -1,0 +1,3 @@
+# project xschemrc
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :$env(NERVE_STORE_XSCHEM)
