@@ -1,4 +1,4 @@
-"""Checkerboard bit errors from the slice's Q waveforms"""
+"""Bit errors of a read pattern from the Q waveforms"""
 
 import argparse
 import os
@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from benchgen import BITS, checker_cycles, expected_reads  # noqa: E402
+from benchgen import BITS, checker_cycles, expected_reads, word_cycles  # noqa: E402
+
+PATTERNS = {"checkerboard": (checker_cycles, False), "words": (word_cycles, True)}
 
 LOW_SHARE = 0.1
 HIGH_SHARE = 0.9
@@ -56,10 +58,12 @@ def count_errors(time, supply, q_waves, samples):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--period", type=float, required=True, help="clock period in ns")
+    parser.add_argument("--pattern", choices=sorted(PATTERNS), default="checkerboard")
     parser.add_argument("--file", default="checker_q.txt")
     options = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    samples = expected_reads(checker_cycles(), options.period)
+    cycles, every_cell = PATTERNS[options.pattern]
+    samples = expected_reads(cycles(), options.period, every_cell)
     try:
         time, supply, q_waves = load_waves(folder / options.file)
         errors = count_errors(time, supply, q_waves, samples)

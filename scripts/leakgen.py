@@ -20,22 +20,37 @@ MAX_STEP_NS = 100
 PATTERNS = {"all_0": (0, 0), "all_1": (1, 1), "checkerboard": (0, 1)}
 
 # control's select, write-enable and address latches, open and fed 0 while CLK is low
-CONTROL_LATCHES = [(f"{name}_x", "0") for name in ("cs", "we", "a0", "a1", "a2", "a3")]
+CONTROL_LATCHES = [(f"{name}_x", "low") for name in ("cs", "we", "a0", "a1", "a2", "a3")]
+
+
+# How a storage node is set: (.ic expression, level for a pattern's even and odd cells)
+SETTINGS = {
+    "even": ("even*vdd", lambda even, odd: even),
+    "odd": ("odd*vdd", lambda even, odd: odd),
+    "not_even": ("(1-even)*vdd", lambda even, odd: 1 - even),
+    "not_odd": ("(1-odd)*vdd", lambda even, odd: 1 - odd),
+    "low": ("0", lambda even, odd: 0),
+    "high": ("vdd", lambda even, odd: 1),
+}
+
+
+def expected_high(setting, even, odd):
+    return SETTINGS[setting][1](even, odd) == 1
 
 
 def storage_nodes():
-    """(node, .ic expression) of every storage node in the macro"""
+    """(node, setting) of every storage node in the macro"""
     nodes = []
     for bit in range(BITS):
         for row in range(ROWS):
             level = "odd" if (row + bit) % 2 else "even"
             cell = f"xdut.xcolumn{bit}.xcell{row}"
-            nodes.append((f"{cell}.q", f"{level}*vdd"))
-            nodes.append((f"{cell}.qb", f"(1-{level})*vdd"))
-        nodes.append((f"xdut.xdout{bit}.latch", "even*vdd"))
-        nodes.append((f"xdut.xdout{bit}.latch_n", "(1-even)*vdd"))
-        nodes.append((f"xdut.xwrite{bit}.latch", "0"))
-        nodes.append((f"xdut.xwrite{bit}.data_n", "vdd"))
+            nodes.append((f"{cell}.q", level))
+            nodes.append((f"{cell}.qb", f"not_{level}"))
+        nodes.append((f"xdut.xdout{bit}.latch", "even"))
+        nodes.append((f"xdut.xdout{bit}.latch_n", "not_even"))
+        nodes.append((f"xdut.xwrite{bit}.latch", "low"))
+        nodes.append((f"xdut.xwrite{bit}.data_n", "high"))
     nodes += [(f"xdut.xcontrol.{node}", level) for node, level in CONTROL_LATCHES]
     return nodes
 
@@ -69,7 +84,7 @@ def deck():
         lines.append(f"xq{bit}_flop q{bit}_flop clk q{bit} vbench vbench 0 sg13g2_dfrbpq_1")
         lines.append(f"xq{bit}_wire q{bit} 0 cparasitic c=10f")
     lines += ["", "* storage nodes, set for each pattern"]
-    lines += [f".ic v({node})={{{level}}}" for node, level in nodes]
+    lines += [f".ic v({node})={{{SETTINGS[setting][0]}}}" for node, setting in nodes]
     lines += ["", ".save i(vdd) v(vdd)"]
     for start in range(0, len(nodes), 6):
         lines.append("+ " + " ".join(f"v({node})" for node, _ in nodes[start:start + 6]))
@@ -90,22 +105,29 @@ def deck():
                   f'echo "{name}: $&per_bit nA per bit"',
                   "let last = length(time) - 1",
                   "let mid = 0"]
-        for node, _ in nodes:
+        lines += ["let low_max = 0", "let high_min = supply"]
+        for node, setting in nodes:
+            high = expected_high(setting, even, odd)
             lines += [f"let level = v({node})[last]",
-                      "if level > 0.1*supply & level < 0.9*supply",
+                      f"if level {'<' if high else '>'} {'0.9' if high else '0.1'}*supply",
                       f'  echo "{name}: {node} ends at $&level V"',
                       "  let mid = mid + 1",
+                      "end",
+                      f"if level {'<' if high else '>'} {'high_min' if high else 'low_max'}",
+                      f"  let {'high_min' if high else 'low_max'} = level",
                       "end"]
-        lines += [f'echo "{name}: $&mid storage nodes between 10% and 90% of VDD"',
+        lines += [f'echo "{name}: nodes set low end at or below $&low_max V, '
+                  f'nodes set high at or above $&high_min V"']
+        lines += [f'echo "{name}: $&mid storage nodes off their rail by more than 10% of VDD"',
                   "let bad = bad + mid",
                   "if per_bit > worst",
                   "  let worst = per_bit",
                   "end"]
-    lines += ["* a storage node left near mid-rail voids the figure",
+    lines += ["* a storage node off its rail voids the figure",
               "if bad = 0",
               '  echo "leak_per_bit_na = $&worst"',
               "else",
-              '  echo "$&bad storage nodes ended between 10% and 90% of VDD: no figure"',
+              '  echo "$&bad storage nodes ended off their rail: no figure"',
               "end",
               ".endc", ".end", ""]
     return "\n".join(lines)

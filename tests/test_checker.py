@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import checker  # noqa: E402
+import benchgen  # noqa: E402
 from benchgen import BITS, CRITICAL_BIT, checker_cycles, checker_word, expected_reads  # noqa: E402
 
 PERIOD_NS = 5.0
@@ -119,3 +120,24 @@ def test_missing_column_fails(tmp_path):
     time, supply, q_waves = waves(samples)
     numpy.savetxt(tmp_path / "checker_q.txt", numpy.column_stack([time, supply, time]))
     assert run_post(tmp_path).returncode != 0
+
+
+def test_words_give_each_bit_its_own_code():
+    codes = {sum(((word >> bit) & 1) << k for k, word in enumerate(benchgen.WORD_DATA))
+             for bit in range(BITS)}
+    assert len(codes) == BITS
+    assert benchgen.WORD_ADDRESSES[0] + benchgen.WORD_ADDRESSES[1] == 15
+
+
+def test_words_read_every_bit_of_the_macro():
+    samples = expected_reads(benchgen.word_cycles(), PERIOD_NS, every_cell=True)
+    assert len(samples) == 4 * BITS
+    assert checker.count_errors(*waves(samples), samples) == 0
+
+
+def test_swapped_q_bits_are_caught():
+    samples = expected_reads(benchgen.word_cycles(), PERIOD_NS, every_cell=True)
+    time, supply, q_waves = waves(samples)
+    q_waves[:, [3, 5]] = q_waves[:, [5, 3]]
+    # bits 3 and 5 differ in two of the four words, read once each
+    assert checker.count_errors(time, supply, q_waves, samples) == 4
