@@ -85,3 +85,42 @@ Findings before design
        R1).
      - checker at ff and sf, whose writes put opposite data on adjacent rows back
        to back (existing, checkerboard_200mhz).
+
+Findings of the second review
+-----------------------------
+
+A second reading of the plan and the specification, with no simulation
+behind it, gave two more cases. Both held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - Every slice bench used ``slice``, and ``nerve_store``, the netlist that
+       users instantiate, was only simulated for leakage with its clock
+       stopped. A wiring slip of ``nerve_store`` alone (read wordlines in
+       reverse order, swapped data or output bits) would pass every row.
+     - ``slice`` and ``nerve_store`` are written by one function, and differ
+       only in the fifteen non-critical columns (``column_load`` against
+       ``column``) and the gate load of the cells that ``column_load`` leaves
+       out. A typical-corner run on ``nerve_store`` writes four words, which
+       give each bit its own 4-bit code, to mirror-image rows and reads them
+       back in another order.
+     - words at tt (top_level_words, existing).
+   * - S2
+     - serious
+     - An offset taken as the mean of the up and down trip points of a ramp
+       halves the variance that the cross-coupled loads add through
+       hysteresis. A read always starts from reset and sees one trip only, so
+       9 mV from the pair and 13 mV from each load give 15.8 mV in a read but
+       12.9 mV from the mean.
+     - The offset bench pulses SA_EN from reset at successive RBL levels, as a
+       read does, and reports that single trip point minus VREF.
+     - offset at ss (pfos_offset, existing).
