@@ -122,3 +122,37 @@ Slice benches too slow
    row gate loads of the fifteen missing cells sit once in the slice (30
    devices in place of 450), and the checkerboard decks use the default
    relative tolerance, which they may because they judge logic levels only.
+
+Budgets missed by the first cut
+-------------------------------
+
+Every row of the specification that is built is met, but four of the plan's
+block budgets are not. They are kept here so that the corner work can take
+them up. Figures are from the block characterisation decks
+(``bench/sense_char.sp``, ``bench/control_char.sp``), schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Plan
+     - First cut
+     - Effect
+   * - Amplifier decision, SA_EN to SA_OUT, ss
+     - 0.35 ns
+     - 0.395 ns
+     - Q_EN rises 0.36 ns after SA_EN at ss, so the decision still lands
+       before the output latch opens. Read access at ss is 1.80 ns.
+   * - Amplifier bias while SA_EN is high, tt
+     - 40 uA
+     - 63 uA (93 uA at ff)
+     - The tail is a switch, so its current tracks the corner. Read energy at
+       tt is 3.19 pJ against the 5 pJ limit.
+   * - CLK to RD_PH, ss
+     - 0.15 ns
+     - 0.18 ns
+     - A wider RD_PH driver costs 15 nA of leakage at ff for 20 ps.
+   * - Row decoder, RWL and control energy per read, tt
+     - 0.8 pJ
+     - 1.20 pJ
+     - Mostly the SA_EN, Q_EN, CLKB and PRE_N loads; within the limit overall.

@@ -1,9 +1,4 @@
-"""Slice benches: stimulus, loads and measures
-
-Types out bench/checker.sp, checker_250.sp, read.sp, write.sp and energy.sp.
-Every access pattern is a list of cycles, and every input of the cycle is
-driven through a kit buffer from a PWL source with 100 ps edges.
-"""
+"""Slice testbench generator"""
 
 import sys
 from dataclasses import dataclass

@@ -1,9 +1,4 @@
-"""Standby leakage bench on nerve_store
-
-Types out bench/leakage.sp. Every storage node is set by .ic for three
-patterns (all 0, all 1, checkerboard), the clock stays low, and the macro's
-supply current is averaged at the end of each transient.
-"""
+"""Standby leakage testbench generator"""
 
 import sys
 from pathlib import Path

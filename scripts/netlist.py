@@ -1,8 +1,4 @@
-"""Netlist every xschem block into build/netlist/BLOCK.spice
-
-Each file holds the block's own subcircuit only. Children are netlisted in
-their own files, and the signoff run or the bench brings them in.
-"""
+"""Block netlists from xschem"""
 
 import os
 import re

@@ -30,5 +30,4 @@ def build(blocks):
                why="15 off access devices")
     block.nmos("MN_WBLB_LOAD", d="WBLB", g="VSS", s="VSS", w=others * access_width, ng=others,
                why="15 off access devices")
-
     return block

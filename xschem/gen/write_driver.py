@@ -1,5 +1,6 @@
 """write_driver"""
 
+from latch import transparent_latch
 from xsch import Schematic
 
 
@@ -8,22 +9,8 @@ def build(blocks):
                                        ("WBL", "out"), ("WBLB", "out"),
                                        ("VDD", "inout"), ("VSS", "inout")])
 
-    # local enable complement
-    block.nmos("MN_CK", d="CLKB_N", g="CLKB", s="VSS", w=0.3, why="drives two latch gates")
-    block.pmos("MP_CK", d="CLKB_N", g="CLKB", s="VDD", w=0.5, l=0.18,
-               why="longer PMOS, a third of the leakage")
-
-    # data latch, transparent while CLKB is high
-    block.nmos("MN_IN", d="LATCH", g="CLKB", s="D", w=0.3, why="pass gate, follows D in 0.1 ns")
-    block.pmos("MP_IN", d="LATCH", g="CLKB_N", s="D", w=0.3, why="pass gate, full high level")
-    block.nmos("MN_L1", d="DATA_N", g="LATCH", s="VSS", w=0.3, why="latch forward inverter")
-    block.pmos("MP_L1", d="DATA_N", g="LATCH", s="VDD", w=0.5, l=0.18, why="latch forward inverter")
-    block.nmos("MN_FB", d="FEEDBACK", g="DATA_N", s="VSS", w=0.15, why="weak keeper")
-    block.pmos("MP_FB", d="FEEDBACK", g="DATA_N", s="VDD", w=0.15, l=0.18, why="weak keeper")
-    block.nmos("MN_HOLD", d="LATCH", g="CLKB_N", s="FEEDBACK", w=0.15,
-               why="closes the loop while CLKB is low")
-    block.pmos("MP_HOLD", d="LATCH", g="CLKB", s="FEEDBACK", w=0.15,
-               why="closes the loop while CLKB is low")
+    # data latch, open while CLK is low
+    transparent_latch(block, "CLKB", "D", "LATCH", "DATA_N")
     block.nmos("MN_L2", d="DATA", g="DATA_N", s="VSS", w=0.3, why="true data for WBLB")
     block.pmos("MP_L2", d="DATA", g="DATA_N", s="VDD", w=0.5, l=0.18, why="true data for WBLB")
 

@@ -1,9 +1,4 @@
-"""Schematic writer for xschem
-
-Blocks are described in Python (one module a block in this folder) and
-written out as xschem schematics and symbols. Every device sits on a grid
-and is tied to its nets by pin labels, with the sizing reason printed beside it.
-"""
+"""xschem schematic writer"""
 
 from pathlib import Path
 

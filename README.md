@@ -35,13 +35,31 @@ next.
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the
-schematics (no layout is drawn yet), with the kit's estimated wire loads. The
-bench and corner that made each figure are named. Corners are those of the
-specification's limits file: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ff (1.32 V,
-85 C), sf and fs (1.08 V, -20 C).
+Every figure below comes from one run of `signoff run
+signoff/nerve_store.toml`, a transistor-level simulation of the schematics
+with the kit's estimated wire loads, since no layout is drawn yet. The bench
+column names the testbench in `bench/`, and "worst" is over the corners that
+the row lists. Corners are those of the specification's limits file: tt
+(1.2 V, 27 C), ss (1.08 V, 85 C), ff (1.32 V, 85 C), sf and fs (1.08 V, -20 C).
 
-RESULTS_TABLE
+| Row | Limit | Result | Bench and corners | Source |
+|---|---|---|---|---|
+| Checkerboard and inverse, 200 MHz | 0 bit errors | 0 at tt, ss, ff, sf and fs | checker, slice | schematic |
+| Checkerboard and inverse, 250 MHz (stretch) | 0 bit errors | 0 at tt, ss, ff, sf and fs | checker_250, slice | schematic |
+| Read access, CLK to Q at 90% of swing | 3.5 ns or less, extracted column | 1.80 ns worst (ss); 1.12 tt, 0.81 ff, 1.39 sf, 1.43 fs | read, slice | schematic |
+| Read access at tt (stretch) | 2.0 ns or less, extracted column | 1.12 ns | read, slice, tt | schematic |
+| Write time, WWL to cell flip | 2.0 ns or less, extracted column | 0.18 ns worst (ss); 0.11 tt, 0.08 ff, 0.15 sf, 0.13 fs | write, slice | schematic |
+| Hold SNM, mean minus 3 sigma, 1.08 V | 100 mV or more | 373 mV worst (ff), 30 mismatch samples a corner | snm, bitcell | schematic |
+| PFOS input offset sigma, ss, 1.08 V | 15 mV or less | 9.98 mV over 30 mismatch samples | offset, pfos_sense_amp | schematic |
+| Standby leakage per bit, ff, 1.32 V, 85 C | 12 nA or less | 4.74 nA (all 0 worst; all 1 3.88, checkerboard 4.52) | leakage, nerve_store | schematic |
+| Energy per 16-bit read of 0, tt | 5 pJ or less | 3.19 pJ | energy, slice | schematic |
+| Four distinct words on the top level, 200 MHz (the project's own row) | 0 bit errors | 0 at tt | words, nerve_store | schematic |
+| Model read access against the extracted column | 15% or less | not built yet | model | model |
+| March C- controller rows (bench, reset, routing, slack) | as the limits file | not built yet | bist, bist_flow | model |
+
+The read and write rows are the specification's figures for the extracted
+column. No column is drawn yet, so they are met on the schematic only, and
+the extracted figures are still to come.
 
 Rows that are not met yet, and parts not built yet, are listed in
 `signoff/pending`, which `make test` prints.
