@@ -27,8 +27,9 @@ Findings before design
        SA_EN, then the wordlines, then PRE_N and CLKB, each held on by the one
        before it in control.
      - checker at tt (function_typical, existing) and at every corner
-       (checkerboard_200mhz, existing). read, with a missing Q edge failing the
-       run (existing). energy (existing).
+       (checkerboard_200mhz, existing). read, where every bit of each read
+       must hold the written value (read_sequence) and a missing Q edge leaves
+       no access figure (existing). energy (existing).
    * - R2
      - serious
      - A model that added CLK to RWL, the bitline discharge and t_sense counted

@@ -200,15 +200,21 @@ def access_cycles(kind):
 def read_deck(period_ns=5.0):
     cycles = access_cycles("read")
     cell = f"xdut.xcolumn{CRITICAL_BIT}"
-    saves = ["v(vdd)", "v(clk)", f"v(q{CRITICAL_BIT})", "v(xdut.sa_en)", f"v({cell}.rbl)"]
+    q_waves = ["v(vdd)"] + [f"v(q{bit})" for bit in range(BITS)]
+    saves = q_waves + ["v(clk)", "v(xdut.sa_en)", f"v({cell}.rbl)"]
     lines = harness("read access of the critical cell", cycles, period_ns, saves)
     fall, rise = 4, 6
     q = f"v(q{CRITICAL_BIT})"
     lines += [".control",
               "set num_threads=1",
               f"tran 100p {stop_ns(cycles, period_ns):.3f}n",
+              "wrdata read_q.txt " + " ".join(q_waves),
               "meas tran supply find v(vdd) at=1n",
               "* clock at the macro's pin, then Q at 90% of its swing",
+              "let q_fall = 0",
+              "let q_rise = 0",
+              "let rbl_down = 0",
+              "let sa_en_rise = 0",
               f"meas tran clk_fall when v(clk)=0.5*supply rise=1 from={edge_ns(fall, period_ns)}n",
               f"meas tran q_fall when {q}=0.1*supply fall=1 from={edge_ns(fall, period_ns)}n "
               f"to={edge_ns(fall + 1, period_ns)}n",
@@ -220,14 +226,21 @@ def read_deck(period_ns=5.0):
               f"from={edge_ns(fall, period_ns)}n",
               f"meas tran sa_en_rise when v(xdut.sa_en)=0.5*supply rise=1 "
               f"from={edge_ns(fall, period_ns)}n",
-              "let access_fall = (q_fall - clk_fall) * 1e9",
-              "let access_rise = (q_rise - clk_rise) * 1e9",
-              "let access = max(access_fall, access_rise)",
-              "let margin = (sa_en_rise - rbl_down) * 1e9",
-              'echo "access_fall_ns = $&access_fall"',
-              'echo "access_rise_ns = $&access_rise"',
-              'echo "access_ns = $&access"',
-              'echo "sa_en_margin_ns = $&margin"',
+              "if rbl_down > 0 & sa_en_rise > 0",
+              "  let margin = (sa_en_rise - rbl_down) * 1e9",
+              '  echo "sa_en_margin_ns = $&margin"',
+              "end",
+              "* a Q edge missing from its read cycle leaves no access figure",
+              "if q_fall > 0 & q_rise > 0",
+              "  let access_fall = (q_fall - clk_fall) * 1e9",
+              "  let access_rise = (q_rise - clk_rise) * 1e9",
+              "  let access = max(access_fall, access_rise)",
+              '  echo "access_fall_ns = $&access_fall"',
+              '  echo "access_rise_ns = $&access_rise"',
+              '  echo "access_ns = $&access"',
+              "else",
+              '  echo "a Q edge is missing from its read cycle: no access figure"',
+              "end",
               ".endc", ".end", ""]
     return "\n".join(lines)
 

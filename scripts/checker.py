@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from benchgen import BITS, checker_cycles, expected_reads, word_cycles  # noqa: E402
+from benchgen import BITS, access_cycles, checker_cycles, expected_reads, word_cycles  # noqa: E402
 
-PATTERNS = {"checkerboard": (checker_cycles, False), "words": (word_cycles, True)}
+PATTERNS = {"checkerboard": (checker_cycles, False), "words": (word_cycles, True),
+            "read": (lambda: access_cycles("read"), False)}
 
 LOW_SHARE = 0.1
 HIGH_SHARE = 0.9

@@ -141,3 +141,14 @@ def test_swapped_q_bits_are_caught():
     q_waves[:, [3, 5]] = q_waves[:, [5, 3]]
     # bits 3 and 5 differ in two of the four words, read once each
     assert checker.count_errors(time, supply, q_waves, samples) == 4
+
+
+def test_read_sequence_checks_every_bit_of_three_reads():
+    samples = expected_reads(benchgen.access_cycles("read"), PERIOD_NS)
+    assert len(samples) == 3 * BITS
+    assert [level for _, bit, level in samples if bit == CRITICAL_BIT] == [1, 0, 1]
+
+
+def test_inverted_reads_are_all_errors():
+    samples = expected_reads(benchgen.access_cycles("read"), PERIOD_NS)
+    assert checker.count_errors(*waves(samples, flip=set(range(len(samples)))), samples) == 48

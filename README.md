@@ -54,6 +54,7 @@ the row lists. Corners are those of the specification's limits file: tt
 | Standby leakage per bit, ff, 1.32 V, 85 C | 12 nA or less | 4.74 nA (all 0 worst; all 1 3.88, checkerboard 4.52) | leakage, nerve_store | schematic |
 | Energy per 16-bit read of 0, tt | 5 pJ or less | 3.19 pJ | energy, slice | schematic |
 | Four distinct words on the top level, 200 MHz (the project's own row) | 0 bit errors | 0 at tt | words, nerve_store | schematic |
+| Write 1, read, write 0, read, write 1, read on the critical row (the project's own row) | 0 bit errors | 0 at tt, ss, ff, sf and fs | read, slice | schematic |
 | Model read access against the extracted column | 15% or less | not built yet | model | model |
 | March C- controller rows (bench, reset, routing, slack) | as the limits file | not built yet | bist, bist_flow | model |
 
