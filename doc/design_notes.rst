@@ -123,6 +123,15 @@ Slice benches too slow
    devices in place of 450), and the checkerboard decks use the default
    relative tolerance, which they may because they judge logic levels only.
 
+Read bench voided by a wrong read
+   With the amplifier's inputs exchanged (the planted fault), the read bench
+   found no Q edge, and signoff voided the whole run because later lines used
+   the failed measures. The bench then said nothing about the reads
+   themselves. Each read's sixteen bits are now sampled before the next rising
+   edge and counted by ``scripts/checker.py`` (``read_sequence``), and the
+   access and margin figures are printed only when their edges were found, so
+   a wrong read gives 48 bit errors at every corner.
+
 Budgets missed by the first cut
 -------------------------------
 

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of nerve-store was reviewed before design work began, and again
-later by reading the plan and the specification. Each finding below was
-shown with a failing case, and the plan was fixed. The last column names the
+The findings below come from two readings of the plan against the
+specification, one before design work began and one later. Each finding
+came with a failing case, and the plan was fixed. The last column names the
 bench or run that covers the finding today, or says that it is still to come.
 
 Findings before design
