@@ -1,31 +1,15 @@
 """Hold SNM post script"""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import snm  # noqa: E402
-
-
-def run_script(case):
-    environment = dict(os.environ, SIGNOFF_DIR=str(CASES / case))
-    print(f"running scripts/snm.py on {case}")
-    return subprocess.run([sys.executable, str(ROOT / "scripts" / "snm.py")],
-                          capture_output=True, text=True, env=environment, cwd=ROOT)
-
-
-def printed_snm(result):
-    figures = [line.split("=")[1] for line in result.stdout.splitlines()
-               if line.startswith("hold_snm_mv =")]
-    assert len(figures) == 1, result.stdout
-    return float(figures[0])
+from post_script import CASES, printed_figure, run_post  # noqa: E402
 
 
 # Inverters are piecewise linear from 1 V to 0 V. The centred one falls
@@ -34,9 +18,9 @@ def printed_snm(result):
 # 316.67 mV for a centred against an early one.
 
 def test_symmetric_butterfly():
-    result = run_script("snm_symmetric")
+    result = run_post("snm.py", "snm_symmetric")
     assert result.returncode == 0, result.stderr
-    assert printed_snm(result) == pytest.approx(400.0, abs=0.5)
+    assert printed_figure(result, "hold_snm_mv") == pytest.approx(400.0, abs=0.5)
 
 
 @pytest.mark.parametrize("case, q_low, q_high", [
@@ -49,9 +33,9 @@ def test_unequal_lobes(case, q_low, q_high):
                              snm.read_curve(folder / snm.Q_OF_QB))
     assert lobes == pytest.approx((q_low, q_high), abs=5e-4)
 
-    result = run_script(case)
+    result = run_post("snm.py", case)
     assert result.returncode == 0, result.stderr
-    assert printed_snm(result) == pytest.approx(316.67, abs=0.5)
+    assert printed_figure(result, "hold_snm_mv") == pytest.approx(316.67, abs=0.5)
 
 
 def test_swapped_columns_fail(tmp_path):
@@ -68,14 +52,12 @@ def test_swapped_columns_fail(tmp_path):
 @pytest.mark.parametrize("case", ["snm_missing", "snm_empty", "snm_garbled",
                                   "snm_rising", "snm_single_lobe"])
 def test_bad_input_fails(case):
-    result = run_script(case)
+    result = run_post("snm.py", case)
     assert result.returncode != 0
     assert "hold_snm_mv" not in result.stdout
 
 
 def test_no_run_folder_fails():
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "snm.py")],
-                            capture_output=True, text=True, env=environment, cwd=ROOT)
+    result = run_post("snm.py", None)
     assert result.returncode != 0
     assert "hold_snm_mv" not in result.stdout

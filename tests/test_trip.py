@@ -1,47 +1,31 @@
 """Trip point post script"""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import trip  # noqa: E402
-
-
-def run_script(case):
-    environment = dict(os.environ, SIGNOFF_DIR=str(CASES / case))
-    print(f"running scripts/trip.py on {case}")
-    return subprocess.run([sys.executable, str(ROOT / "scripts" / "trip.py")],
-                          capture_output=True, text=True, env=environment, cwd=ROOT)
-
-
-def printed_offset(result):
-    figures = [line.split("=")[1] for line in result.stdout.splitlines()
-               if line.startswith("offset_mv =")]
-    assert len(figures) == 1, result.stdout
-    return float(figures[0])
+from post_script import CASES, printed_figure, run_post  # noqa: E402
 
 
 # known answers
 
 def test_known_trip_above_vref():
     # The change lies between 12.5 mV (0) and 15 mV (1).
-    result = run_script("trip_known")
+    result = run_post("trip.py", "trip_known")
     assert result.returncode == 0, result.stderr
-    assert printed_offset(result) == pytest.approx(13.75, abs=0.01)
+    assert printed_figure(result, "offset_mv") == pytest.approx(13.75, abs=0.01)
 
 
 def test_known_trip_below_vref():
     # The change lies between -22.5 mV (0) and -21.25 mV (1).
-    result = run_script("trip_negative")
+    result = run_post("trip.py", "trip_negative")
     assert result.returncode == 0, result.stderr
-    assert printed_offset(result) == pytest.approx(-21.875, abs=0.01)
+    assert printed_figure(result, "offset_mv") == pytest.approx(-21.875, abs=0.01)
 
 
 def test_record_order_does_not_matter():
@@ -63,7 +47,7 @@ def test_threshold_follows_vdd():
                                   "trip_columns", "trip_rails", "trip_flat", "trip_bumpy",
                                   "trip_repeat", "trip_falling"])
 def test_bad_record_fails(case):
-    result = run_script(case)
+    result = run_post("trip.py", case)
     assert result.returncode != 0
     assert "offset_mv" not in result.stdout
 
@@ -84,8 +68,5 @@ def test_falling_edge_raises():
 
 
 def test_unset_folder_fails():
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    print("running scripts/trip.py without SIGNOFF_DIR")
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "trip.py")],
-                            capture_output=True, text=True, env=environment, cwd=ROOT)
+    result = run_post("trip.py", None)
     assert result.returncode != 0
