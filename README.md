@@ -36,8 +36,9 @@ next.
 ## Results
 
 Every figure below comes from one run of `signoff run
-signoff/nerve_store.toml`, a transistor-level simulation of the schematics
-with the kit's estimated wire loads, since no layout is drawn yet. The bench
+signoff/nerve_store.toml`, made by `.ci/run` on a clean clone on 24 December
+2026: a transistor-level simulation of the schematics with the kit's
+estimated wire loads, since no layout is drawn yet. The bench
 column names the testbench in `bench/`, and "worst" is over the corners that
 the row lists. Corners are those of the specification's limits file: tt
 (1.2 V, 27 C), ss (1.08 V, 85 C), ff (1.32 V, 85 C), sf and fs (1.08 V, -20 C).
