@@ -149,9 +149,13 @@ them up. Figures are from the block characterisation decks
      - Effect
    * - Amplifier decision, SA_EN to SA_OUT, ss
      - 0.35 ns
-     - 0.395 ns
-     - Q_EN rises 0.36 ns after SA_EN at ss, so the decision still lands
-       before the output latch opens. Read access at ss is 1.80 ns.
+     - 0.394 ns
+     - In the block decks Q_EN rises 0.361 ns after SA_EN at ss, 33 ps
+       before this decision. In the slice at ss, on the bitline of the
+       critical cell, SA_OUT crosses half supply 2 ps before Q_EN rises, and
+       Q held 0 (peak 0.9 mV) through a second read of 0: the margin is
+       nil, not negative. That check was a copy of the energy bench run by
+       ngspice at ss outside CI. Read access at ss is 1.80 ns.
    * - Amplifier bias while SA_EN is high, tt
      - 40 uA
      - 63 uA (93 uA at ff)
