@@ -129,8 +129,9 @@ Read bench voided by a wrong read
    the failed measures. The bench then said nothing about the reads
    themselves. Each read's sixteen bits are now sampled before the next rising
    edge and counted by ``scripts/checker.py`` (``read_sequence``), and the
-   access and margin figures are printed only when their edges were found, so
-   a wrong read gives 48 bit errors at every corner.
+   access and margin figures are printed only when their edges were found.
+   With the fault, the read bench at tt now gives 48 bit errors, every bit of
+   the three reads (``signoff sim`` on a patched copy).
 
 Budgets missed by the first cut
 -------------------------------

@@ -43,7 +43,8 @@ Findings before design
      - A leakage bench that set only the cells left the output latches at
        mid-rail, which draws about ten times the whole limit.
      - Every storage node is set before the clock stops, and a node that ends
-       between 10% and 90% of VDD voids the figure.
+       more than 10% of VDD away from the rail it was set to voids the
+       figure.
      - leakage at ff, 1.32 V, 85 C, on nerve_store with all 0, all 1 and
        checkerboard (existing).
    * - R4

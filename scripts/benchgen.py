@@ -1,4 +1,4 @@
-"""Slice testbench generator"""
+"""Macro testbench generator: the checker, checker_250, words, read, write and energy decks"""
 
 import sys
 from dataclasses import dataclass

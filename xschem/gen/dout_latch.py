@@ -13,6 +13,6 @@ def build(blocks):
 
     # output driver
     block.nmos("MN_OUT", d="Q", g="LATCH_N", s="VSS", w=0.8,
-               why="flip-flop input and 10 fF of wire in 60 ps")
+               why="flip-flop input and 10 fF of wire in 60 ps at tt")
     block.pmos("MP_OUT", d="Q", g="LATCH_N", s="VDD", w=1.6, l=0.13, why="balanced with MN_OUT")
     return block
