@@ -11,7 +11,7 @@ L 4 -100 -40 100 -40 {}
 L 4 100 -40 100 40 {}
 L 4 100 40 -100 40 {}
 L 4 -100 40 -100 -40 {}
-B 5 -122.5 -22.5 -117.5 -17.5 {name=RBL dir=in}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=RBL dir=inout}
 L 4 -120 -20 -100 -20 {}
 T {RBL} -95 -26 0 0 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VREF dir=in}

@@ -1,12 +1,11 @@
-"""Write every block's xschem schematic and symbol"""
+"""Write the xschem schematic and symbol of the blocks still described in Python"""
 
 import importlib
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-ORDER = ["bitcell", "precharge", "pfos_sense_amp", "write_driver", "row_decoder",
-         "control", "dout_latch", "column", "column_load", "slice", "nerve_store"]
+ORDER = ["write_driver", "row_decoder", "control", "dout_latch"]
 
 
 def build_all():
