@@ -74,25 +74,3 @@ N -200 420 280 420 {lab=SA_EN}
 N 520 380 760 380 {lab=SA_OUT}
 C {lab_pin.sym} 520 400 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 520 420 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 680 160 0 0 {name=c_rbl
-model=cparasitic
-C=6f
-spiceprefix=X
-}
-N 680 130 680 100 {lab=RBL}
-N 600 100 680 100 {lab=RBL}
-C {lab_pin.sym} 680 190 0 1 {name=l9 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 -120 0 0 {name=c_wbl
-model=cparasitic
-C=6f
-spiceprefix=X
-}
-C {lab_pin.sym} 400 -150 0 0 {name=l10 lab=WBL}
-C {lab_pin.sym} 400 -90 0 0 {name=l11 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 -120 0 0 {name=c_wblb
-model=cparasitic
-C=6f
-spiceprefix=X
-}
-C {lab_pin.sym} 500 -150 0 0 {name=l12 lab=WBLB}
-C {lab_pin.sym} 500 -90 0 0 {name=l13 lab=VSS}
