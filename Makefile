@@ -18,7 +18,7 @@ netlist: schematics
 
 benches:
 	$(PYTHON) scripts/benchgen.py
-	$(PYTHON) scripts/leakgen.py
+	$(PYTHON) scripts/leak_ic.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
