@@ -4,7 +4,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: checker schematics netlist benches unit generated signoff pending test clean
+.PHONY: checker schematics netlist layout rules benches unit generated signoff pending test \
+	crossings mismatch coupling clean
 
 # checkerboard at the typical corner
 checker: netlist
@@ -15,6 +16,16 @@ schematics:
 
 netlist: schematics
 	$(PYTHON) scripts/netlist.py
+
+# the drawn column and its picture
+KIT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech
+layout:
+	KLAYOUT_PATH=$(KIT_TECH)/klayout klayout -zz -r layout/column.py
+
+# the project's own measure of LU.b and of the space beside wide metal
+rules: layout
+	$(PYTHON) scripts/check_latchup.py build/gds/column.gds
+	$(PYTHON) scripts/check_wide_space.py build/gds/column.gds
 
 benches:
 	$(PYTHON) scripts/benchgen.py
@@ -27,7 +38,7 @@ unit:
 generated: schematics benches
 	git diff --exit-code -- xschem bench
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -37,7 +48,35 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: generated netlist unit signoff pending
+test: generated netlist layout unit rules signoff pending
+
+# Runs outside CI, whose figures are kept in doc/design_notes.rst
+
+# crossings of the supply and temperature ranges, and passives against MOS
+CROSSING_BENCHES = bitcell_char sense_char control_char decoder_char read write offset snm
+crossings: netlist layout
+	$(SIGNOFF) sim signoff/extra/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ff_hot_low \
+	  --samples 0 --out build/signoff/crossings
+	$(SIGNOFF) sim signoff/extra/crossings.toml offset sense_char read --corner \
+	  ss_passives_fast,ff_passives_slow --samples 0 --out build/signoff/crossings_passives
+
+# the read under mismatch at sf, ss and fs, and the offset at every corner
+mismatch: netlist layout
+	$(SIGNOFF) sim signoff/extra/mismatch.toml read --out build/signoff/mismatch_read
+	$(SIGNOFF) sim signoff/extra/mismatch.toml offset --corner tt,ss,ff,sf,fs \
+	  --out build/signoff/mismatch_offset
+
+# read bitline coupling between two abutted columns, from Magic's capacitance extraction
+PAIR_EXTRACTION = crashbackups stop; drc off; gds read ../gds/column_pair.gds; load column_pair; \
+  extract do local; extract no resistance; extract do aliases; extract all; \
+  ext2spice lvs; ext2spice hierarchy off; ext2spice cthresh 0; ext2spice -o column_pair.spice; quit -noprompt
+
+coupling: layout
+	KLAYOUT_PATH=$(KIT_TECH)/klayout klayout -zz -r layout/column_pair.py
+	rm -rf build/coupling && mkdir -p build/coupling
+	cd build/coupling && echo "$(PAIR_EXTRACTION)" \
+	  | magic -dnull -noconsole -rcfile $(KIT_TECH)/magic/ihp-sg13g2.magicrc > magic.log 2>&1
+	$(PYTHON) scripts/coupling.py build/coupling/column_pair.spice
 
 clean:
 	rm -rf build

@@ -1,0 +1,526 @@
+# nerve-store column layout
+
+import os
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build", "gds", "column.gds")
+PNG = os.path.join(ROOT, "doc", "column_layout.png")
+
+POLY, CONT, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
+NWELL = (31, 0)
+LABEL = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
+
+# Column pitch and wordline pitch. A row decoder must stack its two drivers
+# (WWL and RWL) of one row within the 2.68 um wordline pitch.
+WIDTH = 4.10
+PITCH = 2.68
+RAIL = 0.30
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*layer)).insert(pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(layout.layer(*LABEL[layer])).insert(pya.Text(text, um(x), um(y)))
+
+
+def via1(cell, x, y):
+    box(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, M1, x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+    box(cell, M2, x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+
+
+# Kit devices
+
+pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", dict(params))
+        if pcells[key] is None:
+            raise RuntimeError(f"the kit's library has no {name}")
+    return pcells[key]
+
+
+def shapes_of(cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+    return sorted((shape.bbox() for shape in region.merged().each()), key=lambda b: (b.left, b.bottom))
+
+
+class Chain:
+    """MOS fingers of one width and length in a row, each a kit device of one gate, abutted on shared contacts.
+
+    Diffusion contacts and gates are numbered from the origin. A vertical chain runs up the y axis."""
+
+    def __init__(self, cell, kind, w, l, count, x, y, vertical=False):
+        device = pcell(kind, model=f"sg13_lv_{kind}", w=f"{w}u", l=f"{l}u", ng="1")
+        metal = shapes_of(device, M1)
+        gate = shapes_of(device, POLY)[0]
+        step = (metal[1].left - metal[0].left) * layout.dbu
+        rotate = pya.Trans(pya.Trans.R90) if vertical else pya.Trans()
+        mirror = pya.Trans(pya.Trans.M90) if vertical else pya.Trans()
+        self.diffusions, self.gates = [], []
+        for n in range(count):
+            move = pya.Trans(um(x), um(y)) * (pya.Trans(0, um(n * step)) if vertical else pya.Trans(um(n * step), 0))
+            where = move * mirror * rotate
+            cell.insert(pya.CellInstArray(device.cell_index(), where))
+            self.gates.append((where * gate).to_dtype(layout.dbu))
+            for side in metal[:2]:
+                self.diffusions.append((where * side).to_dtype(layout.dbu))
+        unique = {}
+        for item in self.diffusions:
+            unique[(round(item.center().x, 3), round(item.center().y, 3))] = item
+        self.diffusions = sorted(unique.values(), key=lambda b: (b.center().y, b.center().x) if vertical else (b.center().x, b.center().y))
+
+    def diffusion(self, n):
+        return self.diffusions[n]
+
+    def gate(self, n):
+        return self.gates[n]
+
+
+# Bit cell
+#
+# Row 0 orientation: VSS rail on the bottom edge, VDD rail and n-well on the
+# top edge. Odd rows are mirrored, so that each rail, its tie and the n-well
+# are shared by two rows. Strip A holds WBL | PG_Q | Q | PD_Q | VSS | RD |
+# STACK | RA | RBL, strip B holds VSS | PD_QB | QB | PG_QB | WBLB, so RBL lies
+# between WBL and WBLB. Gate pads of the wordlines sit under the strips,
+# and the cross-coupling over them.
+
+X0 = 0.11
+BITLINES = {"WBL": X0 + 0.15, "RBL": X0 + 2.19, "WBLB": X0 + 3.72}
+WORDLINES = {"WWL": 0.435, "RWL": 0.845}
+STRAPS = {"VSS": X0 + 1.12, "VDD": X0 + 2.62}
+# Heights follow from the pads between the strips: wordline gate pads under
+# strip A and B, the QB and Q gate contacts at two levels over them.
+STRIP_Y = 0.72
+PMOS_Y = 1.86
+NWELL_Y = 1.55
+
+
+def draw_bitcell():
+    cell = layout.create_cell("bitcell")
+    strip_a = Chain(cell, "nmos", 0.3, 0.13, 4, X0, STRIP_Y)
+    strip_b = Chain(cell, "nmos", 0.3, 0.13, 2, X0 + 2.55, STRIP_Y)
+    pmos = pcell("pmos", model="sg13_lv_pmos", w="0.15u", l="0.18u", ng="1")
+    cell.insert(pya.CellInstArray(pmos.cell_index(), pya.Trans(um(X0 + 0.51), um(PMOS_Y))))
+    cell.insert(pya.CellInstArray(pmos.cell_index(), pya.Trans(pya.Trans.M90, um(X0 + 3.36), um(PMOS_Y))))
+    top = STRIP_Y + 0.3
+    pmos_top = PMOS_Y + 0.28
+
+    # Rails, well and bitlines
+    box(cell, M1, 0, -RAIL / 2, WIDTH, RAIL / 2)
+    box(cell, M1, 0, PITCH - RAIL / 2, WIDTH, PITCH + RAIL / 2)
+    box(cell, NWELL, 0, NWELL_Y, WIDTH, PITCH)
+    for x in BITLINES.values():
+        box(cell, M2, x - 0.1, 0, x + 0.1, PITCH)
+
+    # Ground strap on Metal2, supply strap on Metal4, clear of RBL
+    x = STRAPS["VSS"]
+    box(cell, M2, x - 0.1, 0, x + 0.1, PITCH)
+    box(cell, VIA1, x - 0.095, -0.095, x + 0.095, 0.095)
+    x = STRAPS["VDD"]
+    box(cell, M4, x - 0.105, 0, x + 0.105, PITCH)
+    box(cell, VIA1, x - 0.095, PITCH - 0.095, x + 0.095, PITCH + 0.095)
+    box(cell, M2, x - 0.1, PITCH - 0.36, x + 0.1, PITCH + 0.36)
+    box(cell, VIA2, x - 0.095, PITCH - 0.095, x + 0.095, PITCH + 0.095)
+    box(cell, M3, x - 0.145, PITCH - 0.25, x + 0.145, PITCH + 0.25)
+    box(cell, VIA3, x - 0.095, PITCH - 0.095, x + 0.095, PITCH + 0.095)
+
+    # Bitline contacts, widened for Via1 and for the least Metal1 area
+    for x in (BITLINES["WBL"], BITLINES["WBLB"]):
+        box(cell, M1, x - 0.105, STRIP_Y, x + 0.105, top + 0.15)
+        box(cell, VIA1, x - 0.095, STRIP_Y + 0.055, x + 0.095, STRIP_Y + 0.245)
+    x = BITLINES["RBL"]
+    box(cell, M1, x - 0.17, STRIP_Y, x + 0.17, top)
+    box(cell, VIA1, x - 0.095, STRIP_Y + 0.055, x + 0.095, STRIP_Y + 0.245)
+    x = strip_a.diffusion(3).center().x
+    box(cell, M1, x - 0.16, STRIP_Y, x + 0.16, top)
+
+    # Ground contacts down to the rail
+    for contact in (strip_a.diffusion(2), strip_b.diffusion(0)):
+        box(cell, M1, contact.left, 0, contact.right, STRIP_Y + 0.1)
+
+    # Supply contacts up to the rail
+    for x in (X0 + 1.20, X0 + 2.51):
+        box(cell, M1, x, PMOS_Y + 0.1, x + 0.16, PITCH)
+
+    # Wordline gates: pads under the strips, Via1 and Via2 up to Metal3
+    pad_y = 0.41
+    for gate, via_x, m1_x in ((strip_a.gate(0), X0 + 0.655, X0 + 0.80), (strip_b.gate(1), X0 + 3.105, X0 + 2.96)):
+        x = gate.center().x
+        box(cell, POLY, x - 0.15, pad_y - 0.15, x + 0.15, pad_y + 0.15)
+        box(cell, CONT, x - 0.08, pad_y - 0.08, x + 0.08, pad_y + 0.08)
+        box(cell, M1, x - 0.13 if x < m1_x else x + 0.13, 0.33, m1_x, 0.54)
+        box(cell, VIA1, via_x - 0.095, 0.34, via_x + 0.095, 0.53)
+        box(cell, M2, via_x - 0.145, 0.30, via_x + 0.145, 0.80)
+        box(cell, VIA2, via_x - 0.095, 0.34, via_x + 0.095, 0.53)
+    gate = strip_a.gate(3)
+    x = gate.center().x
+    via_x = X0 + 1.595
+    box(cell, POLY, x - 0.15, pad_y - 0.15, x + 0.15, pad_y + 0.15)
+    box(cell, CONT, x - 0.08, pad_y - 0.08, x + 0.08, pad_y + 0.08)
+    box(cell, M1, via_x - 0.145, 0.33, x + 0.13, 0.54)
+    box(cell, VIA1, via_x - 0.095, 0.34, via_x + 0.095, 0.53)
+    box(cell, M2, via_x - 0.145, 0.30, via_x + 0.145, 1.0)
+    box(cell, VIA2, via_x - 0.095, 0.75, via_x + 0.095, 0.94)
+
+    # Wordlines, kept 0.105 um inside each edge so that abutted columns stay apart
+    for name, y in WORDLINES.items():
+        box(cell, M3, 0.105, y - 0.1, WIDTH - 0.105, y + 0.1)
+
+    # QB gates of PD_Q and RD joined over the ground contact, up to PU_Q
+    g1, g2 = strip_a.gate(1), strip_a.gate(2)
+    box(cell, POLY, g1.left, top + 0.11, g2.center().x + 0.15, top + 0.41)
+    box(cell, POLY, g1.left, top, g1.right, top + 0.2)
+    box(cell, POLY, g2.left, top, g2.right, top + 0.2)
+    box(cell, POLY, X0 + 0.88, top + 0.3, X0 + 1.06, PMOS_Y - 0.05)
+    qb_pad = g2.center().x
+    box(cell, CONT, qb_pad - 0.08, 1.20, qb_pad + 0.08, 1.36)
+
+    # Q gate of PD_QB up to PU_QB, with its pad on the left
+    g4 = strip_b.gate(0)
+    box(cell, POLY, g4.left, top, g4.right, 1.55)
+    box(cell, POLY, X0 + 2.72, 1.47, X0 + 3.02, 1.77)
+    box(cell, POLY, X0 + 2.81, 1.70, X0 + 2.99, PMOS_Y - 0.05)
+    box(cell, CONT, X0 + 2.79, 1.54, X0 + 2.95, 1.70)
+
+    # Q and QB wiring
+    q, qb = strip_a.diffusion(1), strip_b.diffusion(1)
+    box(cell, M1, q.left, STRIP_Y, q.right, pmos_top)
+    box(cell, M1, q.left, 1.54, X0 + 3.00, 1.70)
+    box(cell, M1, qb.left, STRIP_Y, qb.right, 1.36)
+    box(cell, M1, qb.left + 0.05, 1.20, qb.right + 0.05, pmos_top)
+    box(cell, M1, qb_pad - 0.13, 1.20, qb.right + 0.05, 1.36)
+    return cell, q, qb
+
+
+# Array
+
+def draw_array(column):
+    bitcell, q, qb = draw_bitcell()
+    for row in range(16):
+        if row % 2:
+            where = pya.Trans(pya.Trans.M0, 0, um((row + 1) * PITCH))
+        else:
+            where = pya.Trans(0, um(row * PITCH))
+        column.insert(pya.CellInstArray(bitcell.cell_index(), where))
+
+    # One substrate tie on each ground rail and one well tie on each supply rail
+    ptap = pcell("ptap1", w="1u", l="0.3u")
+    ntap = pcell("ntap1", w="1u", l="0.52u")
+    for boundary in range(17):
+        tie, half = (ptap, 0.15) if boundary % 2 == 0 else (ntap, 0.26)
+        column.insert(pya.CellInstArray(tie.cell_index(), pya.Trans(um(X0 + 1.55), um(boundary * PITCH - half))))
+
+    # Ground strap past the end rails, and down to the periphery on Metal4
+    x = STRAPS["VSS"]
+    box(column, M2, x - 0.1, -0.2, x + 0.1, 0)
+    box(column, M2, x - 0.1, 16 * PITCH, x + 0.1, 16 * PITCH + 0.2)
+    box(column, VIA2, x - 0.095, -0.095, x + 0.095, 0.095)
+    box(column, M3, x - 0.35, -0.105, x + 0.35, 0.105)
+    box(column, VIA3, x - 0.095, -0.095, x + 0.095, 0.095)
+
+    # Port and probe labels
+    label(column, M1, "VSS", WIDTH / 2, 0)
+    label(column, M1, "VDD", WIDTH / 2, PITCH)
+    for row in range(16):
+        flip = row % 2
+        for name, y in WORDLINES.items():
+            y_row = (row + 1) * PITCH - y if flip else row * PITCH + y
+            label(column, M3, f"{name}{row}", WIDTH / 2, y_row)
+    for name, x in BITLINES.items():
+        label(column, M2, name, x, 16 * PITCH - 0.5)
+    top_row = 15
+    y_probe = (top_row + 1) * PITCH - 1.85
+    label(column, M1, "xcell15_Q", q.center().x, y_probe)
+    label(column, M1, "xcell15_QB", qb.center().x, y_probe)
+    return bitcell
+
+
+# Periphery
+#
+# Every device of the precharge and the amplifier stands in one column on the
+# left, turned so that its gates run across. Gates leave on the left through
+# Metal3, diffusions on the right through Metal1, and each net has a Metal2
+# track. Supplies use a Metal1 spine on the right and Metal4 lines.
+#
+# OUTA, OUTB and DECN set the decision time, so their tracks never run beside
+# a net that swings against them: DECN (OUTB inverted) stays short, between
+# the two inverters, and SA_EN and SA_OUT cross the amplifier on Metal4.
+
+LEFT = 0.80
+SPINE = (3.55, 3.85)
+SPINE_X = 3.70
+SUPPLIES = ("VDD", "VSS")
+GAP = 0.25
+RBL_X = BITLINES["RBL"]
+
+LOGIC = {"SA_EN": 1.07, "RESTORE_N": 1.48, "PRE_N": 1.89, "TAIL": 1.89, "RBL": RBL_X, "SA_OUT": 3.12}
+PAIR = {"OUTA": 1.07, "TAIL": 1.89, "RBL": RBL_X, "OUTB": 2.71, "SA_OUT": 3.12}
+INVERTERS = {"OUTA": 1.07, "DECN": 1.89, "OUTB": 2.71, "SA_OUT": 3.12}
+LOADS = {"OUTA": 1.07, "SA_EN": 1.89, "OUTB": 2.71}
+SA_EN_M4 = 1.48
+
+# From the array down: name, kind, w, l, then diffusion and gate nets from the
+# bottom up. A tie names the Metal4 lines that it feeds. The well boundary
+# between the inverters has no ties, to keep OUTA, OUTB and DECN short: the
+# ties at the far ends of those two sections stay within the 20 um of LU.a and LU.b.
+SENSE = [
+    ("TRACKS", LOGIC),
+    ("WELL",),
+    ("TIE", "ntap1", [SPINE_X, STRAPS["VDD"]]),
+    ("MP_PRECHARGE", "pmos", 1.0, 0.13, ["VDD", "RBL"], ["PRE_N"]),
+    ("MP_RESTORE", "pmos", 0.15, 0.8, ["VDD", "RBL"], ["RESTORE_N"]),
+    ("MP_NAND", "pmos", 0.15, 0.13, ["RESTORE_N", "VDD", "RESTORE_N"], ["SA_EN", "SA_OUT"]),
+    ("TIE", "ntap1", [SPINE_X]),
+    ("WELL",),
+    ("TIE", "ptap1", [STRAPS["VSS"]]),
+    ("MN_NAND", "nmos", 0.15, 0.13, ["VSS", "NAND_MID", "RESTORE_N"], ["SA_EN", "SA_OUT"]),
+    ("LIFT", "SA_OUT"),
+    ("MN_KICK", "nmos", 0.4, 0.35, ["SA_EN", "SA_EN"], ["RBL"]),
+    ("MN_TAIL", "nmos", 0.3, 0.2, ["VSS", "TAIL"], ["SA_EN"]),
+    ("LIFT", "SA_EN"),
+    ("TRACKS", PAIR),
+    ("MN_PAIR_DUMMY", "nmos", 0.5, 0.5, ["VSS", "VSS"], ["VSS"]),
+    ("MN_PAIR", "nmos", 0.5, 0.5, ["OUTA", "TAIL", "OUTB", "TAIL", "OUTA"], ["RBL", "VREF", "VREF", "RBL"]),
+    ("MN_PAIR_DUMMY", "nmos", 0.5, 0.5, ["VSS", "VSS"], ["VSS"]),
+    ("TRACKS", INVERTERS),
+    ("MN_INV1", "nmos", 0.15, 0.13, ["VSS", "VSS", "DECN"], ["OUTA", "OUTB"]),
+    ("DROP", "SA_OUT"),
+    ("MN_INV2", "nmos", 0.8, 0.13, ["VSS", "SA_OUT"], ["DECN"]),
+    ("WELL",),
+    ("MP_INV2", "pmos", 0.3, 0.13, ["VDD", "SA_OUT"], ["DECN"]),
+    ("MP_INV1", "pmos", 1.2, 0.13, ["VDD", "VDD", "DECN"], ["OUTA", "OUTB"]),
+    ("TRACKS", LOADS),
+    ("MP_RESET", "pmos", 0.15, 0.13, ["OUTB", "VDD", "OUTA"], ["SA_EN", "SA_EN"]),
+    ("DROP", "SA_EN"),
+    ("MP_LOAD_DUMMY", "pmos", 0.35, 0.2, ["VDD", "VDD"], ["VDD"]),
+    ("MP_LOAD", "pmos", 0.35, 0.2, ["OUTA", "VDD", "OUTB", "VDD", "OUTA"], ["OUTA", "OUTB", "OUTB", "OUTA"]),
+    ("MP_LOAD_DUMMY", "pmos", 0.35, 0.2, ["VDD", "VDD"], ["VDD"]),
+    ("MP_CROSS_DUMMY", "pmos", 0.8, 0.2, ["VDD", "VDD"], ["VDD"]),
+    ("MP_CROSS", "pmos", 0.8, 0.2, ["OUTA", "VDD", "OUTB", "VDD", "OUTA"], ["OUTB", "OUTA", "OUTA", "OUTB"]),
+    ("MP_CROSS_DUMMY", "pmos", 0.8, 0.2, ["VDD", "VDD"], ["VDD"]),
+    ("TIE", "ntap1", [SPINE_X]),
+    ("WELL",),
+]
+
+
+def bar_right(cell, bar, x_end, via_x=None):
+    # A bar runs at least 0.62 um, for the least Metal1 area of a lone dogbone contact
+    y = bar.center().y
+    box(cell, M1, bar.left, y - 0.08, max(x_end, bar.left + 0.62), y + 0.08)
+    if via_x is not None:
+        # The track itself encloses the cut, so no Metal2 pad is drawn
+        box(cell, M1, via_x - 0.145, y - 0.105, via_x + 0.145, y + 0.105)
+        box(cell, VIA1, via_x - 0.095, y - 0.095, via_x + 0.095, y + 0.095)
+
+
+def gate_left(cell, gate, pad_only=False):
+    y = gate.center().y
+    x = LEFT - 0.40
+    box(cell, POLY, LEFT - 0.55, y - 0.15, LEFT - 0.25, y + 0.15)
+    box(cell, POLY, LEFT - 0.30, gate.bottom, gate.left + 0.01, gate.top)
+    box(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box(cell, M1, LEFT - 0.62, y - 0.145, LEFT - 0.20, y + 0.145)
+    if pad_only:
+        return
+    box(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, M2, LEFT - 0.65, y - 0.145, LEFT - 0.15, y + 0.145)
+    box(cell, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def jumper(cell, y, x_from, x_to):
+    box(cell, M3, x_from - 0.145, y - 0.10, x_to + 0.145, y + 0.10)
+    box(cell, VIA2, x_to - 0.095, y - 0.095, x_to + 0.095, y + 0.095)
+
+
+def stack(cell, x, y):
+    """Via2 and Via3 from a Metal2 track up to a Metal4 line."""
+    box(cell, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, M3, x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+    box(cell, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def draw_periphery(column):
+    tracks = {}
+    spans = {}
+    segment = {}
+    lifts = {}
+    cursor = -0.05
+    well_edges = []
+    supply = None
+    spine_pieces = []
+    spine_top = None
+    ties = []
+
+    def use(net, y):
+        key = (net, tracks[net], segment.get(net, 0))
+        low, high = spans.get(key, (y, y))
+        spans[key] = (min(low, y), max(high, y))
+
+    for item in SENSE:
+        name = item[0]
+        if name == "TRACKS":
+            tracks = item[1]
+            continue
+        if name in ("LIFT", "DROP"):
+            net = item[1]
+            y = cursor - 0.25
+            use(net, y)
+            stack(column, tracks[net], y)
+            lifts.setdefault(net, []).append((tracks[net], y))
+            if name == "LIFT":
+                segment[net] = segment.get(net, 0) + 1
+            cursor -= 0.5
+            continue
+        if name == "WELL":
+            edge = cursor - 0.35
+            well_edges.append(edge)
+            if supply is not None:
+                spine_pieces.append((supply, edge + 0.09, spine_top))
+            supply = "VSS" if supply == "VDD" else "VDD"
+            spine_top = edge - 0.09
+            cursor = edge - 0.35
+            continue
+        if name == "TIE":
+            height = 0.3 if item[1] == "ptap1" else 0.52
+            tie = pcell(item[1], w="1u", l=f"{height}u")
+            y = cursor - height
+            # Keep the well tie's buried layer inside the one that the rule deck
+            # derives from this wide n-well, to avoid a notch between the two
+            x = 1.55 if item[1] == "ntap1" else 2.85
+            column.insert(pya.CellInstArray(tie.cell_index(), pya.Trans(um(x), um(y))))
+            box(column, M1, x + 0.5, y + height / 2 - 0.08, SPINE[0] + 0.05, y + height / 2 + 0.08)
+            ties.append((supply, y + height / 2, item[2]))
+            cursor = y - GAP - (0.1 if item[1] == "ntap1" else 0)
+            continue
+
+        kind, w, l, diffusions, gates = item[1:]
+        count = len(gates)
+        probe = pcell(kind, model=f"sg13_lv_{kind}", w=f"{w}u", l=f"{l}u", ng="1")
+        metal = shapes_of(probe, M1)
+        step = (metal[1].left - metal[0].left) * layout.dbu
+        length = count * step + 0.3
+        chain = Chain(column, kind, w, l, count, LEFT, cursor - length, vertical=True)
+        if name.endswith("DUMMY"):
+            gate_left(column, chain.gate(0), pad_only=True)
+            low, high = chain.diffusion(0), chain.diffusion(1)
+            for bar in (low, high):
+                box(column, M1, LEFT - 0.62, bar.bottom, bar.right, bar.top)
+            box(column, M1, LEFT - 0.62, low.bottom, LEFT, high.top)
+            bar_right(column, high, SPINE[0] + 0.05)
+        else:
+            for n, net in enumerate(diffusions):
+                bar = chain.diffusion(n)
+                if net in SUPPLIES:
+                    bar_right(column, bar, SPINE[0] + 0.05)
+                elif net in tracks:
+                    bar_right(column, bar, tracks[net] + 0.145, tracks[net])
+                    use(net, bar.center().y)
+                else:
+                    bar_right(column, bar, bar.left)
+            vref = [gate for gate, net in zip(chain.gates, gates) if net == "VREF"]
+            for n, net in enumerate(gates):
+                gate = chain.gate(n)
+                if net == "VREF":
+                    gate_left(column, gate, pad_only=gate is not vref[0])
+                    continue
+
+                # A gate on the net of its own drain (the diode loads) is tied on the left,
+                # which keeps OUTA and OUTB off each other's Metal3
+                drain = n if diffusions[n] == net else n + 1 if diffusions[n + 1] == net else None
+                if drain is not None:
+                    gate_left(column, gate, pad_only=True)
+                    bar = chain.diffusion(drain)
+                    box(column, M1, LEFT - 0.62, bar.bottom, bar.right, bar.top)
+                    y = gate.center().y
+                    box(column, M1, LEFT - 0.62, min(y, bar.bottom), LEFT - 0.20, max(y, bar.top))
+                    continue
+                gate_left(column, gate)
+                jumper(column, gate.center().y, LEFT - 0.40, tracks[net])
+                use(net, gate.center().y)
+
+            # Join the two VREF gates in poly, and label them on a short Metal3 stub
+            if vref:
+                y = vref[0].center().y
+                box(column, POLY, LEFT - 0.55, y, LEFT - 0.25, vref[-1].center().y)
+                box(column, M3, LEFT - 0.545, y - 0.10, 1.60, y + 0.10)
+                label(column, M3, "VREF", 1.40, y)
+        cursor -= length + GAP
+
+    # Tracks
+    for (net, x, part), (low, high) in spans.items():
+        high = 0.0 if net == "RBL" else max(high + 0.15, low + 0.6)
+        box(column, M2, x - 0.1, low - 0.15, x + 0.1, high)
+    for net in ("PRE_N", "SA_EN", "SA_OUT"):
+        x = LOGIC[net]
+        label(column, M2, net, x, spans[(net, x, 0)][0])
+    # SA_OUT on Metal4 over its own track, SA_EN over the empty track between OUTA and DECN
+    (x, high), (_, low) = lifts["SA_OUT"]
+    box(column, M4, x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+    (x_high, high), (x_low, low) = lifts["SA_EN"]
+    for x, y in ((x_high, high), (x_low, low)):
+        box(column, M4, min(x, SA_EN_M4) - 0.105, y - 0.145, max(x, SA_EN_M4) + 0.105, y + 0.145)
+    box(column, M4, SA_EN_M4 - 0.105, low - 0.145, SA_EN_M4 + 0.105, high + 0.145)
+
+    # Spines and wells
+    for net, low, high in spine_pieces:
+        box(column, M1, SPINE[0], low, SPINE[1], high)
+    for top, bottom in zip(well_edges[0::2], well_edges[1::2]):
+        box(column, NWELL, 0, bottom, WIDTH, top)
+
+    # Ties up to the Metal4 supply lines: the array's straps and a supply link on the spine
+    reach = {}
+    for net, y, targets in ties:
+        via1(column, SPINE_X, y)
+        box(column, M2, SPINE_X - 0.145, y - 0.25, SPINE_X + 0.145, y + 0.25)
+        box(column, VIA2, SPINE_X - 0.095, y - 0.095, SPINE_X + 0.095, y + 0.095)
+        box(column, M3, SPINE_X - 0.145, y - 0.25, SPINE_X + 0.145, y + 0.25)
+        for x in targets:
+            box(column, M3, min(x, SPINE_X) - 0.145, y - 0.105, max(x, SPINE_X) + 0.145, y + 0.105)
+            box(column, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            low, high = reach.get(x, (y, y if x == SPINE_X else 0.2))
+            reach[x] = (min(low, y), max(high, y))
+    for x, (low, high) in reach.items():
+        box(column, M4, x - 0.105, low - 0.145, x + 0.105, high + (0.145 if x == SPINE_X else 0))
+
+
+def main():
+    column = layout.create_cell("column")
+    draw_array(column)
+    draw_periphery(column)
+    size = column.dbbox()
+    print(f"column is {WIDTH:.2f} um wide (pitch) and {size.height():.2f} um tall")
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    layout.write(GDS)
+    print(f"wrote {GDS}")
+
+    # Render a small picture with the kit's layer colours
+    view = pya.LayoutView()
+    view.load_layout(GDS)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    view.save_image(PNG, 260, 1400)
+    print(f"wrote {PNG}")
+
+
+main()
