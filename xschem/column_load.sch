@@ -74,7 +74,7 @@ C {lab_pin.sym} 520 400 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 520 420 0 1 {name=l8 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 680 160 0 0 {name=c_rbl
 model=cparasitic
-C=6f
+C=17.7f
 spiceprefix=X
 }
 N 680 130 680 100 {lab=RBL}
@@ -82,21 +82,22 @@ N 600 100 680 100 {lab=RBL}
 C {lab_pin.sym} 680 190 0 1 {name=l9 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 -120 0 0 {name=c_wbl
 model=cparasitic
-C=6f
+C=7.8f
 spiceprefix=X
 }
 C {lab_pin.sym} 400 -150 0 0 {name=l10 lab=WBL}
 C {lab_pin.sym} 400 -90 0 0 {name=l11 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 500 -120 0 0 {name=c_wblb
 model=cparasitic
-C=6f
+C=6.9f
 spiceprefix=X
 }
 C {lab_pin.sym} 500 -150 0 0 {name=l12 lab=WBLB}
 C {lab_pin.sym} 500 -90 0 0 {name=l13 lab=VSS}
 T {bitline junctions and leakage of the fifteen cells left out:
 one off device of 15 x the read port or access width} -460 80 0 0 0.2 0.2 {layer=13}
-T {wire loads: 40 um of Metal2 over 16 cells, 0.15 fF/um} 380 -220 0 0 0.2 0.2 {layer=13}
+T {wire loads: each net's wiring in the extracted column
+(build/extracted/column.spice, tt)} 380 -220 0 0 0.2 0.2 {layer=13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 160 0 0 {name=MN_RBL_LOAD
 l=0.13u
 w=4.5u
@@ -134,3 +135,24 @@ C {lab_pin.sym} 760 -150 0 1 {name=l21 lab=WBLB}
 C {lab_pin.sym} 720 -120 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 760 -120 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 760 -90 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 100 700 0 0 {name=c_pre_n
+model=cparasitic
+C=0.6f
+spiceprefix=X
+}
+C {lab_pin.sym} 100 670 0 0 {name=l25 lab=PRE_N}
+C {lab_pin.sym} 100 730 0 0 {name=l26 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 250 700 0 0 {name=c_vref
+model=cparasitic
+C=0.8f
+spiceprefix=X
+}
+C {lab_pin.sym} 250 670 0 0 {name=l27 lab=VREF}
+C {lab_pin.sym} 250 730 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 700 0 0 {name=c_sa_en
+model=cparasitic
+C=5.4f
+spiceprefix=X
+}
+C {lab_pin.sym} 400 670 0 0 {name=l29 lab=SA_EN}
+C {lab_pin.sym} 400 730 0 0 {name=l30 lab=VSS}

@@ -177,36 +177,23 @@ C {lab_pin.sym} 2880 900 0 0 {name=l_u2 lab=Q_EN}
 C {lab_pin.sym} 3120 880 0 1 {name=l_u3 lab=Q15,Q14,Q13,Q12,Q11,Q10,Q9,Q8,Q7,Q6,Q5,Q4,Q3,Q2,Q1,Q0}
 C {lab_pin.sym} 3120 900 0 1 {name=l_u4 lab=VDD}
 C {lab_pin.sym} 3120 920 0 1 {name=l_u5 lab=VSS}
-T {estimated wire loads: 50 um of Metal3 across 16 columns
-for each word line, 60 um along the periphery for the rest} 0 1250 0 0 0.25 0.25 {layer=13}
+T {estimated wire loads: the extracted column's word line wiring
+(1.8 fF read, 2.2 fF write) for each of the fifteen column loads,
+and 60 um along the write drivers and output latches} 0 1250 0 0 0.25 0.25 {layer=13}
 C {sg13g2_pr/cap_cpara.sym} 100 1400 0 0 {name=c_rwl15,c_rwl14,c_rwl13,c_rwl12,c_rwl11,c_rwl10,c_rwl9,c_rwl8,c_rwl7,c_rwl6,c_rwl5,c_rwl4,c_rwl3,c_rwl2,c_rwl1,c_rwl0
 model=cparasitic
-C=8f
+C=27f
 spiceprefix=X
 }
 C {lab_pin.sym} 100 1370 0 0 {name=l_t1 lab=RWL15,RWL14,RWL13,RWL12,RWL11,RWL10,RWL9,RWL8,RWL7,RWL6,RWL5,RWL4,RWL3,RWL2,RWL1,RWL0}
 C {lab_pin.sym} 100 1430 0 0 {name=l_t2 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 100 1600 0 0 {name=c_wwl15,c_wwl14,c_wwl13,c_wwl12,c_wwl11,c_wwl10,c_wwl9,c_wwl8,c_wwl7,c_wwl6,c_wwl5,c_wwl4,c_wwl3,c_wwl2,c_wwl1,c_wwl0
 model=cparasitic
-C=8f
+C=33f
 spiceprefix=X
 }
 C {lab_pin.sym} 100 1570 0 0 {name=l_t3 lab=WWL15,WWL14,WWL13,WWL12,WWL11,WWL10,WWL9,WWL8,WWL7,WWL6,WWL5,WWL4,WWL3,WWL2,WWL1,WWL0}
 C {lab_pin.sym} 100 1630 0 0 {name=l_t4 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 1400 0 0 {name=c_pre_n
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 600 1370 0 0 {name=l_s0 lab=PRE_N}
-C {lab_pin.sym} 600 1430 0 0 {name=l_s1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 1400 0 0 {name=c_sa_en
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 800 1370 0 0 {name=l_s2 lab=SA_EN}
-C {lab_pin.sym} 800 1430 0 0 {name=l_s3 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1000 1400 0 0 {name=c_q_en
 model=cparasitic
 C=10f
@@ -228,13 +215,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1400 1370 0 0 {name=l_s8 lab=WR_PH}
 C {lab_pin.sym} 1400 1430 0 0 {name=l_s9 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 1400 0 0 {name=c_vref
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 1600 1370 0 0 {name=l_s10 lab=VREF}
-C {lab_pin.sym} 1600 1430 0 0 {name=l_s11 lab=VSS}
 T {gate load of the fifteen cells that each column_load leaves out,
 on every row but the critical one} 600 1550 0 0 0.25 0.25 {layer=13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1700 0 0 {name=MN_RWL_LOAD14,MN_RWL_LOAD13,MN_RWL_LOAD12,MN_RWL_LOAD11,MN_RWL_LOAD10,MN_RWL_LOAD9,MN_RWL_LOAD8,MN_RWL_LOAD7,MN_RWL_LOAD6,MN_RWL_LOAD5,MN_RWL_LOAD4,MN_RWL_LOAD3,MN_RWL_LOAD2,MN_RWL_LOAD1,MN_RWL_LOAD0
