@@ -29,7 +29,7 @@ rules: layout
 
 benches:
 	$(PYTHON) scripts/benchgen.py
-	$(PYTHON) scripts/leak_ic.py
+	$(PYTHON) scripts/leak_ic.py --extracted
 
 unit:
 	$(PYTHON) -m pytest -q tests

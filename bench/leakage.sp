@@ -1,5 +1,4 @@
 standby leakage of nerve_store
-.include $ROOT/build/netlist/column.spice
 .include $ROOT/build/netlist/nerve_store.spice
 * storage node settings and saves, written by scripts/leak_ic.py
 .include $ROOT/bench/leakage_ic.inc
