@@ -1,4 +1,4 @@
-"""Macro testbench generator: the checker, checker_250, words, read, write and energy decks"""
+"""Macro testbench generator: the checker, words, read, write, energy and late-read decks"""
 
 import sys
 from dataclasses import dataclass
@@ -13,6 +13,9 @@ CRITICAL_BIT = BITS - 1
 EDGE_NS = 0.1
 INPUT_DELAY_NS = 0.5
 SAMPLE_BEFORE_NS = 0.05
+
+# Three sigma of the amplifier's measured offset (9.98 mV at ss), rounded
+VREF_SHIFT_V = 0.03
 
 
 @dataclass(frozen=True)
@@ -122,8 +125,12 @@ def pwl(points):
     return " ".join(f"{time:.3f}n {{{value}*vdd}}" for time, value in points)
 
 
-def harness(title, cycles, period_ns, saves, top="slice"):
-    """Deck text up to the .control block"""
+def harness(title, cycles, period_ns, saves, top="slice", vref_shift_v=0.0, high=None):
+    """Deck text up to the .control block
+
+    vref_shift_v moves the reference from VDD - 0.2 V, and high, a parameter
+    name, sets the CLK high time in ns in place of half the period.
+    """
     macro_ports = (["clk", "cs", "we"] + [f"a{bit}" for bit in range(ADDRESS_BITS)]
                    + [f"d{bit}" for bit in range(BITS)] + ["vref"]
                    + [f"q{bit}" for bit in range(BITS)] + ["vdd", "0"])
@@ -138,13 +145,15 @@ def harness(title, cycles, period_ns, saves, top="slice"):
              "vbench vbench 0 {vdd}",
              "",
              "* reference through 1 kOhm, decoupled by a MIM capacitor",
-             "vref_source vref_source 0 {vdd-0.2}",
+             f"vref_source vref_source 0 {{vdd-0.2{vref_shift_v:+.3f}}}"
+             if vref_shift_v else "vref_source vref_source 0 {vdd-0.2}",
              "xr_vref vref_source vref 0 rppd w=0.5u l=1.7u",
              "xc_vref vref 0 cap_cmim w=30u l=30u",
              "",
              "* clock through sg13g2_buf_8",
              f"vclk clk_source 0 pulse(0 {{vdd}} {period_ns}n {EDGE_NS}n {EDGE_NS}n "
-             f"{period_ns / 2 - EDGE_NS:.3f}n {period_ns}n)",
+             + (f"{{{high}*1n-{EDGE_NS}n}}" if high else f"{period_ns / 2 - EDGE_NS:.3f}n")
+             + f" {period_ns}n)",
              "xclk_buffer clk clk_source vbench 0 sg13g2_buf_8",
              "",
              "* inputs through sg13g2_buf_2, changing 0.5 ns after each rising edge"]
@@ -181,14 +190,14 @@ def checker_deck(period_ns, title, cycles=None, top="slice"):
 
 
 def access_cycles(kind):
-    """read: write 1, read, write 0, read, write 1, read; write: 0, 1, 0; energy: read of 0"""
+    """read: write 1, read, write 0, read, write 1, read; write: 0, 1, 0; late: 0, read, read"""
     ones, zeros = (1 << BITS) - 1, 0
     row = CRITICAL_ROW
     if kind == "read":
         sequence = [(1, ones), (0, ones), (1, zeros), (0, zeros), (1, ones), (0, ones)]
     elif kind == "write":
         sequence = [(1, zeros), (1, ones), (1, zeros)]
-    elif kind == "energy":
+    elif kind == "late":
         sequence = [(1, zeros), (0, zeros), (0, zeros)]
     else:
         raise ValueError(kind)
@@ -197,14 +206,19 @@ def access_cycles(kind):
     return cycles
 
 
-def read_deck(period_ns=5.0):
+def read_deck(period_ns=5.0, high=None):
     cycles = access_cycles("read")
     cell = f"xdut.xcolumn{CRITICAL_BIT}"
     q_waves = ["v(vdd)"] + [f"v(q{bit})" for bit in range(BITS)]
-    saves = q_waves + ["v(clk)", "v(xdut.sa_en)", f"v({cell}.rbl)"]
-    lines = harness("read access of the critical cell", cycles, period_ns, saves)
+    saves = q_waves + ["v(clk)", "v(vref)", "v(xdut.sa_en)", "v(xdut.q_en)", f"v({cell}.rbl)"]
+    if high:
+        title = "read of the critical cell with a set CLK high time"
+    else:
+        title = "read access of the critical cell"
+    lines = harness(title, cycles, period_ns, saves, high=high)
     fall, rise = 4, 6
     q = f"v(q{CRITICAL_BIT})"
+    read_zero = f"from={edge_ns(fall, period_ns)}n to={edge_ns(fall + 1, period_ns)}n"
     lines += [".control",
               "set num_threads=1",
               f"tran 100p {stop_ns(cycles, period_ns):.3f}n",
@@ -215,20 +229,40 @@ def read_deck(period_ns=5.0):
               "let q_rise = 0",
               "let rbl_down = 0",
               "let sa_en_rise = 0",
+              "let rbl_at_sa_en = -1",
+              "let vref_at_sa_en = -1",
+              "let clk_low = 0",
+              "let q_en_low = 0",
               f"meas tran clk_fall when v(clk)=0.5*supply rise=1 from={edge_ns(fall, period_ns)}n",
-              f"meas tran q_fall when {q}=0.1*supply fall=1 from={edge_ns(fall, period_ns)}n "
-              f"to={edge_ns(fall + 1, period_ns)}n",
+              f"meas tran q_fall when {q}=0.1*supply fall=1 {read_zero}",
               f"meas tran clk_rise when v(clk)=0.5*supply rise=1 from={edge_ns(rise, period_ns)}n",
               f"meas tran q_rise when {q}=0.9*supply rise=1 from={edge_ns(rise, period_ns)}n "
               f"to={edge_ns(rise + 1, period_ns)}n",
-              "* sense enable against the bitline 0.3 V down in the read of 0",
-              f"meas tran rbl_down when v({cell}.rbl)=supply-0.3 fall=1 "
-              f"from={edge_ns(fall, period_ns)}n",
-              f"meas tran sa_en_rise when v(xdut.sa_en)=0.5*supply rise=1 "
-              f"from={edge_ns(fall, period_ns)}n",
+              "* sense enable against the bitline in the read of 0",
+              f"meas tran rbl_down when v({cell}.rbl)=supply-0.3 fall=1 {read_zero}",
+              f"meas tran sa_en_rise when v(xdut.sa_en)=0.5*supply rise=1 {read_zero}",
+              "if sa_en_rise > 0",
+              f"  meas tran rbl_at_sa_en find v({cell}.rbl) at=$&sa_en_rise",
+              "  meas tran vref_at_sa_en find v(vref) at=$&sa_en_rise",
+              "end",
               "if rbl_down > 0 & sa_en_rise > 0",
               "  let margin = (sa_en_rise - rbl_down) * 1e9",
               '  echo "sa_en_margin_ns = $&margin"',
+              "end",
+              "if rbl_at_sa_en > -0.5 & vref_at_sa_en > -0.5",
+              "  let sa_margin = (vref_at_sa_en - rbl_at_sa_en) * 1e3",
+              '  echo "sa_margin_mv = $&sa_margin"',
+              "else",
+              '  echo "SA_EN did not rise in the read of 0: no margin figure"',
+              "end",
+              "* latch pulse end against the falling clock in the read of 0",
+              f"meas tran clk_low when v(clk)=0.5*supply fall=1 {read_zero}",
+              f"meas tran q_en_low when v(xdut.q_en)=0.5*supply fall=1 {read_zero}",
+              "if clk_low > 0 & q_en_low > 0",
+              "  let pulse_end = (clk_low - q_en_low) * 1e9",
+              '  echo "q_en_end_before_clk_fall_ns = $&pulse_end"',
+              "else",
+              '  echo "CLK or Q_EN did not fall in the read of 0: no pulse end figure"',
               "end",
               "* a Q edge missing from its read cycle leaves no access figure",
               "if q_fall > 0 & q_rise > 0",
@@ -240,6 +274,55 @@ def read_deck(period_ns=5.0):
               '  echo "access_ns = $&access"',
               "else",
               '  echo "a Q edge is missing from its read cycle: no access figure"',
+              "end",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_late_deck(period_ns=5.0):
+    cycles = access_cycles("late")
+    q_waves = [f"v(q{bit})" for bit in range(BITS)]
+    saves = (["v(vdd)", "v(xdut.sa_en)", "v(xdut.q_en)", f"v(xdut.sa_out{CRITICAL_BIT})"]
+             + q_waves)
+    lines = harness("read of 0 after 0 with the reference against the decision", cycles,
+                    period_ns, saves, vref_shift_v=-VREF_SHIFT_V)
+    second_read = 3
+    window = (f"from={edge_ns(second_read, period_ns)}n "
+              f"to={edge_ns(second_read + 1, period_ns)}n")
+    lines += [".control",
+              "set num_threads=1",
+              f"tran 100p {stop_ns(cycles, period_ns):.3f}n",
+              "meas tran supply find v(vdd) at=1n",
+              "* output latch pulse and the decision of the critical column",
+              "let sa_en_rise = 0",
+              "let q_en_rise = 0",
+              "let q_en_fall = 0",
+              "let decision = 0",
+              f"meas tran sa_en_rise when v(xdut.sa_en)=0.5*supply rise=1 {window}",
+              f"meas tran q_en_rise when v(xdut.q_en)=0.5*supply rise=1 {window}",
+              f"meas tran q_en_fall when v(xdut.q_en)=0.5*supply fall=1 {window}",
+              f"meas tran decision when v(xdut.sa_out{CRITICAL_BIT})=0.5*supply fall=1 "
+              f"{window}",
+              "* highest Q of the sixteen bits through the second read",
+              "let q_peak = -1e30"]
+    for bit in range(BITS):
+        lines += [f"meas tran peak{bit} max v(q{bit}) {window}",
+                  f"let q_peak = max(q_peak, peak{bit})"]
+    lines += ["if q_en_rise > 0 & q_en_fall > q_en_rise",
+              "  let q_peak_pct = 100 * q_peak / supply",
+              '  echo "q_peak_pct = $&q_peak_pct"',
+              "else",
+              '  echo "no Q_EN pulse in the second read: no peak figure"',
+              "end",
+              "if decision > 0 & sa_en_rise > 0 & q_en_rise > 0",
+              "  let decision_time = (decision - sa_en_rise) * 1e9",
+              "  let open_after = (q_en_rise - decision) * 1e9",
+              "  let close_after = (q_en_fall - decision) * 1e9",
+              '  echo "decision_ns = $&decision_time"',
+              '  echo "q_en_open_after_decision_ns = $&open_after"',
+              '  echo "q_en_close_after_decision_ns = $&close_after"',
+              "else",
+              '  echo "SA_OUT did not fall in the second read: no decision figures"',
               "end",
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -274,20 +357,54 @@ def write_deck(period_ns=5.0):
     return "\n".join(lines)
 
 
+def energy_cycles():
+    """Write 0 to the critical row and 1 to row 0, then read so that every Q moves both ways
+
+    In the slice only the critical column has a cell on row 0, so the other
+    fifteen bitlines stay high and read 1 there, as a stored 1 would.
+    """
+    ones, zeros = (1 << BITS) - 1, 0
+    cycles = [idle(), Cycle(1, 1, CRITICAL_ROW, zeros), Cycle(1, 1, 0, ones)]
+    for address in (0, CRITICAL_ROW, CRITICAL_ROW, 0, 0):
+        cycles.append(Cycle(1, 0, address, cycles[-1].data))
+    cycles.append(idle(cycles[-1]))
+    return cycles
+
+
+# Reads whose energy is printed, by cycle of energy_cycles()
+ENERGY_READS = {"fall": 4, "zero": 5, "rise": 6, "one": 7}
+
+
 def energy_deck(period_ns=5.0):
-    cycles = access_cycles("energy")
+    cycles = energy_cycles()
     saves = ["v(vdd)", "i(vdd)"]
-    lines = harness("energy of a 16-bit read of 0", cycles, period_ns, saves)
-    second_read = 3
-    start, end = edge_ns(second_read, period_ns), edge_ns(second_read + 1, period_ns)
+    lines = harness("energy of 16-bit reads that move every Q", cycles, period_ns, saves)
+    cycles_measured = {**ENERGY_READS, "idle": len(cycles) - 1}
     lines += [".control",
               "set num_threads=1",
               f"tran 100p {stop_ns(cycles, period_ns):.3f}n",
               "meas tran supply find v(vdd) at=1n",
-              "* charge from the macro's supply over one whole read cycle",
-              f"meas tran charge integ i(vdd) from={start}n to={end}n",
-              "let energy = -charge * supply * 1e12",
-              'echo "read_energy_pj = $&energy"',
+              "* charge from the macro's supply over each whole cycle",
+              "let missing = 0"]
+    for name, index in cycles_measured.items():
+        lines += [f"let charge_{name} = 1",
+                  f"meas tran charge_{name} integ i(vdd) from={edge_ns(index, period_ns)}n "
+                  f"to={edge_ns(index + 1, period_ns)}n",
+                  f"if charge_{name} > 0",
+                  "  let missing = missing + 1",
+                  "end"]
+    lines += ["if missing > 0",
+              '  echo "$&missing energy measures found no window"',
+              "else"]
+    for name in cycles_measured:
+        lines += [f"  let energy_{name} = -charge_{name} * supply * 1e12",
+                  f'  echo "{name}_energy_pj = $&energy_{name}"']
+    worst = "energy_fall"
+    for name in list(ENERGY_READS)[1:]:
+        worst = f"max({worst}, energy_{name})"
+    lines += [f"  let energy = {worst}",
+              '  echo "read_energy_pj = $&energy"',
+              "end",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -300,6 +417,8 @@ DECKS = {
     "read.sp": read_deck,
     "write.sp": write_deck,
     "energy.sp": energy_deck,
+    "read_late.sp": read_late_deck,
+    "read_duty.sp": lambda: read_deck(high="clk_high_ns"),
 }
 
 

@@ -152,3 +152,36 @@ def test_read_sequence_checks_every_bit_of_three_reads():
 def test_inverted_reads_are_all_errors():
     samples = expected_reads(benchgen.access_cycles("read"), PERIOD_NS)
     assert checker.count_errors(*waves(samples, flip=set(range(len(samples)))), samples) == 48
+
+
+def read_words(cycles):
+    """Word that each read returns, by cycle index, from the words written before it"""
+    stored, words = {}, {}
+    for index, cycle in enumerate(cycles):
+        if cycle.select and cycle.write:
+            stored[cycle.address] = cycle.data
+        elif cycle.select:
+            words[index] = stored[cycle.address]
+    return words
+
+
+def test_energy_reads_move_every_q_both_ways():
+    words = read_words(benchgen.energy_cycles())
+    ones = (1 << BITS) - 1
+    expected = {"fall": (ones, 0), "zero": (0, 0), "rise": (0, ones), "one": (ones, ones)}
+    for name, index in benchgen.ENERGY_READS.items():
+        print(f"checking the {name} read in cycle {index}")
+        assert (words[index - 1], words[index]) == expected[name]
+
+
+def test_energy_reads_of_zero_are_on_the_critical_row():
+    cycles = benchgen.energy_cycles()
+    for name in ("fall", "zero"):
+        assert cycles[benchgen.ENERGY_READS[name]].address == benchgen.CRITICAL_ROW
+
+
+def test_late_read_is_zero_after_zero_on_the_critical_cell():
+    cycles = benchgen.access_cycles("late")
+    words = read_words(cycles)
+    assert list(words.values()) == [0, 0]
+    assert all(cycles[index].address == benchgen.CRITICAL_ROW for index in words)

@@ -3,9 +3,15 @@
 from xsch import Schematic
 from row_decoder import RESTING_LOW_L, inverter, nand, nmos, nor, oai21, pmos
 
-# Stage counts of the two leading-edge delays, each even
-SENSE_STAGES = 8
-DECIDE_STAGES = 4
+# Leading-edge chain from RD_PH, in stages counted from its complement RD_C.
+# RD_D and QS end on even (NOR) stages, QE_N and QE_LATE_N on odd (inverter)
+# stages, so that the last two are already the complements that the gates use.
+# The decide and pulse counts are set at ff, where the chain gains most on the
+# amplifier's decision and the latch pulse is shortest.
+SENSE_STAGES = 6
+DECIDE_STAGES = 8
+PULSE_STAGES = 5
+LATE_STAGES = 2
 
 # Inverters from a phase falling to precharge on and the latches open, with
 # the widths of each; an odd count, the last stage driving PRE_N and CLKB gates
@@ -29,21 +35,39 @@ def latch(block, name, d, q_n, q=None):
                  lp=RESTING_LOW_L)
 
 
-def leading_delay(block, name, complement, stages, output):
+def leading_delay(block, name, complement, taps):
     """Delay the rising edge of a signal, given its complement
 
-    Every even stage is a NOR with the complement, so the whole chain clears
-    within two gate delays of the signal falling.
+    taps maps a stage number to the node that it drives out of the chain. Every
+    even stage is a NOR with the complement, so the whole chain clears within
+    two gate delays of the signal falling.
     """
     previous = complement
-    for k in range(2, stages + 1):
-        node = output if k == stages else f"{name}{k}"
-        wn, why = (0.6, "drives a large gate") if k == stages else (0.15, "delay stage")
+    for k in range(2, max(taps) + 1):
+        node = taps.get(k, f"{name}{k}")
+        if k in taps:
+            wn, why = 0.6, "drives a large gate"
+        elif k + 1 in taps:
+            wn, why = 0.3, "drives a tap"
+        else:
+            wn, why = 0.15, "delay stage"
         if k % 2 or previous == complement:
             inverter(block, f"{name}{k}", previous, node, wn, 2 * wn, why)
         else:
             nor(block, f"{name}{k}", [previous, complement], node, wn, 2 * wn, why)
         previous = node
+
+
+def oai211(block, name, a, b, c, d, y, wn, wp, why):
+    """y = not((a or b) and c and d); c sits next to the output"""
+    nmos(block, f"MN_{name}_c", y, c, f"{name}_n1", wn, why)
+    nmos(block, f"MN_{name}_a", f"{name}_n1", a, f"{name}_n2", wn, why)
+    nmos(block, f"MN_{name}_b", f"{name}_n1", b, f"{name}_n2", wn, why)
+    nmos(block, f"MN_{name}_d", f"{name}_n2", d, "VSS", wn, why)
+    pmos(block, f"MP_{name}_a", y, a, f"{name}_p", wp, why)
+    pmos(block, f"MP_{name}_b", f"{name}_p", b, "VDD", wp, why)
+    pmos(block, f"MP_{name}_c", y, c, "VDD", wp, why)
+    pmos(block, f"MP_{name}_d", y, d, "VDD", wp, why)
 
 
 def trailing_copy(block, name, signal, sizes, output):
@@ -86,10 +110,10 @@ def build(blocks):
     # Open the read phase
     # SA_EN holds RD_PH past the falling edge of CLK, so the wordline falls
     # only after the amplifiers are off.
-    oai21(block, "RD_PH_N", "SA_EN", "CLK", "RDSEL", "RD_PH_N", 2.5, 2.0,
+    oai21(block, "RD_PH_N", "SA_EN", "CLK", "RDSEL", "RD_PH_N", 4.0, 2.0,
           "drives the RD_PH driver")
-    inverter(block, "RD_PH", "RD_PH_N", "RD_PH", 2.5, 7.0,
-             "sixteen NAND3 inputs and 10 fF", lp=RESTING_LOW_L)
+    inverter(block, "RD_PH", "RD_PH_N", "RD_PH", 2.5, 10.5,
+             "sixteen NAND3 inputs and 10 fF, 0.15 ns from CLK at ss", lp=RESTING_LOW_L)
 
     # Open the write phase
     nand(block, "WR_PH_N", ["CLK", "WRSEL"], "WR_PH_N", 1.5, 1.0, "drives the WR_PH driver")
@@ -109,18 +133,24 @@ def build(blocks):
     nand(block, "PRE_N", ["RDL_N", "RDP_N"], "PRE_N", 2.0, 3.5,
          "sixteen precharge gates of 1 um and 20 fF", lp=RESTING_LOW_L)
 
+    # Time the amplifier and output latch enables
+    decide = SENSE_STAGES + DECIDE_STAGES
+    pulse_end = decide + PULSE_STAGES
+    inverter(block, "RD_C", "RD_PH", "RD_C", 0.6, 1.2, "nine NOR inputs, clears the chain")
+    leading_delay(block, "SD", "RD_C", {SENSE_STAGES: "RD_D", decide: "QS",
+                                        pulse_end: "QE_N", pulse_end + LATE_STAGES: "QE_LATE_N"})
+
     # Enable the amplifiers
-    leading_delay(block, "SD", "RDT1", SENSE_STAGES, "RD_D")
-    oai21(block, "SA_EN_N", "Q_EN", "CLK", "RD_D", "SA_EN_N", 2.5, 2.0,
-          "drives the SA_EN driver")
+    # SA_EN falls two stages after the latch pulse ends, so the tails conduct
+    # only until Q is held. Q_EN in the OR keeps it up past a falling CLK until
+    # the latches have closed.
+    oai211(block, "SA_EN_N", "Q_EN", "CLK", "RD_D", "QE_LATE_N", "SA_EN_N", 3.0, 4.0,
+           "drives the SA_EN driver")
     inverter(block, "SA_EN", "SA_EN_N", "SA_EN", 4.0, 9.0,
              "sixteen amplifiers of 3 fF and 20 fF", lp=RESTING_LOW_L)
 
-    # Enable the output latches
-    # The decide delay starts from SA_EN_N, one stage ahead of SA_EN, and
-    # DECIDE_STAGES counts from there.
-    leading_delay(block, "QD", "SA_EN_N", DECIDE_STAGES, "SA_D")
-    nand(block, "Q_EN_N", ["SA_D", "CLK"], "Q_EN_N", 2.5, 3.0, "drives the Q_EN driver")
+    # Pulse the output latches
+    nand(block, "Q_EN_N", ["QS", "QE_N", "CLK"], "Q_EN_N", 3.0, 3.0, "drives the Q_EN driver")
     inverter(block, "Q_EN", "Q_EN_N", "Q_EN", 4.0, 9.0,
              "sixteen output latches of 3 fF and 20 fF", lp=RESTING_LOW_L)
     return block
