@@ -173,10 +173,10 @@ def stop_ns(cycles, period_ns):
     return edge_ns(len(cycles), period_ns)
 
 
-def checker_deck(period_ns, title, cycles=None, top="slice"):
+def checker_deck(period_ns, title, cycles=None, top="slice", high=None):
     cycles = cycles or checker_cycles()
     saves = ["v(vdd)"] + [f"v(q{bit})" for bit in range(BITS)]
-    lines = harness(title, cycles, period_ns, saves, top)
+    lines = harness(title, cycles, period_ns, saves, top, high=high)
     lines += ["* Logic levels are all that this bench judges, so the default relative",
               "* tolerance serves, and it halves the run time of the long transient.",
               ".options reltol=1e-3", "",
@@ -420,6 +420,8 @@ DECKS = {
     "energy.sp": energy_deck,
     "read_late.sp": read_late_deck,
     "read_duty.sp": lambda: read_deck(high="clk_high_ns"),
+    "checker_duty.sp": lambda: checker_deck(5.0, "checkerboard and inverse at 200 MHz, set CLK high time",
+                                            high="clk_high_ns"),
 }
 
 
