@@ -7,9 +7,11 @@ from row_decoder import RESTING_LOW_L, inverter, nand, nmos, nor, oai21, pmos
 # RD_D and QS end on even (NOR) stages, QE_N and QE_LATE_N on odd (inverter)
 # stages, so that the last two are already the complements that the gates use.
 # The decide and pulse counts are set at ff, where the chain gains most on the
-# amplifier's decision and the latch pulse is shortest.
+# amplifier's decision and the latch pulse is shortest. The decide count is
+# taken on the extracted column, whose decision is about 1.7 times the
+# schematic's, and opens Q_EN 59 ps after the latest decision at ff.
 SENSE_STAGES = 6
-DECIDE_STAGES = 8
+DECIDE_STAGES = 14
 PULSE_STAGES = 5
 LATE_STAGES = 2
 
