@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: checker schematics netlist layout rules benches unit generated signoff pending test \
-	crossings mismatch coupling clean
+	crossings mismatch duty coupling clean
 
 # checkerboard at the typical corner
 checker: netlist
@@ -65,6 +65,18 @@ mismatch: netlist layout
 	$(SIGNOFF) sim signoff/extra/mismatch.toml read --out build/signoff/mismatch_read
 	$(SIGNOFF) sim signoff/extra/mismatch.toml offset --corner tt,ss,ff,sf,fs \
 	  --out build/signoff/mismatch_offset
+
+# the shortest CLK high time at 200 MHz, at ss and ff: the read bench around
+# the edge, then the checkerboard at the shortest time that reads clean
+duty: netlist layout
+	$(SIGNOFF) sim signoff/nerve_store.toml read_duty --corner ss --at clk_high_ns=1.9,2.0,2.1,2.2 \
+	  --out build/signoff/duty_read_ss
+	$(SIGNOFF) sim signoff/nerve_store.toml read_duty --corner ff --at clk_high_ns=0.8,0.9,1.0,1.1 \
+	  --out build/signoff/duty_read_ff
+	$(SIGNOFF) sim signoff/nerve_store.toml checker_duty --corner ss --at clk_high_ns=2.0 \
+	  --out build/signoff/duty_ss
+	$(SIGNOFF) sim signoff/nerve_store.toml checker_duty --corner ff --at clk_high_ns=0.9 \
+	  --out build/signoff/duty_ff
 
 # read bitline coupling between two abutted columns, from Magic's capacitance extraction
 PAIR_EXTRACTION = crashbackups stop; drc off; gds read ../gds/column_pair.gds; load column_pair; \

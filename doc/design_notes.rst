@@ -133,40 +133,293 @@ Read bench voided by a wrong read
    With the fault, the read bench at tt now gives 48 bit errors, every bit of
    the three reads (``signoff sim`` on a patched copy).
 
-Budgets missed by the first cut
--------------------------------
+SA_EN fell late after the pulse
+   In the first cut of the pulsed read timing SA_EN fell 0.43 ns after Q_EN at
+   ss, because a minimum NOR stage drove a 1.8 um tap and the OAI211's single
+   2 um PMOS had to raise the 13 um gate of the SA_EN driver. The stage
+   before each tap is now 0.3 um and the OAI211 PMOS 4 um, which gives
+   0.26 ns at ss.
 
-Every row of the specification that is built is met, but four of the plan's
-block budgets are not. They are kept here so that the corner work can take
-them up. Figures are from the block characterisation decks
-(``bench/sense_char.sp``, ``bench/control_char.sp``), schematic.
+Delay chain slowed precharge
+   Nine NOR inputs of the new chain hung on RDT1, which delayed it by 0.12 ns
+   at ss. RDT1 starts the trailing copy of PRE_N and CLKB, so precharge came
+   later after every read. The chain now has its own complement inverter,
+   RD_C.
+
+Latch pulse too short at ff
+   Three pulse stages gave an 83 ps Q_EN pulse at ff, because the chain
+   speeds up from ss to ff faster than the latch does. Five stages give
+   146 ps at ff and 388 ps at ss. For the same reason ff, not sf, sets the
+   decide count: eight stages put Q_EN 68 ps after the slowest decision at
+   ff, about 40% of that decision.
+
+Slow decision in the first drawn column
+   The first layout read in 1.59 ns at ss on the column's own row (RWL15 to
+   SA_OUT, limit 1.2 ns). OUTA, OUTB and DECN ran beside switching nets for
+   about 20 um (SA_EN to OUTA 5.5 fF, DECN to OUTB 5.1 fF, and DECN is OUTB
+   inverted, so its coupling is multiplied by the inverter's gain). The
+   inverters now sit together at the well boundary so that DECN stays short,
+   no opposing net runs beside OUTA and OUTB, and SA_EN and SA_OUT cross the
+   amplifier on Metal4. The row is 1.18 ns at ss. Running OUTB on Metal4
+   raised its wiring from 7.85 to 8.79 fF and a VDD shield under the pair
+   gained 2 ps, so both were taken back.
+
+Read bitline coupled to SA_EN
+   In the first layout RBL ran beside SA_EN down the whole periphery and
+   carried 31.5 fF, 7.9 fF of it to SA_EN. The precharge and restore moved
+   next to the array so that RBL ends at the input pair, and the VDD strap
+   went to Metal4. RBL now carries 17.7 fF of wiring.
+
+NBL.a on the well ties
+   A 0.3 um tall ntap1 gives a buried layer narrower than 1 um, and in the
+   wide periphery well the tie's buried layer partly overlapped the one the
+   rule deck derives from the well, leaving a notch. The well ties are
+   0.52 um tall, which set the 2.68 um wordline pitch, and are centred in
+   the periphery.
+
+Q_EN before the extracted decision
+   On the extracted column the amplifier decides about 1.7 times later than
+   on the schematic (0.37 ns against 0.22 ns at tt, 0.64 ns against 0.37 ns
+   at ss), because of the wiring on OUTA, OUTB and SA_EN. With the eight
+   decide stages sized on the schematic, Q_EN opened 25 to 120 ps before the
+   decision at every corner and closed only 68 ps after it at ff
+   (read_late, ``signoff sim signoff/nerve_store.toml read_late --corner
+   ss,ff,sf,fs``). Q did not glitch, but the margin of D3 was gone and T1
+   was 68 ps away. Twelve and fourteen stages were tried on copies of the
+   project: twelve opened Q_EN 9 ps after the decision at ff, fourteen 59 ps
+   at ff, 147 ps at tt and 243 ps at ss, with the pulse still ending
+   0.14 ns before CLK falls at ss. Fourteen were kept. The cost is access
+   time (2.40 ns at ss) and the 250 MHz stretch row at the slow corners.
+
+Pulsed read timing
+------------------
+
+The output latches now open on a pulse. One leading-edge chain from RD_PH,
+which starts at its own complement inverter RD_C, gives RD_D (SA_EN) after 6
+stages, QS (Q_EN opens) 14 stages later, QE (Q_EN closes) 5 stages after
+that and QE_LATE 2 more. Q_EN is the NAND3 of QS, the complement of QE and
+CLK, and SA_EN the OAI211 of Q_EN, CLK, RD_D and the complement of QE_LATE,
+so the amplifier tails conduct from SA_EN to just after the pulse, and CLK
+falling during the pulse still ends Q_EN first and SA_EN after it. The
+RD_PH driver is larger (OAI NMOS 4.0 um, PMOS 10.5 um). The review of this
+change is in the design review (T1 to T3).
+
+The sense count went from 8 to 6 because the SA_EN margin is 700 mV or
+more at every corner. The decide count is set at ff, where the chain is
+fastest against the decision. The pulse count is set by the latch at ff.
+Figures of the slice at each corner with eight decide stages, schematic with
+the first cut's wire loads (``signoff sim`` of read and read_late on a
+private copy of the configuration, run while the column was being drawn).
+The extracted column then needed fourteen decide stages (see the failures
+above), and its figures are in the README:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Access (ns)
+     - SA_EN margin (mV)
+     - Decision (ns)
+     - Q_EN opens after it (ns)
+     - Pulse (ns)
+     - Q_EN ends before CLK falls (ns)
+   * - tt
+     - 1.235
+     - 885
+     - 0.217
+     - 0.139
+     - 0.228
+     - 1.30
+   * - ss
+     - 2.007
+     - 746
+     - 0.374
+     - 0.229
+     - 0.388
+     - 0.53
+   * - ff
+     - 0.862
+     - 956
+     - 0.167
+     - 0.068
+     - 0.146
+     - 1.67
+   * - sf
+     - 1.531
+     - 713
+     - 0.284
+     - 0.155
+     - 0.283
+     - 1.01
+   * - fs
+     - 1.608
+     - 823
+     - 0.256
+     - 0.226
+     - 0.298
+     - 0.93
+
+Read access at ss grew from 1.80 to 2.01 ns on the schematic, since Q_EN
+now waits for the slowest decision with margin. It stays far inside the 3.5 ns limit, and the
+plan's 1.65 ns budget at ss is no longer met. The energy bench at tt
+(schematic) gives 2.47 pJ for a read of 1 after a read of 0 (every Q rises),
+the worst of its four cases, against 4.20 pJ with the old control on the
+same bench. Figures on the extracted column are in the README.
+
+Block budgets
+-------------
+
+Four of the plan's block budgets were missed by the first cut. After the
+timing change (schematic, ``bench/sense_char.sp`` and ``bench/control_char.sp``):
 
 .. list-table::
    :header-rows: 1
 
    * - Budget
      - Plan
-     - First cut
-     - Effect
-   * - Amplifier decision, SA_EN to SA_OUT, ss
-     - 0.35 ns
-     - 0.394 ns
-     - In the block decks Q_EN rises 0.361 ns after SA_EN at ss, 33 ps
-       before this decision. In the slice at ss, on the bitline of the
-       critical cell, SA_OUT crosses half supply 2 ps before Q_EN rises, and
-       Q held 0 (peak 0.9 mV) through a second read of 0: the margin is
-       nil, not negative. That check was a copy of the energy bench run by
-       ngspice at ss outside CI. Read access at ss is 1.80 ns.
-   * - Amplifier bias while SA_EN is high, tt
-     - 40 uA
-     - 63 uA (93 uA at ff)
-     - The tail is a switch, so its current tracks the corner. Read energy at
-       tt is 3.19 pJ against the 5 pJ limit.
+     - Now
+     - Why
    * - CLK to RD_PH, ss
      - 0.15 ns
-     - 0.18 ns
-     - A wider RD_PH driver costs 15 nA of leakage at ff for 20 ps.
+     - 0.144 ns, met
+     - Larger RD_PH driver.
+   * - Amplifier decision, SA_EN to SA_OUT, ss
+     - 0.35 ns
+     - 0.395 ns, missed
+     - The decision is set by the tail current of the amplifier, which is a
+       switch on SA_EN. A 13 um SA_EN driver PMOS gained 8 ps for about 5 nA
+       of leakage and was taken back. Q_EN now follows this decision with
+       margin, so the miss costs access time and not data.
+   * - Amplifier bias while SA_EN is high, tt
+     - 40 uA
+     - 63 uA, missed
+     - The tail is a switch, so its current tracks the corner. The tails now
+       conduct for about 0.75 ns at tt, so their energy (about 0.9 pJ) is
+       inside the plan's 1.3 pJ share.
    * - Row decoder, RWL and control energy per read, tt
      - 0.8 pJ
-     - 1.20 pJ
-     - Mostly the SA_EN, Q_EN, CLKB and PRE_N loads; within the limit overall.
+     - 1.35 pJ, missed
+     - The pulse adds seven chain stages, RD_C, the OAI211 and a larger
+       RD_PH driver (control 1.07 pJ, decoder 0.14 pJ, clock 0.14 pJ).
+       Smaller SA_EN, Q_EN, CLKB and PRE_N drivers would meet it at the cost
+       of timing. The whole read is within the limit and the stretch row.
+
+Schematic redraw
+----------------
+
+The seven schematics of the column and the top levels were redrawn as wired
+xschem schematics and then compared with the netlists of the Python writer
+that they replace, before anything else changed. netgen (with the kit's
+``ihp-sg13g2_setup.tcl``, which compares w and l of every MOS) found bitcell,
+precharge, pfos_sense_amp, column, column_load, slice and nerve_store equal to
+the old netlists, each uniquely matched, and also the slice and nerve_store
+flattened to devices (1,653 and 3,378 devices). The device lines of the five
+lower blocks were also equal as text, ng included, which netgen does not
+compare. The column kept its three estimated wire loads for that comparison
+and lost them in the next change, because the extraction now holds them.
+
+Crossings of the ranges
+-----------------------
+
+Each block's shortest bench was run once at slow and cold (ss, 1.08 V, -20 C)
+and at fast and hot with low supply (ff, 1.08 V, 85 C), and the benches that
+hold the kit's rppd and MIM (the VREF source) at the res and cap corner
+opposite each MOS corner. The corners are in ``signoff/extra/crossings.toml``
+and ``make crossings`` runs them all. Figures are schematic.
+
+``signoff sim signoff/extra/crossings.toml bitcell_char sense_char
+decoder_char offset snm --corner ss_cold,ff_hot_low --samples 0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.08 V, -20 C
+     - ff, 1.08 V, 85 C
+   * - Cell read current (uA)
+     - 32.1
+     - 49.9
+   * - Write, WWL to flip (ns)
+     - 0.35
+     - 0.20
+   * - Amplifier decision (ns)
+     - 0.367
+     - 0.254
+   * - Amplifier bias (uA)
+     - 37.2
+     - 51.1
+   * - Restore current at VREF (uA)
+     - 2.90
+     - 2.58
+   * - RD_PH to RWL (ns)
+     - 0.183
+     - 0.131
+   * - Wrong wordlines
+     - 0
+     - 0
+   * - Offset, nominal (mV)
+     - -7.8
+     - -4.7
+   * - Hold SNM, nominal (mV)
+     - 486
+     - 400
+
+``signoff sim signoff/extra/crossings.toml offset sense_char --corner
+ss_passives_fast,ff_passives_slow --samples 0``: with ss MOS and the fast
+passives the nominal offset is -1.6 mV and the decision 0.392 ns; with ff MOS
+and the slow passives -5.3 mV and 0.196 ns. Every block works at these
+crossings.
+
+Mismatch beyond the locked rows
+-------------------------------
+
+``signoff sim signoff/extra/mismatch.toml offset --corner tt,ss,ff,sf,fs``
+runs the offset bench with 30 mismatch samples at every corner (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma (mV)
+     - Range (mV)
+   * - tt
+     - 11.5
+     - -29.7 to 14.7
+   * - ss
+     - 10.6
+     - -23.4 to 17.8
+   * - ff
+     - 13.2
+     - -32.2 to 19.7
+   * - sf
+     - 8.7
+     - -30.3 to 5.3
+   * - fs
+     - 24.5
+     - -10.3 to 94.7
+
+The specification holds the offset at ss and 1.08 V, where it is met. At fs
+(slow NMOS, fast PMOS, -20 C) the sigma is 24.5 mV around a mean of +25 mV,
+because the input pair runs at its smallest overdrive there. This is recorded
+as a failure of the 15 mV figure at fs, not a miss of the specification's row.
+A positive offset moves the trip point toward VDD, so it eats into the read-1
+margin of 200 mV and not the read of 0. The read bench under mismatch
+therefore also runs at fs (below). The seeds of this run differ from those of
+the locked row, which gives 9.98 mV at ss in CI.
+
+Neighbour coupling
+------------------
+
+``make coupling`` abuts two drawn columns at the 4.10 um pitch
+(``layout/column_pair.py``), extracts capacitance only with Magic under the
+same settings that signoff uses, and prints the coupling between the two
+read bitlines (``scripts/coupling.py``). The run of 24 December 2026 gave
+0.054 fF between the two RBLs, against 17.7 fF of wiring on each, 0.31% of
+the bitline (extracted). The wiring total leaves out the junction and gate
+capacitance of the devices, so the true share is smaller still. RBL couples
+nothing measurable to the neighbour's WBL and WBLB. With both neighbours
+falling 0.4 V the droop is about 2.5 mV against the 150 mV read-1 margin.
+The coupling is under 2% of the bitline, so the slice holds no capacitor
+between neighbouring RBLs. The neighbours' write bitlines couple 6.6 fF to
+each other (WBL of one column to WBLB of the next), which matters only if
+they are ever left floating.

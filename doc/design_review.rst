@@ -109,12 +109,12 @@ behind it, gave two more cases. Both held for the plan.
        users instantiate, was only simulated for leakage with its clock
        stopped. A wiring slip of ``nerve_store`` alone (read wordlines in
        reverse order, swapped data or output bits) would pass every row.
-     - ``slice`` and ``nerve_store`` are written by one function, and differ
-       only in the fifteen non-critical columns (``column_load`` against
-       ``column``) and the gate load of the cells that ``column_load`` leaves
-       out. A typical-corner run on ``nerve_store`` writes four words, which
-       give each bit its own 4-bit code, to mirror-image rows and reads them
-       back in another order.
+     - ``slice`` and ``nerve_store`` are drawn alike, and differ only in the
+       fifteen non-critical columns (``column_load`` against ``column``) and
+       the gate load of the cells that ``column_load`` leaves out. A
+       typical-corner run on ``nerve_store`` writes four words, which give
+       each bit its own 4-bit code, to mirror-image rows and reads them back
+       in another order.
      - words at tt (top_level_words, existing).
    * - S2
      - serious
@@ -126,3 +126,140 @@ behind it, gave two more cases. Both held for the plan.
      - The offset bench pulses SA_EN from reset at successive RBL levels, as a
        read does, and reports that single trip point minus VREF.
      - offset at ss (pfos_offset, existing).
+
+Findings of the first design review
+-----------------------------------
+
+The landed macro was read as a designer would read it, and its benches were
+run again. A further reading of the specification, the plan and the work
+then planned against the sign-off tool's rules gave W1 and W2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - Every schematic was a grid of unwired devices with net labels, typed by
+       a Python writer. Opened in xschem, pfos_sense_amp showed 22 transistors
+       in rows and no circuit, and LVS would compare the layout with it.
+     - bitcell, precharge, pfos_sense_amp, column, column_load, slice and
+       nerve_store are drawn as wired schematics, signal left to right,
+       supply at the top, with each size's reason beside the device. Repeated
+       instances are instance arrays on comma-listed labels, so each instance
+       keeps its old name. write_driver, dout_latch, row_decoder and control
+       still come from the writer.
+     - netgen found each redraw, and the flattened slice and nerve_store,
+       equal to the writer's netlists (devices, sizes and nets; run recorded
+       in the design notes). LVS of the drawn column.
+   * - D2
+     - serious
+     - The energy deck read 0 after a read of 0, so no Q moved. Reading 0x0000
+       right after 0xFFFF took 4.24 pJ at tt against the 3.19 pJ printed,
+       2.3 pJ of it in sixteen amplifier tails that conducted until CLK fell.
+     - The energy bench reads words that move every Q and every bitline in
+       both directions and prints the worst. Q_EN is a pulse and SA_EN falls
+       after it, so the tails conduct only until the decision is held (T1 to
+       T3 below).
+     - energy at tt (read_energy), and the stretch row read_energy_worst_stretch
+       (3.5 pJ, extracted column).
+   * - D3
+     - minor
+     - At ss SA_OUT crossed half supply 2 ps before Q_EN rose. With 3 sigma of
+       offset or the extracted bitline, Q_EN would open on the amplifier's
+       rest state and Q would glitch high in a read of 0 after a read of 0.
+     - Q_EN follows the slowest decision with margin at every corner.
+     - read_late at every corner on the extracted column (late_read_glitch: Q
+       under 10% of VDD with VREF moved by 3 sigma of the offset).
+   * - D4
+     - minor
+     - The leakage bench was 14,800 generated lines of initial conditions and
+       control-language blocks.
+     - A deck of ordinary length, the regular initial conditions typed into an
+       included file by a short committed script, and the storage-node check
+       in a post script with its own tests.
+     - leakage at ff, 1.32 V, 85 C (standby_leakage), tests/test_leak_nodes.py.
+   * - D5
+     - minor
+     - Nothing measured the clock's duty cycle, though every read must end
+       inside the high phase.
+     - The shortest CLK high time at 200 MHz for which the checkerboard reads
+       clean at ss and ff is measured and recorded.
+     - make duty, outside CI, recorded in the design notes.
+   * - D6
+     - minor
+     - The benches' critical cell (row 15 of bit 15) was critical by name only.
+     - In the drawn column row 15 is the cell farthest from the amplifier, and
+       bit 15 is the column farthest from the row decoder in the floorplan.
+     - read and write on the extracted column.
+   * - W1
+     - serious
+     - With the column's layout key set its nodes are flat (xcell15_q), and a
+       probe such as v(xdut.xcolumn15.xcell15.q) stops the run, because
+       signoff renames only probes that start at the extracted cell's own
+       instance. Under a layout fault only labelled nets keep their names.
+     - Probes and initial conditions are written in the extracted form, the
+       probed nets are labelled on metal in the column's top cell, and the
+       layout fault is aimed at LVS.
+     - every slice and macro deck on the extracted column; the layout fault.
+   * - W2
+     - serious
+     - Redrawing only the column's blocks would break the build, since the
+       generator built slice and nerve_store from the writer's column objects,
+       a bus port is netlisted as one comma-joined word, and the planted fault
+       patched the Python description.
+     - slice and nerve_store are redrawn with the column, block ports stay
+       separate pins, and the fault patches the amplifier's schematic.
+     - netgen comparisons; sense_inputs_swapped caught by read_sequence.
+
+Review of the pulsed read timing
+--------------------------------
+
+Before it was built, the change of D2 was given, with the specification and
+the plan, to a reviewer who had no part in it. The reviewer worked 250 MHz,
+a 40% duty cycle, a read right after a write to the same row, CLK falling
+before the pulse ends, reads of 0 and 1 after a read of 0 with 3 sigma of
+offset, and the clearing of the delay chains through the edges, and found
+the faults below. The other cases showed no fault, and the tail share of the
+read energy at tt came to about 0.85 pJ against 2.3 pJ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - serious
+     - The plan let SA_EN come before RBL crossed VREF, relying on the cell to
+       beat the restore so that the amplifier changes its mind. With the latch
+       closed at a fixed time that rescue is gone: at sf and -20 C, with a
+       weak read stack and 3 sigma of offset, SA_OUT falls at about 1.3 ns
+       while Q_EN closes at 1.19 ns, and a read of 0 returns 1.
+     - No early SA_EN. The read bench prints the SA_EN margin, VREF minus RBL
+       when SA_EN rises, and a row holds it to 3 sigma of offset plus 30 mV.
+       t_decide is set from the latest decision with the offset against the
+       read.
+     - read at every corner (sa_en_margin row); read_late (late_read_glitch).
+   * - T2
+     - minor
+     - A model with max(t_amp, t_decide) gives the right data late in the case
+       of T1, where the transistors latch a 1.
+     - The model's read follows the pulse: a decision after Q_EN closes
+       drives Q unknown.
+     - model_agreement (still to come with the model, pending).
+   * - T3
+     - minor
+     - The plan's rule that Q settles 0.35 ns before CLK falls at 250 MHz no
+       longer holds (0.07 ns at ss), though the latch is closed by then.
+     - The rule becomes that the pulse ends before CLK falls, and the datasheet
+       states the minimum CLK high time.
+     - checker_250 at every corner; make duty.
