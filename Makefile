@@ -69,13 +69,13 @@ mismatch: netlist layout
 # the shortest CLK high time at 200 MHz, at ss and ff: the read bench around
 # the edge, then the checkerboard at the shortest time that reads clean
 duty: netlist layout
-	$(SIGNOFF) sim signoff/nerve_store.toml read_duty --corner ss --at clk_high_ns=1.9,2.0,2.1,2.2 \
+	$(SIGNOFF) sim signoff/nerve_store.toml read_duty --corner ss --at clk_high_ns=1.7,1.8,1.9,2.0 \
 	  --out build/signoff/duty_read_ss
-	$(SIGNOFF) sim signoff/nerve_store.toml read_duty --corner ff --at clk_high_ns=0.8,0.9,1.0,1.1 \
+	$(SIGNOFF) sim signoff/nerve_store.toml read_duty --corner ff --at clk_high_ns=0.7,0.8,0.9,1.0 \
 	  --out build/signoff/duty_read_ff
-	$(SIGNOFF) sim signoff/nerve_store.toml checker_duty --corner ss --at clk_high_ns=2.0 \
+	$(SIGNOFF) sim signoff/nerve_store.toml checker_duty --corner ss --at clk_high_ns=1.8,1.9,2.0 \
 	  --out build/signoff/duty_ss
-	$(SIGNOFF) sim signoff/nerve_store.toml checker_duty --corner ff --at clk_high_ns=0.9 \
+	$(SIGNOFF) sim signoff/nerve_store.toml checker_duty --corner ff --at clk_high_ns=0.8,0.9 \
 	  --out build/signoff/duty_ff
 
 # read bitline coupling between two abutted columns, from Magic's capacitance extraction

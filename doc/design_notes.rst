@@ -191,6 +191,20 @@ Q_EN before the extracted decision
    0.14 ns before CLK falls at ss. Fourteen were kept. The cost is access
    time (2.40 ns at ss) and the 250 MHz stretch row at the slow corners.
 
+250 MHz at ss on the extracted column
+   With six sense and fourteen decide stages the checkerboard at 250 MHz
+   read 17 bits wrong at ss (``signoff sim signoff/nerve_store.toml
+   checker_250 --corner ss,sf,fs``, extracted column; sf and fs read clean).
+   Every wrong bit kept the Q of the read before: at a 2.0 ns high phase
+   CLK fell before Q_EN had opened on the decision, so the latch never took
+   it. The 200 MHz checkerboard with CLK high for 2.0 ns failed the same way
+   (23 bits, ``make duty``). The SA_EN margin was 385 mV at ss and 335 mV at
+   sf, far above the 60 mV row, so two sense stages were taken out: SA_EN
+   comes about 0.15 ns earlier, access at ss fell from 2.40 to 2.25 ns, the
+   margin is 205 mV at ss and 187 mV at sf, and Q_EN still opens 55 ps after
+   the latest decision at ff (read and read_late at every corner). The
+   250 MHz checkerboard then read clean at ss.
+
 Pulsed read timing
 ------------------
 
@@ -204,8 +218,9 @@ falling during the pulse still ends Q_EN first and SA_EN after it. The
 RD_PH driver is larger (OAI NMOS 4.0 um, PMOS 10.5 um). The review of this
 change is in the design review (T1 to T3).
 
-The sense count went from 8 to 6 because the SA_EN margin is 700 mV or
-more at every corner. The decide count is set at ff, where the chain is
+The sense count went from 8 to 6 because the SA_EN margin was 700 mV or
+more at every corner on the schematic, and later to 4 on the extracted
+column (see the failure "250 MHz at ss on the extracted column"). The decide count is set at ff, where the chain is
 fastest against the decision. The pulse count is set by the latch at ff.
 Figures of the slice at each corner with eight decide stages, schematic with
 the first cut's wire loads (``signoff sim`` of read and read_late on a
@@ -370,6 +385,67 @@ passives the nominal offset is -1.6 mV and the decision 0.392 ns; with ff MOS
 and the slow passives -5.3 mV and 0.196 ns. Every block works at these
 crossings.
 
+The slice benches were run at the same crossings after the pulsed read
+timing and the extracted column had landed (commit 9849d61, 24 December
+2026, with six sense stages before the change of the failure "250 MHz at ss
+on the extracted column"): ``signoff sim signoff/extra/crossings.toml control_char read write
+--corner ss_cold,ff_hot_low --samples 0`` and ``signoff sim
+signoff/extra/crossings.toml read --corner ss_passives_fast,ff_passives_slow
+--samples 0``. read and write simulate the slice with the extracted column,
+control_char the schematic of control and row_decoder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.08 V, -20 C
+     - ff, 1.08 V, 85 C
+     - ss MOS, fast passives
+     - ff MOS, slow passives
+   * - Read access (ns)
+     - 2.414
+     - 1.428
+     - 2.371
+     - 1.022
+   * - Bits read wrong (read_sequence)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - SA_EN margin (mV)
+     - 403
+     - 401
+     - 404
+     - 528
+   * - Q_EN ends before CLK falls (ns)
+     - 0.112
+     - 1.112
+     - 0.153
+     - 1.513
+   * - Write, WWL to flip (ns)
+     - 0.323
+     - 0.183
+     - not run
+     - not run
+   * - CLK to RD_PH (ns)
+     - 0.140
+     - 0.100
+     - not run
+     - not run
+   * - Control, decoder and clock energy per read (pJ)
+     - 1.10
+     - 1.10
+     - not run
+     - not run
+
+The read at slow and cold is the slowest of all runs so far (2.414 ns
+against the 3.5 ns limit), and its pulse ends 0.112 ns before CLK falls at
+the 50% duty cycle. Every block works at these crossings.
+The stretch row read_access_typical (2.0 ns) is printed as missed at
+ss_cold and ss_passives_fast only because the crossings configuration
+evaluates every row at its own corners; the specification holds that row at
+tt.
+
 Mismatch beyond the locked rows
 -------------------------------
 
@@ -406,6 +482,141 @@ A positive offset moves the trip point toward VDD, so it eats into the read-1
 margin of 200 mV and not the read of 0. The read bench under mismatch
 therefore also runs at fs (below). The seeds of this run differ from those of
 the locked row, which gives 9.98 mV at ss in CI.
+
+The read bench under mismatch, ``signoff sim signoff/extra/mismatch.toml
+read --out build/signoff/mismatch_read`` (the read half of ``make mismatch``),
+run on 24 December 2026 at commit 9849d61, with six sense stages before the
+change of the failure "250 MHz at ss on the extracted column", reads the slice with the extracted
+column, ten mismatch samples at each of sf, ss and fs, with the seeds that
+signoff gives each sample. It also printed the nominal read at every corner.
+No bit was read wrong in any of the 30 samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bits wrong
+     - Access, worst (ns)
+     - SA_EN margin, least (mV)
+     - Q_EN ends before CLK falls, least (ns)
+   * - sf
+     - 0
+     - 1.841
+     - 294
+     - 0.699
+   * - ss
+     - 0
+     - 2.419
+     - 343
+     - 0.117
+   * - fs
+     - 0
+     - 1.928
+     - 466
+     - 0.609
+
+The same run's nominal reads gave access tt 1.463, ss 2.397, ff 1.013, sf
+1.816 and fs 1.909 ns, and SA_EN margins of 501, 385, 548, 335 and 509 mV.
+The tightest figure is at ss, where the output pulse ends 0.117 ns before CLK
+falls in the worst sample.
+
+After the sense count went from six to four, ``signoff sim
+signoff/extra/mismatch.toml read --corner sf,ss,fs --out
+build/signoff/mismatch_read`` was run again on 24 December 2026 on the
+change that brought it (extracted column). 28 of the 30 samples ran and
+read no bit wrong. Two samples at sf (3 and 6) gave no figure: the
+operating point of the whole slice did not converge at -20 C (gmin and
+source stepping both failed, ngspice "Transient op failed, timestep too
+small, trouble with node vref"), so those two reads were not simulated.
+Raising srcsteps and gminsteps to 200 on sample 3 did not help. This stays a
+listed miss of the outside-CI run; the read at sf under mismatch is not
+measured for those two samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples run
+     - Bits wrong
+     - Access, worst (ns)
+     - SA_EN margin, least (mV)
+     - Q_EN ends before CLK falls, least (ns)
+   * - sf
+     - 8 of 10
+     - 0
+     - 1.742
+     - 178
+     - 0.805
+   * - ss
+     - 10 of 10
+     - 0
+     - 2.279
+     - 152
+     - 0.269
+   * - fs
+     - 10 of 10
+     - 0
+     - 1.816
+     - 257
+     - 0.724
+
+Shortest CLK high time
+----------------------
+
+``make duty`` (24 December 2026, with four sense stages, extracted column)
+runs the read bench (``bench/read_duty.sp``) and then the checkerboard and
+its inverse (``bench/checker_duty.sp``) at 200 MHz with the CLK high time
+shortened in 0.1 ns steps, the time taken at half supply of the clock
+source:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK high (ns)
+     - Read bench, bits wrong
+     - Checkerboard, bits wrong
+   * - ss
+     - 1.7
+     - 31
+     - not run
+   * - ss
+     - 1.8
+     - 31
+     - 31
+   * - ss
+     - 1.9
+     - 0
+     - 0
+   * - ss
+     - 2.0
+     - 0
+     - 0
+   * - ff
+     - 0.7
+     - 32
+     - not run
+   * - ff
+     - 0.8
+     - 0
+     - 31
+   * - ff
+     - 0.9
+     - 0
+     - 0
+   * - ff
+     - 1.0
+     - 0
+     - not run
+
+The checkerboard reads clean with CLK high for 1.9 ns at ss and 0.9 ns at
+ff, and fails 0.1 ns below each: these are the shortest high times at
+200 MHz, to a step of 0.1 ns. At ff the read bench still reads at 0.8 ns
+where the checkerboard does not, so the checkerboard, whose reads move every
+Q, sets the figure. Below it, CLK falls before Q_EN opens on the decision
+and Q keeps the value of the read before. With six sense stages the same
+runs gave 2.0 ns at ss as the shortest clean read bench and 23 wrong bits in
+the checkerboard at 2.0 ns.
 
 Neighbour coupling
 ------------------

@@ -69,16 +69,19 @@ Findings before design
        neighbours by about 60 mV.
      - Each RBL runs between its own WBL and WBLB in the drawn column, and a
        two-column extraction gives the slice its neighbour coupling.
-     - checker at ff and sf with the extracted coupling (still to come with the
-       drawn column, pending).
+     - make coupling, outside CI: two abutted drawn columns extracted, 0.054 fF
+       between neighbouring RBLs, 0.31% of the bitline's wiring (design
+       notes). Under 2%, so the slice holds no coupling capacitor; checker at
+       every corner on the extracted column.
    * - R7
      - minor
      - At 250 MHz the read chain left about 50 ps before CLK fell, and a duty
        cycle under 45% broke the read at 200 MHz.
      - The read chain is budgeted at 1.65 ns at ss, and the datasheet states the
        minimum CLK high time.
-     - checker_250 at ss (existing, stretch). checker at 45% duty, run outside CI
-       (still to come).
+     - checker_250 at ss (existing, stretch). make duty, outside CI: the
+       shortest CLK high time at 200 MHz at ss and ff on the extracted column
+       (design notes).
    * - R8
      - minor
      - After a write, CLKB opened the address and data latches while WWL was
@@ -174,7 +177,7 @@ then planned against the sign-off tool's rules gave W1 and W2.
        offset or the extracted bitline, Q_EN would open on the amplifier's
        rest state and Q would glitch high in a read of 0 after a read of 0.
      - Q_EN follows the slowest decision with margin at every corner.
-     - read_late at every corner on the extracted column (late_read_glitch: Q
+     - read_late at every corner on the extracted column (late_decision: Q
        under 10% of VDD with VREF moved by 3 sigma of the offset).
    * - D4
      - minor
@@ -248,7 +251,7 @@ read energy at tt came to about 0.85 pJ against 2.3 pJ.
        when SA_EN rises, and a row holds it to 3 sigma of offset plus 30 mV.
        t_decide is set from the latest decision with the offset against the
        read.
-     - read at every corner (sa_en_margin row); read_late (late_read_glitch).
+     - read at every corner (sense_enable_margin); read_late (late_decision).
    * - T2
      - minor
      - A model with max(t_amp, t_decide) gives the right data late in the case

@@ -9,8 +9,11 @@ from row_decoder import RESTING_LOW_L, inverter, nand, nmos, nor, oai21, pmos
 # The decide and pulse counts are set at ff, where the chain gains most on the
 # amplifier's decision and the latch pulse is shortest. The decide count is
 # taken on the extracted column, whose decision is about 1.7 times the
-# schematic's, and opens Q_EN 59 ps after the latest decision at ff.
-SENSE_STAGES = 6
+# schematic's, and opens Q_EN 55 ps after the latest decision at ff.
+# The sense count is set at sf and ss, where the bitline develops slowest: four
+# stages leave 187 mV of SA_EN margin at sf (extracted column) and bring the
+# read at ss inside the 2.0 ns high phase of 250 MHz.
+SENSE_STAGES = 4
 DECIDE_STAGES = 14
 PULSE_STAGES = 5
 LATE_STAGES = 2
