@@ -7,6 +7,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gds_read import CheckError, load_top  # noqa: E402
+
 # Layers from the kit's layer map (libs.tech/klayout/tech/sg13g2.lyp)
 ACTIV = ("Activ", 1, 0)
 NSD_BLOCK = ("nSD.block", 7, 21)
@@ -20,34 +23,6 @@ MAX_DISTANCE_UM = 20.0
 # The inscribed polygon of this many corners stands in for the circle, so a
 # reach comes out at most 1 nm short at 20 um.
 CIRCLE_POINTS = 512
-
-
-class CheckError(Exception):
-    pass
-
-
-def load_top(path, top_name=None):
-    """Return (layout, top cell) of a GDS file"""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot read the layout: {error}") from None
-    if top_name:
-        cell = layout.cell(top_name)
-        if cell is None:
-            raise CheckError(f"{path}: no cell named {top_name}")
-        return layout, cell
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError(f"{path}: no top cell")
-    if len(tops) > 1:
-        names = ", ".join(cell.name for cell in tops)
-        raise CheckError(f"{path}: {len(tops)} top cells ({names}), name one with --top")
-    return layout, tops[0]
 
 
 def shapes(layout, cell, layer):

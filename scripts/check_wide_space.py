@@ -6,6 +6,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gds_read import CheckError, load_top  # noqa: E402
+
 # Layers from the kit's layer map (libs.tech/klayout/tech/sg13g2.lyp)
 LAYERS = {
     "Metal1": (8, 0),
@@ -25,34 +28,6 @@ RULES = {
 }
 for level in range(2, 6):
     RULES[f"Metal{level}"] = [(f"M{level}.e", 0.39, 1.0, 0.24), (f"M{level}.f", 10.0, 10.0, 0.6)]
-
-
-class CheckError(Exception):
-    pass
-
-
-def load_top(path, top_name=None):
-    """Return (layout, top cell) of a GDS file"""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot read the layout: {error}") from None
-    if top_name:
-        cell = layout.cell(top_name)
-        if cell is None:
-            raise CheckError(f"{path}: no cell named {top_name}")
-        return layout, cell
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError(f"{path}: no top cell")
-    if len(tops) > 1:
-        names = ", ".join(cell.name for cell in tops)
-        raise CheckError(f"{path}: {len(tops)} top cells ({names}), name one with --top")
-    return layout, tops[0]
 
 
 def shapes(layout, cell, name):
