@@ -135,7 +135,9 @@ Findings of the first design review
 
 The landed macro was read as a designer would read it, and its benches were
 run again. A further reading of the specification, the plan and the work
-then planned against the sign-off tool's rules gave W1 and W2.
+then planned against the sign-off tool's rules gave W1 and W2. The benches
+named below ran on the extracted column in the CI run of commit 2ebb523
+(24 December 2026), and every row that they feed was met there.
 
 .. list-table::
    :header-rows: 1

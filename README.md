@@ -35,36 +35,54 @@ next.
 
 ## Results
 
-Every figure below comes from one run of `signoff run
-signoff/nerve_store.toml`, made by `.ci/run` on a clean clone on 24 December
-2026: a transistor-level simulation of the schematics with the kit's
-estimated wire loads, since no layout is drawn yet. The bench
-column names the testbench in `bench/`, and "worst" is over the corners that
-the row lists. Corners are those of the specification's limits file: tt
-(1.2 V, 27 C), ss (1.08 V, 85 C), ff (1.32 V, 85 C), sf and fs (1.08 V, -20 C).
+Every figure below comes from one run of `.ci/run` on a clean clone of
+commit 2ebb523 on 24 December 2026, which ran `signoff run
+signoff/column.toml` and `signoff run signoff/nerve_store.toml`. The slice
+and macro benches simulate the drawn column as extracted by Magic
+(capacitance only) in the critical column, with every other block and the
+fifteen other columns from their schematics; signoff prints these figures
+"on the schematic" because those blocks have no layout. "Extracted column"
+in the source column means this. The bench column names the testbench in
+`bench/`, and "worst" is over the corners that the row lists. Corners are
+those of the specification's limits file: tt (1.2 V, 27 C), ss (1.08 V,
+85 C), ff (1.32 V, 85 C), sf and fs (1.08 V, -20 C).
 
 | Row | Limit | Result | Bench and corners | Source |
 |---|---|---|---|---|
-| Checkerboard and inverse, 200 MHz | 0 bit errors | 0 at tt, ss, ff, sf and fs | checker, slice | schematic |
-| Checkerboard and inverse, 250 MHz (stretch) | 0 bit errors | 0 at tt, ss, ff, sf and fs | checker_250, slice | schematic |
-| Read access, CLK to Q at 90% of swing | 3.5 ns or less, extracted column | 1.80 ns worst (ss); 1.12 tt, 0.81 ff, 1.39 sf, 1.43 fs | read, slice | schematic |
-| Read access at tt (stretch) | 2.0 ns or less, extracted column | 1.12 ns | read, slice, tt | schematic |
-| Write time, WWL to cell flip | 2.0 ns or less, extracted column | 0.18 ns worst (ss); 0.11 tt, 0.08 ff, 0.15 sf, 0.13 fs | write, slice | schematic |
-| Hold SNM, mean minus 3 sigma, 1.08 V | 100 mV or more | 373 mV worst (ff), 30 mismatch samples a corner | snm, bitcell | schematic |
-| PFOS input offset sigma, ss, 1.08 V | 15 mV or less | 9.98 mV over 30 mismatch samples | offset, pfos_sense_amp | schematic |
-| Standby leakage per bit, ff, 1.32 V, 85 C | 12 nA or less | 4.74 nA (all 0 worst; all 1 3.88, checkerboard 4.52) | leakage, nerve_store | schematic |
-| Energy per 16-bit read of 0, tt | 5 pJ or less | 3.19 pJ | energy, slice | schematic |
-| Four distinct words on the top level, 200 MHz (the project's own row) | 0 bit errors | 0 at tt | words, nerve_store | schematic |
-| Write 1, read, write 0, read, write 1, read on the critical row (the project's own row) | 0 bit errors | 0 at tt, ss, ff, sf and fs | read, slice | schematic |
+| Checkerboard and inverse, 200 MHz | 0 bit errors | 0 at tt, ss, ff, sf and fs | checker, slice | extracted column |
+| Checkerboard and inverse, 250 MHz (stretch) | 0 bit errors | 0 at tt, ss, ff, sf and fs | checker_250, slice | extracted column |
+| Read access, CLK to Q at 90% of swing | 3.5 ns or less, extracted column | 2.25 ns worst (ss); 1.37 tt, 0.95 ff, 1.71 sf, 1.79 fs | read, slice | extracted column |
+| Read access at tt (stretch) | 2.0 ns or less, extracted column | 1.37 ns | read, slice, tt | extracted column |
+| Write time, WWL to cell flip | 2.0 ns or less, extracted column | 0.32 ns worst (ss); 0.19 tt, 0.12 ff, 0.26 sf, 0.23 fs | write, slice | extracted column |
+| Hold SNM, mean minus 3 sigma, 1.08 V | 100 mV or more | 371 mV worst (ff), 30 mismatch samples a corner | snm, bitcell | schematic |
+| PFOS input offset sigma, ss, 1.08 V | 15 mV or less | 10.6 mV over 30 mismatch samples | offset, pfos_sense_amp | schematic |
+| Standby leakage per bit, ff, 1.32 V, 85 C | 12 nA or less | 4.79 nA, worst of all 0, all 1 and checkerboard | leakage, nerve_store | extracted column |
+| Energy per 16-bit read, tt | 5 pJ or less | 2.94 pJ, worst of four data cases (a read of 0 after a read of 1) | energy, slice | extracted column |
+| Read energy for the worst data, tt (the project's stretch row) | 3.5 pJ or less | 2.94 pJ | energy, slice | extracted column |
+| Four distinct words on the top level, 200 MHz (the project's own row) | 0 bit errors | 0 at tt | words, nerve_store | extracted column |
+| Write 1, read, write 0, read, write 1, read on the critical row (the project's own row) | 0 bit errors | 0 at tt, ss, ff, sf and fs | read, slice | extracted column |
+| SA_EN margin, VREF minus RBL when SA_EN rises (the project's own row) | 60 mV or more | 187 mV worst (sf); 309 tt, 205 ss, 372 ff, 318 fs | read, slice | extracted column |
+| Q in a read of 0 after a read of 0, VREF moved by 3 sigma of offset (the project's own row) | 10% of VDD or less | 0.09% worst (ff) | read_late, slice | extracted column |
+| Column read, RWL at 50% to SA_OUT at 50%, read of 0 (the project's own row) | 1.2 ns or less | 1.18 ns worst (ss); 0.93 tt, 0.86 ff, 1.03 sf, 0.99 fs | column_read, column | extracted column |
+| Column DRC, LVS and extraction | zero errors, a match | 0 errors, LVS match | signoff/column.toml | layout |
 | Model read access against the extracted column | 15% or less | not built yet | model | model |
 | March C- controller rows (bench, reset, routing, slack) | as the limits file | not built yet | bist, bist_flow | model |
 
-The read and write rows are the specification's figures for the extracted
-column. No column is drawn yet, so they are met on the schematic only, and
-the extracted figures are still to come.
+Both planted faults were caught in the same run: the swapped amplifier
+inputs (`tests/faults/sense_inputs_swapped.patch`) by read_sequence, and the
+Via1 of the read bitline contact left out of the bit cell
+(`tests/faults/rbl_via_missing.patch`) by LVS of the column. The drawn column is 4.10 um by 83.64 um (342.92 um2,
+`layout/column.py`), and the project's LU.b and wide-metal checks find no
+violation in it.
 
-Rows that are not met yet, and parts not built yet, are listed in
-`signoff/pending`, which `make test` prints.
+Figures of runs kept outside CI (crossings of the ranges, mismatch beyond the
+locked rows, the shortest CLK high time, neighbour coupling) are in
+`doc/design_notes.rst`, each with its command and commit.
+
+The verdicts of that run were SIGNOFF PASS for the column and SIGNOFF OPEN
+for nerve_store, whose open items are only the model and March C- rows that
+are not built yet. Rows that are not met yet, and parts not built yet, are
+listed in `signoff/pending`, which `make test` prints.
 
 ## Using it
 
