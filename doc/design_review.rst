@@ -200,7 +200,9 @@ named below ran on the extracted column in the CI run of commit 2ebb523
      - minor
      - The benches' critical cell (row 15 of bit 15) was critical by name only.
      - In the drawn column row 15 is the cell farthest from the amplifier, and
-       bit 15 is the column farthest from the row decoder in the floorplan.
+       bit 15 is the column farthest from the row decoder in the floorplan
+       that the slice and nerve_store schematics set out (the macro itself
+       is not drawn, and the wordline wiring is lumped).
      - read and write on the extracted column.
    * - W1
      - serious
