@@ -136,7 +136,7 @@ Findings of the first design review
 The landed macro was read as a designer would read it, and its benches were
 run again. A further reading of the specification, the plan and the work
 then planned against the sign-off tool's rules gave W1 and W2. The benches
-named below ran on the extracted column in the CI run of commit 2ebb523
+named below ran on the extracted column in the CI run of commit 1097a89
 (24 December 2026), and every row that they feed was met there.
 
 .. list-table::

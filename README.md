@@ -35,8 +35,10 @@ next.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of
-commit 2ebb523 on 24 December 2026, which ran `signoff run
+Every figure below comes from the run of `.ci/run` on a clean clone of
+commit 1097a89 on 24 December 2026 (27 minutes on 8 cores; an earlier run on
+2ebb523, whose circuits and benches are the same, gave the same figures),
+which ran `signoff run
 signoff/column.toml` and `signoff run signoff/nerve_store.toml`. The slice
 and macro benches simulate the drawn column as extracted by Magic
 (capacitance only) in the critical column, with every other block and the
