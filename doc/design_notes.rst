@@ -209,8 +209,8 @@ Pulsed read timing
 ------------------
 
 The output latches now open on a pulse. One leading-edge chain from RD_PH,
-which starts at its own complement inverter RD_C, gives RD_D (SA_EN) after 6
-stages, QS (Q_EN opens) 14 stages later, QE (Q_EN closes) 5 stages after
+which starts at its own complement inverter RD_C, gives RD_D (SA_EN) after 4
+stages (6 when the timing was first built), QS (Q_EN opens) 14 stages later, QE (Q_EN closes) 5 stages after
 that and QE_LATE 2 more. Q_EN is the NAND3 of QS, the complement of QE and
 CLK, and SA_EN the OAI211 of Q_EN, CLK, RD_D and the complement of QE_LATE,
 so the amplifier tails conduct from SA_EN to just after the pulse, and CLK
@@ -222,7 +222,7 @@ The sense count went from 8 to 6 because the SA_EN margin was 700 mV or
 more at every corner on the schematic, and later to 4 on the extracted
 column (see the failure "250 MHz at ss on the extracted column"). The decide count is set at ff, where the chain is
 fastest against the decision. The pulse count is set by the latch at ff.
-Figures of the slice at each corner with eight decide stages, schematic with
+Figures of the slice at each corner with six sense and eight decide stages, schematic with
 the first cut's wire loads (``signoff sim`` of read and read_late on a
 private copy of the configuration, run while the column was being drawn).
 The extracted column then needed fourteen decide stages (see the failures
@@ -285,7 +285,8 @@ Block budgets
 -------------
 
 Four of the plan's block budgets were missed by the first cut. After the
-timing change (schematic, ``bench/sense_char.sp`` and ``bench/control_char.sp``):
+timing change (schematic, ``bench/sense_char.sp`` and ``bench/control_char.sp``,
+with six sense stages; four are used now):
 
 .. list-table::
    :header-rows: 1

@@ -59,7 +59,7 @@ those of the specification's limits file: tt (1.2 V, 27 C), ss (1.08 V,
 | Hold SNM, mean minus 3 sigma, 1.08 V | 100 mV or more | 371 mV worst (ff), 30 mismatch samples a corner | snm, bitcell | schematic |
 | PFOS input offset sigma, ss, 1.08 V | 15 mV or less | 10.6 mV over 30 mismatch samples | offset, pfos_sense_amp | schematic |
 | Standby leakage per bit, ff, 1.32 V, 85 C | 12 nA or less | 4.79 nA, worst of all 0, all 1 and checkerboard | leakage, nerve_store | extracted column |
-| Energy per 16-bit read, tt | 5 pJ or less | 2.94 pJ, worst of four data cases (a read of 0 after a read of 1) | energy, slice | extracted column |
+| Energy per 16-bit read, tt | 5 pJ or less | 2.94 pJ, worst of four data cases (a read of 0 after a read of 0; 2.94 pJ also after a read of 1, 2.86 pJ for a 1 after a 0, 2.44 pJ for a 1 after a 1) | energy, slice | extracted column |
 | Read energy for the worst data, tt (the project's stretch row) | 3.5 pJ or less | 2.94 pJ | energy, slice | extracted column |
 | Four distinct words on the top level, 200 MHz (the project's own row) | 0 bit errors | 0 at tt | words, nerve_store | extracted column |
 | Write 1, read, write 0, read, write 1, read on the critical row (the project's own row) | 0 bit errors | 0 at tt, ss, ff, sf and fs | read, slice | extracted column |
