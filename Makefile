@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: checker schematics netlist layout rules benches unit generated signoff pending test \
-	crossings mismatch duty coupling clean
+	crossings mismatch duty clk-low setup-hold vref plots coupling clean
 
 # checkerboard at the typical corner
 checker: netlist
@@ -77,6 +77,34 @@ duty: netlist layout
 	  --out build/signoff/duty_ss
 	$(SIGNOFF) sim signoff/nerve_store.toml checker_duty --corner ff --at clk_high_ns=0.8,0.9 \
 	  --out build/signoff/duty_ff
+
+# the shortest CLK low time at 200 MHz, at ss and ff: the read bench with a
+# long high phase, so that precharge and the input latches have the rest
+clk-low: netlist layout
+	$(SIGNOFF) sim signoff/nerve_store.toml read_duty --corner ss,ff --at clk_high_ns=3.5,3.8,4.0,4.3 \
+	  --out build/signoff/clk_low
+
+# setup and hold of A, D, WE and CS at ss and ff: each input moved toward
+# the rising edge until a write or read goes wrong
+setup-hold: netlist layout
+	$(SIGNOFF) sim signoff/nerve_store.toml setup --corner ss,ff --at skew_ns=0.4,0.2,0.15,0.1,0.05,0.0 \
+	  --out build/signoff/setup
+	$(SIGNOFF) sim signoff/nerve_store.toml hold --corner ss,ff --at skew_ns=-0.1,0.0,0.03,0.06,0.1,0.15,0.2 \
+	  --out build/signoff/hold
+
+# the VREF range that the reads stand at ss and ff, VREF moved from VDD - 0.2 V
+vref: netlist layout
+	$(SIGNOFF) sim signoff/nerve_store.toml read_vref --corner ss,ff \
+	  --at vref_shift_v=-0.25,-0.2,-0.15,-0.1,0.1,0.15,0.18,0.2 --out build/signoff/vref
+
+# the datasheet's plots: the extracted read at tt, butterflies at ff and
+# offsets at ss under mismatch; the column layout comes with make layout
+plots: netlist layout
+	$(SIGNOFF) sim signoff/nerve_store.toml read_waves --corner tt --out build/signoff/plots_read
+	$(SIGNOFF) sim signoff/nerve_store.toml snm --corner ff --at vdd=1.08 --samples 30 \
+	  --out build/signoff/plots_snm
+	$(SIGNOFF) sim signoff/nerve_store.toml offset --corner ss --samples 30 --out build/signoff/plots_offset
+	$(PYTHON) scripts/plots.py
 
 # read bitline coupling between two abutted columns, from Magic's capacitance extraction
 PAIR_EXTRACTION = crashbackups stop; drc off; gds read ../gds/column_pair.gds; load column_pair; \

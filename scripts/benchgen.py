@@ -96,24 +96,25 @@ def word_cycles():
     return cycles
 
 
+def input_level(cycle, name):
+    if name == "CS":
+        return cycle.select
+    if name == "WE":
+        return cycle.write
+    if name.startswith("A"):
+        return (cycle.address >> int(name[1:])) & 1
+    return (cycle.data >> int(name[1:])) & 1
+
+
 def input_waves(cycles, period_ns):
     """PWL points of every macro input, in volts as a share of VDD"""
-    def level(cycle, name):
-        if name == "CS":
-            return cycle.select
-        if name == "WE":
-            return cycle.write
-        if name.startswith("A"):
-            return (cycle.address >> int(name[1:])) & 1
-        return (cycle.data >> int(name[1:])) & 1
-
     names = (["CS", "WE"] + [f"A{bit}" for bit in range(ADDRESS_BITS)]
              + [f"D{bit}" for bit in range(BITS)])
     waves = {}
     for name in names:
-        points = [(0.0, level(cycles[0], name))]
+        points = [(0.0, input_level(cycles[0], name))]
         for index in range(1, len(cycles)):
-            old, new = level(cycles[index - 1], name), level(cycles[index], name)
+            old, new = input_level(cycles[index - 1], name), input_level(cycles[index], name)
             if old != new:
                 start = edge_ns(index - 1, period_ns) + INPUT_DELAY_NS
                 points += [(start, old), (start + EDGE_NS, new)]
@@ -125,10 +126,20 @@ def pwl(points):
     return " ".join(f"{time:.3f}n {{{value}*vdd}}" for time, value in points)
 
 
+def vref_line(shift):
+    """VREF source at VDD - 0.2 V, moved by a number of volts or a parameter"""
+    if isinstance(shift, str):
+        return f"vref_source vref_source 0 {{vdd-0.2+{shift}}}"
+    if shift:
+        return f"vref_source vref_source 0 {{vdd-0.2{shift:+.3f}}}"
+    return "vref_source vref_source 0 {vdd-0.2}"
+
+
 def harness(title, cycles, period_ns, saves, top="slice", vref_shift_v=0.0, high=None):
     """Deck text up to the .control block
 
-    vref_shift_v moves the reference from VDD - 0.2 V, and high, a parameter
+    vref_shift_v (volts or a parameter name) moves the reference from
+    VDD - 0.2 V, and high, a parameter
     name, sets the CLK high time in ns in place of half the period.
     """
     macro_ports = (["clk", "cs", "we"] + [f"a{bit}" for bit in range(ADDRESS_BITS)]
@@ -144,8 +155,7 @@ def harness(title, cycles, period_ns, saves, top="slice", vref_shift_v=0.0, high
              "vbench vbench 0 {vdd}",
              "",
              "* reference through 1 kOhm, decoupled by a MIM capacitor",
-             f"vref_source vref_source 0 {{vdd-0.2{vref_shift_v:+.3f}}}"
-             if vref_shift_v else "vref_source vref_source 0 {vdd-0.2}",
+             vref_line(vref_shift_v),
              "xr_vref vref_source vref 0 rppd w=0.5u l=1.7u",
              "xc_vref vref 0 cap_cmim w=30u l=30u",
              "",
@@ -205,16 +215,28 @@ def access_cycles(kind):
     return cycles
 
 
-def read_deck(period_ns=5.0, high=None):
+# Waves of the read in the datasheet's plot
+READ_WAVES = ["v(clk)", f"v(xdut.rwl{CRITICAL_ROW})", f"v(xdut.xcolumn{CRITICAL_BIT}.rbl)",
+              "v(vref)", "v(xdut.sa_en)", f"v(xdut.sa_out{CRITICAL_BIT})", "v(xdut.q_en)",
+              f"v(q{CRITICAL_BIT})"]
+
+
+def read_deck(period_ns=5.0, high=None, vref_shift=0.0, waves=False):
     cycles = access_cycles("read")
     cell = f"xdut.xcolumn{CRITICAL_BIT}"
     q_waves = ["v(vdd)"] + [f"v(q{bit})" for bit in range(BITS)]
     saves = q_waves + ["v(clk)", "v(vref)", "v(xdut.sa_en)", "v(xdut.q_en)", f"v({cell}.rbl)"]
+    if waves:
+        saves += [wave for wave in READ_WAVES if wave not in saves]
     if high:
         title = "read of the critical cell with a set CLK high time"
+    elif waves:
+        title = "read of the critical cell with its inner waves written"
+    elif vref_shift:
+        title = "read of the critical cell with VREF moved"
     else:
         title = "read access of the critical cell"
-    lines = harness(title, cycles, period_ns, saves, high=high)
+    lines = harness(title, cycles, period_ns, saves, vref_shift_v=vref_shift, high=high)
     fall, rise = 4, 6
     q = f"v(q{CRITICAL_BIT})"
     read_zero = f"from={edge_ns(fall, period_ns)}n to={edge_ns(fall + 1, period_ns)}n"
@@ -222,6 +244,7 @@ def read_deck(period_ns=5.0, high=None):
               "set num_threads=1",
               f"tran 100p {stop_ns(cycles, period_ns):.3f}n",
               "wrdata read_q.txt " + " ".join(q_waves),
+              *(["wrdata read_waves.txt " + " ".join(READ_WAVES)] if waves else []),
               "meas tran supply find v(vdd) at=1n",
               "* clock at the macro's pin, then Q at 90% of its swing",
               "let q_fall = 0",
@@ -410,6 +433,128 @@ def energy_deck(period_ns=5.0):
     return "\n".join(lines)
 
 
+# Setup and hold: each test moves one input group at SKEW_PARAMETER from the
+# rising edge, the rest at the usual 0.5 ns after the edge. Rows 15 and 14
+# differ in A0 only.
+SKEW_PARAMETER = "skew_ns"
+AWAY_ROW = CRITICAL_ROW - 1
+GROUP_PINS = {"A": "a0", "D": f"d{CRITICAL_BIT}", "WE": "we", "CS": "cs"}
+
+
+def group_of(name):
+    return "A" if name.startswith("A") else "D" if name.startswith("D") else name
+
+
+def setup_hold_cycles(kind):
+    """Cycles, the input moves to be timed by the skew, and the checks
+
+    A move (index, group) is the change of that group into cycle index. A check
+    (index, node, level) is judged just before the edge after cycle index.
+    """
+    ones, zeros = (1 << BITS) - 1, 0
+    row, away = CRITICAL_ROW, AWAY_ROW
+    cell = f"xdut.xcolumn{CRITICAL_BIT}.xcell"
+    q = f"q{CRITICAL_BIT}"
+    if kind == "setup":
+        sequence = [(1, 1, row, zeros), (1, 1, away, zeros),
+                    (1, 1, row, ones), (1, 0, away, ones), (1, 0, row, ones),
+                    (1, 1, row, zeros), (1, 0, row, zeros), (1, 1, row, ones),
+                    (0, 0, row, ones), (1, 1, row, zeros)]
+        # the change into each tested cycle lands skew_ns before its edge
+        moves = {(3, "A"): "setup", (5, "A"): "setup", (6, "D"): "setup",
+                 (8, "WE"): "setup", (10, "CS"): "setup"}
+        checks = {"A": [(3, f"{cell}{row}_q", 1), (3, f"{cell}{away}_q", 0), (5, q, 1)],
+                  "D": [(6, f"{cell}{row}_q", 0)],
+                  "WE": [(8, f"{cell}{row}_q", 1)],
+                  "CS": [(10, f"{cell}{row}_q", 0)]}
+    elif kind == "hold":
+        sequence = [(1, 1, row, zeros), (1, 1, away, zeros),
+                    (1, 1, row, ones), (1, 0, away, ones), (1, 0, row, ones),
+                    (1, 0, away, ones), (1, 1, row, zeros), (1, 1, row, ones),
+                    (1, 0, row, ones), (1, 1, row, zeros)]
+        # the change out of each tested cycle lands skew_ns after its edge
+        moves = {(4, "A"): "hold", (6, "A"): "hold", (8, "D"): "hold",
+                 (9, "WE"): "hold", (11, "CS"): "hold"}
+        checks = {"A": [(3, f"{cell}{row}_q", 1), (3, f"{cell}{away}_q", 0), (5, q, 1)],
+                  "D": [(7, f"{cell}{row}_q", 0)],
+                  "WE": [(8, f"{cell}{row}_q", 1)],
+                  "CS": [(10, f"{cell}{row}_q", 0)]}
+    else:
+        raise ValueError(kind)
+    cycles = [idle()] + [Cycle(*step) for step in sequence]
+    cycles.append(idle(cycles[-1]))
+    return cycles, moves, checks
+
+
+def move_time(index, group, moves, period_ns):
+    """Time of the change into cycle index, as a PWL time"""
+    kind = moves.get((index, group))
+    if kind == "setup":
+        return f"{{({edge_ns(index, period_ns):.3f}-{SKEW_PARAMETER})*1n}}", \
+               f"{{({edge_ns(index, period_ns) + EDGE_NS:.3f}-{SKEW_PARAMETER})*1n}}"
+    if kind == "hold":
+        return f"{{({edge_ns(index - 1, period_ns):.3f}+{SKEW_PARAMETER})*1n}}", \
+               f"{{({edge_ns(index - 1, period_ns) + EDGE_NS:.3f}+{SKEW_PARAMETER})*1n}}"
+    start = edge_ns(index - 1, period_ns) + INPUT_DELAY_NS
+    return f"{start:.3f}n", f"{start + EDGE_NS:.3f}n"
+
+
+def setup_hold_deck(kind, period_ns=5.0):
+    cycles, moves, checks = setup_hold_cycles(kind)
+    nodes = sorted({node for group_checks in checks.values() for _, node, _ in group_checks})
+    saves = (["v(vdd)", "v(clk)"] + [f"v({pin})" for pin in GROUP_PINS.values()]
+             + [f"v({node})" for node in nodes])
+    lines = harness(f"{kind} of A, D, WE and CS to the rising edge", cycles, period_ns, saves)
+
+    # retime the tested moves
+    waves = input_waves(cycles, period_ns)
+    for name in waves:
+        points = [f"0.000n {{{input_level(cycles[0], name)}*vdd}}"]
+        for index in range(1, len(cycles)):
+            old, new = input_level(cycles[index - 1], name), input_level(cycles[index], name)
+            if old != new:
+                start, end = move_time(index, group_of(name), moves, period_ns)
+                points += [f"{start} {{{old}*vdd}}", f"{end} {{{new}*vdd}}"]
+        node = name.lower()
+        source = f"v{node} {node}_source 0 pwl("
+        lines = [f"{source}{' '.join(points)})" if line.startswith(source) else line
+                 for line in lines]
+
+    lines += [".control",
+              "set num_threads=1",
+              f"tran 100p {stop_ns(cycles, period_ns):.3f}n",
+              "meas tran supply find v(vdd) at=1n"]
+
+    # skew of each tested move at the macro's pins
+    lines.append("* input at half supply against CLK at half supply, at the pins")
+    for (index, group), move in sorted(moves.items()):
+        pin = GROUP_PINS[group]
+        edge = edge_ns(index if move == "setup" else index - 1, period_ns)
+        tag = f"{pin}_{index}"
+        lines += [f"meas tran clk_{tag} when v(clk)=0.5*supply rise=1 from={edge - 0.2:.3f}n",
+                  f"meas tran in_{tag} when v({pin})=0.5*supply cross=1 "
+                  f"from={edge - 2.4:.3f}n to={edge + 2.4:.3f}n"]
+        sign = "clk_{0} - in_{0}" if move == "setup" else "in_{0} - clk_{0}"
+        lines += [f"let skew_{tag} = ({sign.format(tag)}) * 1e9",
+                  f'echo "{group.lower()}_{kind}_{index}_ns = $&skew_{tag}"']
+
+    # stored and read levels just before the next edge
+    lines.append("* levels just before the next rising edge, each against its expected value")
+    for group, group_checks in checks.items():
+        errors = f"errors_{group.lower()}"
+        lines.append(f"let {errors} = 0")
+        for number, (index, node, level) in enumerate(group_checks):
+            at = edge_ns(index + 1, period_ns) - SAMPLE_BEFORE_NS
+            name = f"level_{group.lower()}{number}"
+            lines += [f"meas tran {name} find v({node}) at={at:.3f}n",
+                      f"if ({name} > 0.5*supply) ne {level}",
+                      f"  let {errors} = {errors} + 1",
+                      "end"]
+        lines.append(f'echo "{group.lower()}_errors = $&{errors}"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 DECKS = {
     "checker.sp": lambda: checker_deck(5.0, "checkerboard and inverse at 200 MHz"),
     "checker_250.sp": lambda: checker_deck(4.0, "checkerboard and inverse at 250 MHz"),
@@ -422,6 +567,10 @@ DECKS = {
     "read_duty.sp": lambda: read_deck(high="clk_high_ns"),
     "checker_duty.sp": lambda: checker_deck(5.0, "checkerboard and inverse at 200 MHz, set CLK high time",
                                             high="clk_high_ns"),
+    "read_waves.sp": lambda: read_deck(waves=True),
+    "read_vref.sp": lambda: read_deck(vref_shift="vref_shift_v"),
+    "setup.sp": lambda: setup_hold_deck("setup"),
+    "hold.sp": lambda: setup_hold_deck("hold"),
 }
 
 
