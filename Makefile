@@ -95,7 +95,7 @@ setup-hold: netlist layout
 # the VREF range that the reads stand at ss and ff, VREF moved from VDD - 0.2 V
 vref: netlist layout
 	$(SIGNOFF) sim signoff/nerve_store.toml read_vref --corner ss,ff \
-	  --at vref_shift_v=-0.25,-0.2,-0.15,-0.1,0.1,0.15,0.18,0.2 --out build/signoff/vref
+	  --at vref_shift_v=-0.5,-0.4,-0.35,-0.3,-0.25,-0.2,-0.15,-0.1,0.1,0.12,0.15,0.18,0.2 --out build/signoff/vref
 
 # the datasheet's plots: the extracted read at tt, butterflies at ff and
 # offsets at ss under mismatch; the column layout comes with make layout
