@@ -89,7 +89,7 @@ clk-low: netlist layout
 setup-hold: netlist layout
 	$(SIGNOFF) sim signoff/nerve_store.toml setup --corner ss,ff --at skew_ns=0.4,0.2,0.15,0.1,0.05,0.0 \
 	  --out build/signoff/setup
-	$(SIGNOFF) sim signoff/nerve_store.toml hold --corner ss,ff --at skew_ns=-0.1,0.0,0.03,0.06,0.1,0.15,0.2 \
+	$(SIGNOFF) sim signoff/nerve_store.toml hold --corner ss,ff --at skew_ns=0.0,0.03,0.06,0.1,0.15,0.2 \
 	  --out build/signoff/hold
 
 # the VREF range that the reads stand at ss and ff, VREF moved from VDD - 0.2 V

@@ -468,20 +468,21 @@ def setup_hold_cycles(kind):
                   "WE": [(8, f"{cell}{row}_q", 1)],
                   "CS": [(10, f"{cell}{row}_q", 0)]}
     elif kind == "hold":
-        # A read and a write of 0 between the D and WE tests, so that a D
-        # that fails cannot leave the 1 that the WE test looks for
+        # A plain write sets the cell before each of the D, WE and CS tests,
+        # so that a test that fails cannot leave the level that the next
+        # test looks for
         sequence = [(1, 1, row, zeros), (1, 1, away, zeros),
                     (1, 1, row, ones), (1, 0, away, ones), (1, 0, row, ones),
-                    (1, 0, away, ones), (1, 1, row, zeros), (1, 0, row, ones),
-                    (1, 1, row, zeros), (1, 1, row, ones), (1, 0, row, ones),
-                    (1, 1, row, zeros)]
+                    (1, 0, away, ones), (1, 1, row, ones), (1, 1, row, zeros),
+                    (1, 0, row, ones), (1, 1, row, zeros), (1, 1, row, ones),
+                    (1, 0, row, ones), (1, 1, row, ones), (1, 1, row, zeros)]
         # the change out of each tested cycle lands skew_ns after its edge
-        moves = {(4, "A"): "hold", (6, "A"): "hold", (8, "D"): "hold",
-                 (11, "WE"): "hold", (13, "CS"): "hold"}
+        moves = {(4, "A"): "hold", (6, "A"): "hold", (9, "D"): "hold",
+                 (12, "WE"): "hold", (15, "CS"): "hold"}
         checks = {"A": [(3, f"{cell}{row}_q", 1), (3, f"{cell}{away}_q", 0), (5, q, 1)],
-                  "D": [(7, f"{cell}{row}_q", 0)],
-                  "WE": [(10, f"{cell}{row}_q", 1)],
-                  "CS": [(12, f"{cell}{row}_q", 0)]}
+                  "D": [(8, f"{cell}{row}_q", 0)],
+                  "WE": [(11, f"{cell}{row}_q", 1)],
+                  "CS": [(14, f"{cell}{row}_q", 0)]}
     else:
         raise ValueError(kind)
     cycles = [idle()] + [Cycle(*step) for step in sequence]
