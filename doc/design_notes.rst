@@ -635,3 +635,191 @@ The coupling is under 2% of the bitline, so the slice holds no capacitor
 between neighbouring RBLs. The neighbours' write bitlines couple 6.6 fF to
 each other (WBL of one column to WBLB of the next), which matters only if
 they are ever left floating.
+
+Setup, hold and CLK low time
+----------------------------
+
+``make setup-hold`` runs two generated decks on the slice with the
+extracted column (``bench/setup.sp`` and ``bench/hold.sp``, from
+``scripts/benchgen.py``). Each moves one input group at a time by the
+parameter ``skew_ns`` toward the rising edge of CLK, while every other input
+changes 0.5 ns after the edge as in the other benches. The A tests write
+row 15 while A moves from row 14 (a wrong or doubled row shows in either
+cell) and read row 15 right after a read of row 14. The D, WE and CS tests
+write a level that the cell does not hold yet. Each deck prints the skew
+at the macro's pins (input and CLK at half supply) and the errors of each
+group. Figures are extracted column, 24 December 2026.
+
+Setup (``setup --corner ss,ff``, skews at the pins):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - ss, passes at
+     - ss, fails at
+     - ff, passes at
+     - ff, fails at
+   * - A
+     - 0.196 ns
+     - 0.146 ns
+     - 0.125 ns
+     - 0.074 ns
+   * - D
+     - 0.039 ns
+     - none run
+     - 0.023 ns
+     - none run
+   * - WE
+     - 0.045 ns
+     - none run
+     - 0.024 ns
+     - none run
+   * - CS
+     - 0.045 ns
+     - none run
+     - 0.024 ns
+     - none run
+
+Only the read fails when A comes late: the newly addressed row's read
+returns the old row's data, while the write in the same test stays in its
+row. D, WE and CS pass at the shortest skew that was run. The setup is
+within the plan's budget of 0.6 ns at ss.
+
+The first hold deck let one failing test hide the next. When D moved too
+soon, the cell already held the 1 that the WE test looked for, so WE showed
+no error even with its input moving before the edge, and the CS test was
+hidden the same way behind WE. The hold deck now writes the cell with plain
+timing before each of the D, WE and CS tests, so each starts from the level
+opposite to the one it checks. The setup deck needs no change, because in
+every setup run the tests ahead of D, WE and CS wrote their rows
+correctly.
+
+Hold (``hold --corner ss`` and ``--corner ff``, the deck with the presets,
+skews at the pins):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - ss, passes at
+     - ss, fails at
+     - ff, passes at
+     - ff, fails at
+   * - A
+     - 0.061 ns
+     - 0.022 ns
+     - 0.037 ns
+     - 0.007 ns
+   * - D
+     - 0.102 ns
+     - 0.055 ns
+     - 0.074 ns
+     - 0.036 ns
+   * - WE
+     - 0.061 ns
+     - 0.022 ns
+     - 0.037 ns
+     - 0.007 ns
+   * - CS
+     - 0.061 ns
+     - 0.022 ns
+     - 0.037 ns
+     - 0.007 ns
+
+D holds longest, because its latch sits in the write driver and closes on
+CLKB, which the control makes from CLK and spreads to sixteen drivers. A,
+WE and CS are latched in the control next to the CLKB driver. Hold is worst
+at ss, not at ff as the plan expected, because it is the delay of CLKB
+behind CLK. At ff it is within the plan's budget of 0.1 ns. The kit's
+flip-flops have a clock-to-output delay well above 0.1 ns, so a flip-flop
+that launches on the rising edge covers it at every corner.
+
+CLK low time (``clk-low``, the read bench with a long high phase at
+200 MHz): at ss the read bench reads clean with CLK low for 1.5 ns and
+1.2 ns and fails every bit at 1.0 ns. At ff it reads clean at 1.5, 1.0 and
+0.7 ns, the shortest step run. A shorter low phase precharges RBL less, so
+the read access at ss grows from 2.25 ns at 2.5 ns low to 2.45 ns at 1.5 ns
+and 2.75 ns at 1.2 ns.
+
+VREF range
+----------
+
+``make vref`` runs the read bench (``bench/read_vref.sp``) with VREF moved
+from VDD - 0.20 V by ``vref_shift_v`` at ss and ff (extracted column,
+24 December 2026). The table gives the read bench's wrong bits and the
+SA_EN margin, VREF minus RBL when SA_EN rises in the read of 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VREF shift (V)
+     - ss, wrong bits
+     - ss, SA_EN margin (mV)
+     - ff, wrong bits
+     - ff, SA_EN margin (mV)
+   * - -0.50
+     - 16
+     - -294
+     - 1
+     - -126
+   * - -0.40
+     - 16
+     - -195
+     - 1
+     - -26
+   * - -0.35
+     - 1
+     - -145
+     - 0
+     - 24
+   * - -0.30
+     - 0
+     - -94
+     - 0
+     - 74
+   * - -0.25
+     - 0
+     - -44
+     - 0
+     - 124
+   * - -0.20
+     - 0
+     - 6
+     - 0
+     - 174
+   * - -0.15
+     - 0
+     - 56
+     - 0
+     - 224
+   * - -0.10
+     - 0
+     - 105
+     - 0
+     - 275
+   * - +0.10
+     - 0
+     - 306
+     - 0
+     - 471
+   * - +0.12
+     - 1
+     - 326
+     - 0
+     - 489
+   * - +0.15
+     - 32
+     - 355
+     - 31
+     - 517
+
+Low VREF costs the read of 0 its margin. Below a margin of zero the read
+still comes out right at ss, since RBL keeps falling after SA_EN and the
+amplifier decides before the latch pulse closes, but that leaves nothing for
+the amplifier's offset. High VREF costs the read of 1, whose bitline dips
+by about 0.1 V when the amplifiers switch, so the reads fail 0.12 V above
+nominal at ss. The range that reads correctly is VDD - 0.50 V to
+VDD - 0.10 V at ss and VDD - 0.55 V to VDD - 0.08 V at ff. The SA_EN margin
+of 60 mV that the sense_enable_margin row asks for holds down to about
+0.14 V below nominal at ss.
