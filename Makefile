@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: checker schematics netlist layout rules benches unit generated signoff pending test \
-	crossings mismatch duty coupling clean
+	bist flow crossings mismatch duty coupling clean
 
 # checkerboard at the typical corner
 checker: netlist
@@ -49,6 +49,13 @@ pending:
 	@cat signoff/pending
 
 test: generated netlist layout unit rules signoff pending
+
+# the March C- controller against the model in Icarus, and through the OpenROAD flow
+bist:
+	$(SIGNOFF) sim signoff/nerve_store.toml bist --out build/signoff/bist
+
+flow:
+	bash flow/run.sh
 
 # Runs outside CI, whose figures are kept in doc/design_notes.rst
 
