@@ -635,3 +635,199 @@ The coupling is under 2% of the bitline, so the slice holds no capacitor
 between neighbouring RBLs. The neighbours' write bitlines couple 6.6 fF to
 each other (WBL of one column to WBLB of the next), which matters only if
 they are ever left floating.
+
+March C- controller
+-------------------
+
+``rtl/march_c.sv`` runs March C- on the macro once with a solid background
+and once with a checkerboard. The elements over addresses 0 to 15 are:
+up w0; up r0,w1; up r1,w0; down r0,w1; down r1,w0; down r0. A 0 of the
+solid background is 0x0000 and a 1 is 0xFFFF. The checkerboard is the one
+of the macro's checker bench: bit b of row r holds (r + b) mod 2 for a 0
+(0xAAAA in even rows, 0x5555 in odd rows), and its inverse for a 1. A pass
+takes 320 accesses, and the controller reports done 323 cycles after start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - The macro's CLK
+   * - rst_n
+     - input
+     - Asynchronous reset, active low
+   * - start
+     - input
+     - Starts a pass at the next rising edge while busy is low
+   * - cs, we, addr[3:0], data[15:0]
+     - output
+     - The macro's CS, WE, A0..A3 and D0..D15
+   * - q[15:0]
+     - input
+     - The macro's Q0..Q15
+   * - busy
+     - output
+     - High from start until the last read is compared
+   * - done
+     - output
+     - Set at the end of a pass, cleared by the next start
+   * - fail
+     - output
+     - Set by the first read that differs from its expected word
+   * - fail_addr[3:0], fail_element[2:0], fail_background, fail_bits[15:0]
+     - output
+     - Address, element (0 to 5 in the order above), background (1 for the
+       checkerboard) and differing bits of the first failing read
+
+Every register is reset by rst_n without a clock, so no output is unknown
+while reset is asserted (design review, W3). A pass continues after a
+failure, and the fail outputs keep the first one.
+
+Timing
+~~~~~~
+
+The macro closes its input latches at the rising edge of CLK, with a setup
+of 0.6 ns and a hold under 0.1 ns. The controller launches cs, we, addr and
+data from flip-flops on the falling edge, so they settle 2.5 ns before the
+macro's edge at 200 MHz and change 2.5 ns after it. Both windows are far
+wider than the macro needs, and they do not depend on the hold that the
+model's parameter file states (0.1 ns).
+
+Q of a read is valid 2.3 ns after its rising edge at ss and holds until
+the next read opens its output latches, which is at least 0.9 ns after the
+next edge. The controller registers q on that next edge and compares the
+registered word a cycle later. A first cut compared q straight from the
+port and left 0.36 ns of setup slack at the slow corner, because the 16-bit
+compare and the capture of the first failure sit behind the 2.3 ns input
+delay. With q registered, the compare has a whole cycle, and the port path
+is a buffer into one flip-flop.
+
+Benches
+~~~~~~~
+
+``tb/march_c_tb.sv`` runs the controller against the model at 200 MHz
+(5 ns, 50% duty) with the slow corner's parameter file. Each case resets the
+controller, fills the model's array with unknowns, injects one fault and
+runs a full pass. Array faults act on the model's storage through
+hierarchical statements in the testbench, after every change of a word.
+Address faults sit in a module of the testbench between the controller and
+the macro. The model itself has no fault switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Fault
+     - Caught by
+   * - fault_free
+     - none
+     - must pass with done high and fail low
+   * - stuck_at_0
+     - word 6 bit 3 stuck at 0
+     - up r1,w0 at address 6, solid background, bits 0x0008
+   * - stuck_at_1
+     - word 9 bit 12 stuck at 1
+     - up r0,w1 at address 9, solid background, bits 0x1000
+   * - transition_rise
+     - word 12 bit 7 can't rise
+     - up r1,w0 at address 12, solid background, bits 0x0080
+   * - transition_fall
+     - word 3 bit 0 can't fall
+     - down r0,w1 at address 3, solid background, bits 0x0001
+   * - coupling_rise_0
+     - a rise of word 2 bit 5 forces word 10 bit 5 to 0
+     - down r1,w0 at address 10, solid background, bits 0x0020
+   * - coupling_fall_1
+     - a fall of word 13 bit 1 forces word 4 bit 9 to 1
+     - down r0,w1 at address 4, solid background, bits 0x0200
+   * - address_alias
+     - address 5 reaches word 4, and word 5 is never reached
+     - up r0,w1 at address 5, solid background, bits 0xFFFF
+   * - address_lost
+     - address 11 reaches no word (CS is held low for it)
+     - up r0,w1 at address 11, checkerboard, bits 0xFFFF
+
+A case passes only with done high and, for a fault, with fail high and the
+address, element, background and bits of the table. Note that the solid
+background does not see the lost address. Each read of it leaves Q as the
+read before left it, and on the solid background that word is the one
+expected, because consecutive reads of one element expect the same value.
+The checkerboard's alternate rows expose it.
+
+``tb/march_c_reset_tb.sv`` asserts rst_n at power-up with the clock stopped,
+counts the output bits (49 in all) that are unknown under reset, then
+releases reset and counts every output bit that becomes unknown at any
+time through a whole pass. A run that does not finish stops the bench.
+
+``scripts/bist.py`` synthesises the controller with Yosys (``read_slang``,
+``synth``, ``check -assert``), runs both benches on the RTL and on the
+netlist from synthesis, and prints ``failures`` (fault-free runs that failed
+plus faults that were missed, over both) and ``unknown_outputs`` (over
+both). It exits non-zero if a tool fails or a line of a log can't be read,
+and ``--logs DIR`` judges logs without simulating, which its tests use.
+
+The planted fault ``tests/faults/march_down_counts_up.patch`` makes every
+element run up from address 0. The fault-free pass still passes, because a
+good array reads the same in either order, but coupling_rise_0 is missed on
+the RTL and on the netlist.
+
+Flow
+~~~~
+
+``flow/run.sh`` runs the kit's ORFS flow (``$FLOW_HOME``, platform
+ihp-sg13g2) on the controller with ``flow/config.mk`` and
+``flow/constraint.sdc``, in an empty folder (``build/flow/orfs``, or the
+run folder under signoff). ``scripts/flow_figures.py`` then reads the final
+reports. The setup and hold slack are the worse of the final timing report
+(``6_finish.rpt``, which rounds to 10 ps) and the final metrics
+(``6_report.json``), which must agree within the rounding. The routing
+violations are the DRC markers that the detailed router leaves
+(``5_route_drc.rpt``, checked against the router's own count) plus the nets
+that break the antenna rule after routing. A missing or unreadable report
+fails the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Clock
+     - 5 ns, uncertainty 0.10 ns for setup and 0.05 ns for hold
+   * - Derate
+     - 5%, early and late, on cells and nets
+   * - Corners
+     - CORNERS = slow fast (the kit's 1.08 V, 125 C and 1.32 V, -40 C Liberty)
+   * - cs, we, addr, data
+     - output delay 0.6 ns (setup) and -0.1 ns (hold)
+   * - q
+     - input delay 2.3 ns (max) and 0.9 ns (min)
+   * - rst_n, start and the status outputs
+     - 1.0 ns (max) and 0 ns (min), a fifth of the period
+   * - Drivers and loads
+     - sg13g2_buf_4 on the inputs, 10 fF on the outputs
+   * - Repair margins
+     - HOLD_SLACK_MARGIN and SETUP_SLACK_MARGIN 0.05 ns
+   * - Clock tree
+     - CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100
+   * - Repair after the tree
+     - SKIP_CTS_REPAIR_TIMING = 1, and ``flow/post_cts.tcl`` sources the SDC
+       again with the tree built, then repairs and legalises
+   * - Tracks
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5
+       (``flow/make_tracks.tcl``), layer adjustment 0.3
+       (``flow/fastroute.tcl``)
+   * - Fill
+     - sg13g2_fill_1 and sg13g2_fill_2, no decap cells
+   * - Floorplan
+     - CORE_UTILIZATION 35, PLACE_DENSITY 0.60
+   * - Synthesis
+     - SYNTH_HDL_FRONTEND = slang, ABC_CLOCK_PERIOD_IN_PS 5000
+
+Port delays count from the mean clock arrival at the controller's
+registers (``at_mean_arrival`` of the sign-off tool's SDC helper), where the
+macro's own CLK is taken to arrive. The ABC period is set in the
+configuration because the platform reads it from a ``set clk_period`` line
+or a literal ``-period``, and this SDC has neither.

@@ -12,7 +12,7 @@ RTL = "rtl/march_c.sv"
 FAULT_BENCH = "tb/march_c_tb.sv"
 RESET_BENCH = "tb/march_c_reset_tb.sv"
 MODEL = "model/nerve_store.sv"
-PARAMS = "model/params/ss.txt"
+PARAMS = "model/params/ss.params"
 VDD = 1.08
 
 # each design is simulated as RTL and as the netlist from synthesis
