@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: checker schematics netlist layout rules benches unit generated signoff pending test \
+.PHONY: checker schematics netlist layout rules benches unit model generated signoff pending test \
 	crossings mismatch duty coupling clean
 
 # checkerboard at the typical corner
@@ -33,6 +33,10 @@ benches:
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# the real-number model alone in Icarus
+model:
+	$(PYTHON) -m pytest -q tests/test_model.py
 
 # committed schematics and decks must equal what their generators write
 generated: schematics benches

@@ -635,3 +635,376 @@ The coupling is under 2% of the bitline, so the slice holds no capacitor
 between neighbouring RBLs. The neighbours' write bitlines couple 6.6 fF to
 each other (WBL of one column to WBLB of the next), which matters only if
 they are ever left floating.
+
+Real-number model
+-----------------
+
+``model/nerve_store.sv`` is a real-number SystemVerilog model of the whole
+16 x 16 macro for Icarus (``iverilog -g2012``). It has the macro's ports, with
+VREF, VDD and VSS as reals, and keeps the array as ``logic [15:0] mem
+[0:15]`` (word address 0 to 15, bit b on D b and Q b), which a testbench
+reaches as ``<instance>.mem`` to inject faults. It reads its parameters from
+the file named by ``+params=FILE``, one ``name = value`` a line. A missing
+file, a missing, repeated or unreadable parameter, or an unknown name stops
+the simulation with ``$fatal``, because there are no defaults. The model
+bench writes that file at each corner from its own block decks.
+
+Equations
+~~~~~~~~~
+
+Every time below is taken from the rising edge of CLK at half supply, and
+every term is measured between the same 50% points that the next term starts
+from, so that the terms add up without counting a stage twice.
+
+The input latches are transparent while CLK is low and close on the rising
+edge. An input (CS, WE, A or D) that changes less than ``setup_ns`` before
+the edge, or less than ``hold_ns`` after it, is latched as unknown, and an
+access with an unknown CS or WE is taken as both a read and a write.
+
+A read of word A sets each bit of Q at
+
+    t_rd + t_sense + max(t_amp, t_decide) + t_q
+
+where t_amp and t_q are those of the bit's value (``t_amp0_ns`` and
+``t_q_fall_ns`` for a 0, ``t_amp1_ns`` and ``t_q_rise_ns`` for a 1). SA_EN
+rises at t_rd + t_sense, and the cell is sampled then. Q_EN opens t_decide
+after SA_EN and closes ``t_pulse_ns`` later, or when CLK falls if that comes
+first. A bit becomes unknown (X) when
+
+- it stores 0 and its bitline has not developed by SA_EN, that is when
+  t_rwl + t_rbl is later than t_rd + t_sense,
+- its decision (SA_EN + t_amp) comes after Q_EN closes,
+- CLK falls before the later of its decision and Q_EN opening, which covers
+  CLK falling before Q_EN opens,
+- VDD is more than ``vdd_tolerance_v`` (0.02 V) from the corner's supply,
+  VSS more than that from 0 V, or VREF outside ``vref_low_v`` to
+  ``vref_high_v`` (VDD - 0.20 V within 50 mV), all sampled at the edge.
+
+The VDD tolerance and the VREF window are choices of the model, not measured
+ranges. Q holds between reads, as the output latches do, and is unknown
+until the first read.
+
+A write raises WWL at t_wr_ph after the edge and holds it until CLK falls.
+The word takes D at t_wr_ph + t_write. If CLK falls first, the word becomes
+unknown and the model prints a warning that gives the wordline time and the
+write time. An unknown address writes every word unknown.
+
+The standby current of the macro is the real ``leakage_current_a``, 256
+times ``leak_per_bit_na``.
+
+Parameters
+~~~~~~~~~~
+
+The bench runs three block decks of its own and the read deck, each
+including ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. The control deck
+(``bench/model_control.sp``) holds control and row_decoder as schematics,
+loaded as in the slice by sixteen column_load, sixteen write_driver, sixteen
+dout_latch and the slice's wire loads, and is driven with the read bench's
+clock and input timing. The column deck (``bench/model_column.sp``) reads
+row 15 of two extracted columns at once, one storing 0 and one storing 1,
+with fourteen column_load as the rest of the row. Its PRE_N, RWL15 and SA_EN
+come through kit buffers whose delays it measures in a first run and takes
+out in a second, so that the edges reach the columns at the control deck's
+times. The bitcell deck is ``bench/bitcell_char.sp`` as it stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Measured
+     - Deck
+   * - t_rd_ns
+     - CLK to RD_PH, later of the two reads
+     - control
+   * - t_sense_ns
+     - RD_PH to SA_EN, later of the two reads
+     - control
+   * - t_decide_ns
+     - SA_EN to Q_EN rising, later of the two reads
+     - control
+   * - t_pulse_ns
+     - Q_EN high, shorter of the two reads
+     - control
+   * - t_q_fall_ns, t_q_rise_ns
+     - Q_EN to Q15 at 10% (read of 0) and at 90% (read of 1), into a
+       flip-flop input and 10 fF. SA_OUT is set before Q_EN opens
+     - control
+   * - t_rwl_ns
+     - CLK to RWL15, later of the two reads
+     - control
+   * - t_wr_ph_ns
+     - CLK to WWL15 in the write
+     - control
+   * - t_amp0_ns
+     - SA_EN to SA_OUT falling, read of 0
+     - column (extracted)
+   * - t_amp1_ns
+     - 0 while SA_OUT stays above half supply in the read of 1, otherwise
+       SA_EN to its last rise
+     - column (extracted)
+   * - t_rbl_ns
+     - RWL15 to RBL at VDD - 0.30 V, read of 0
+     - column (extracted)
+   * - t_write_ns
+     - WWL to the cell's flip, later of both writes (``write_ns``)
+     - bitcell
+   * - leak_per_bit_na
+     - standby of one column over 16, plus control, decoder, sixteen
+       write drivers and sixteen output latches over 256
+     - column, control
+
+Setup (0.6 ns) and hold (0.1 ns) are the architecture's budgets, written by
+the bench from constants in ``scripts/model_bench.py`` until a bench of the
+input latches measures them.
+
+Model bench
+~~~~~~~~~~~
+
+``scripts/model_bench.py`` is the command of the bench ``model`` in
+``signoff/nerve_store.toml``. It starts the read deck (``bench/read.sp``, the
+slice with the extracted column) at once and runs the control, column and
+bitcell decks one after the other beside it, one ngspice thread each, so
+that no more than two simulations run at a time. It then writes
+``nerve_store.params`` in ``$SIGNOFF_DIR``, runs the model in Icarus on the
+read bench's sequence (``model/read_bench.sv``: write 1, read, write 0, read,
+write 1, read on row 15, 200 MHz, inputs 0.5 ns after each edge), checks
+that Q15 moves where the equation puts it, and prints the parameters, the
+figures below and ``read_error_pct``. Access is CLK to Q15 at 90% of its
+swing, and both the model and the circuit take the later of the read of 0
+and the read of 1, as ``read.access_ns`` does. The error is the magnitude of
+their difference over the circuit's figure. The bench exits non-zero when a
+deck exits non-zero or prints an ngspice error, when a figure is missing or
+not a number, and when the model gives an unknown or wrong Q.
+
+For a command bench, ``$SIGNOFF_NETLIST`` holds exactly the cells listed in
+its ``cell`` key and nothing else. With ``column`` in the list, the column
+is its flat Magic extraction (the file says "column, extracted by Magic"
+and holds 653 capacitors), and the other blocks are their schematics. Kit
+cells that a deck uses (sg13g2_buf_2, sg13g2_buf_4, sg13g2_buf_8,
+sg13g2_nand2_1, sg13g2_dfrbpq_1) must be listed too, because signoff adds
+them to a plain deck but not to a command's netlist. ngspice finds the
+kit's ``.spiceinit`` through ``SPICE_USERINIT_DIR``, which signoff sets.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/nerve_store.toml model --corner CORNER --out
+build/signoff/model_CORNER`` for each corner, 24 December 2026. Model
+figures are from the model, circuit figures from the slice with the
+extracted column, and the parameters from the decks named above (control
+and bitcell schematic, column extracted). tt and ff ran at the same time, as
+did sf and fs, each pair held to three cores with ``taskset -c 0-2``; ss ran
+alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model access (ns)
+     - Circuit access (ns)
+     - Error (%)
+     - Bench time (min)
+   * - tt
+     - 1.339
+     - 1.371
+     - 2.31
+     - 3.2
+   * - ss
+     - 2.158
+     - 2.246
+     - 3.90
+     - 2.3
+   * - ff
+     - 0.945
+     - 0.953
+     - 0.80
+     - 3.2
+   * - sf
+     - 1.661
+     - 1.710
+     - 2.84
+     - 4.1
+   * - fs
+     - 1.721
+     - 1.785
+     - 3.59
+     - 3.0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - t_rd_ns
+     - 0.090
+     - 0.137
+     - 0.069
+     - 0.114
+     - 0.112
+   * - t_sense_ns
+     - 0.498
+     - 0.779
+     - 0.368
+     - 0.610
+     - 0.629
+   * - t_decide_ns
+     - 0.518
+     - 0.875
+     - 0.340
+     - 0.646
+     - 0.697
+   * - t_pulse_ns
+     - 0.227
+     - 0.386
+     - 0.146
+     - 0.283
+     - 0.296
+   * - t_amp0_ns
+     - 0.338
+     - 0.599
+     - 0.254
+     - 0.447
+     - 0.403
+   * - t_amp1_ns
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - t_q_fall_ns
+     - 0.232
+     - 0.367
+     - 0.168
+     - 0.292
+     - 0.282
+   * - t_q_rise_ns
+     - 0.222
+     - 0.364
+     - 0.154
+     - 0.275
+     - 0.283
+   * - t_rwl_ns
+     - 0.264
+     - 0.411
+     - 0.199
+     - 0.322
+     - 0.329
+   * - t_rbl_ns
+     - 0.186
+     - 0.341
+     - 0.122
+     - 0.281
+     - 0.239
+   * - t_wr_ph_ns
+     - 0.615
+     - 0.941
+     - 0.467
+     - 0.718
+     - 0.763
+   * - t_write_ns
+     - 0.198
+     - 0.344
+     - 0.137
+     - 0.307
+     - 0.228
+   * - leak_per_bit_na
+     - 0.87
+     - 0.98
+     - 6.47
+     - 0.63
+     - 0.69
+   * - Development before SA_EN (ns)
+     - 0.139
+     - 0.164
+     - 0.117
+     - 0.121
+     - 0.174
+
+The model is 1% to 4% fast at every corner. The decide chain is longer than
+the amplifier's decision at every corner, so each read waits for Q_EN and
+the access is t_rd + t_sense + t_decide + t_q. In the slice, RBL reaches
+VDD - 0.30 V about 40 ps later after CLK than in the block decks at tt
+(0.49 against 0.45 ns), which suggests that RWL15 carries more load in the
+slice than the control deck gives it. That difference does not enter the
+access, only the development margin.
+
+The model's standby figure at ff (6.47 nA a bit) is 35% above the leakage
+bench's 4.79 nA. The model adds standby currents of blocks taken at one data
+state each (every cell of the column deck's other rows at 0, the output
+latches and write drivers as the control deck leaves them), while the
+leakage bench sets every storage node and takes the worst of three
+patterns. The leakage row is judged on the leakage bench, and the model's
+figure is only a model.
+
+Planted fault in the decide chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/decide_chain_short.patch`` sets DECIDE_STAGES in
+``xschem/gen/control.py`` from 14 to 4, the count of the sense chain, and
+``make netlist`` rebuilds the control netlist from it. Its [[fault]] entry
+expects late_decision to fail. On a copy of the project with the patch
+applied, ``signoff sim signoff/nerve_store.toml model --corner ff`` and the
+same with ``read_late`` at ff and tt gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - As built, ff
+     - Patched, ff
+     - As built, tt
+     - Patched, tt
+   * - t_decide_ns (model bench)
+     - 0.340
+     - 0.093
+     - 0.518
+     - 0.154
+   * - late_decision, q_peak_pct (extracted column)
+     - not rerun
+     - 100.1, missed
+     - not rerun
+     - 100.1, missed
+   * - Q_EN closes after the late decision (ns)
+     - not rerun
+     - -0.044
+     - not rerun
+     - 0.007
+   * - Model bench
+     - 0.80% error
+     - exits 1, 16 unknown Q bits
+     - 2.31% error
+     - exits 1, the read deck's Q15 does not fall
+
+At ff the model shows the fault itself, since its read of 0 decides at
+0.254 ns after SA_EN and its pulse closes at 0.238 ns. At tt the pulse closes
+43 ps after the decision in the model, which it reads as good, while the
+circuit keeps the rest state of the amplifier and the read deck finds no
+falling Q. The model has no term for the time that the output latch needs
+to take a decision before Q_EN closes, so a decision just inside the pulse
+is read better by the model than by the circuit. When the control block is
+drawn as a schematic, the patch must be made again against it.
+
+Failures met
+~~~~~~~~~~~~
+
+- The first column deck run printed no SA_EN margin: ``v(vref)`` was not
+  saved, ngspice printed "no such vector" and still exited 0. The deck now
+  saves it, and the bench fails any deck whose log has an error line.
+- The control deck took 148 s at tt with a 10 ps print step, which also
+  bounds ngspice's internal step. A 50 ps step took 99 s but moved
+  t_decide by 10 ps, and 20 ps is used (about 105 s).
+- Icarus 13 kept only the last value when several ``fork ... join_none``
+  blocks were started from one task frame, so only Q15 was ever set. The
+  read now schedules each bit with a delayed nonblocking assignment.
+- Icarus read ``string`` variables from ``$fscanf`` as empty and failed a
+  ``case`` on strings, so the parameter names are read into vectors and
+  compared with ``if``. ``edge`` is a keyword and cannot name a variable.
+
+You run the model's own tests with ``make model`` (``tests/test_model.py``,
+which also runs under ``make unit``). The bench's parsing, parameter file
+and error are tested in ``tests/test_model_bench.py`` on inputs in
+``tests/cases/model_*``.

@@ -1,0 +1,194 @@
+"""The real-number model alone, in Icarus"""
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "model" / "nerve_store.sv", ROOT / "tests" / "model_tb.sv"]
+WORD = 0xA5C3
+HIGH_NS = 2.5
+
+# t_amp0 is longer than t_decide and t_amp1 shorter, so each data value takes
+# the other side of max(t_amp, t_decide)
+BASE = {
+    "vdd_v": 1.2, "vdd_tolerance_v": 0.02, "vref_low_v": 0.95, "vref_high_v": 1.05,
+    "setup_ns": 0.6, "hold_ns": 0.1,
+    "t_rd_ns": 0.1, "t_sense_ns": 0.3, "t_decide_ns": 0.5, "t_pulse_ns": 0.4,
+    "t_amp0_ns": 0.7, "t_amp1_ns": 0.2, "t_q_fall_ns": 0.1, "t_q_rise_ns": 0.15,
+    "t_rwl_ns": 0.2, "t_rbl_ns": 0.15, "t_wr_ph_ns": 0.2, "t_write_ns": 0.3,
+    "leak_per_bit_na": 4.0,
+}
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model") / "model_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(path), *map(str, SOURCES)], check=True)
+    return path
+
+
+def write_file(folder, parameters, name="params.txt"):
+    path = folder / name
+    path.write_text("".join(f"{key} = {value}\n" for key, value in parameters.items()))
+    return path
+
+
+def simulate(binary, folder, changes=None, plusargs=(), parameters=None):
+    """Run the testbench; returns (exit code, output, read, word, held, changes)"""
+    values = dict(BASE, **(changes or {})) if parameters is None else parameters
+    path = write_file(folder, values)
+    print(f"running the model with {changes or 'the base parameters'} {' '.join(plusargs)}")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={path}", *plusargs],
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    lines = {}
+    edges = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if words and words[0] == "change":
+            edges[int(words[1])] = (float(words[2]), words[3])
+        elif len(words) == 2:
+            lines[words[0]] = words[1]
+    return result.returncode, output, lines, edges
+
+
+def bits(text):
+    """Bit b of the printed vector, most significant first"""
+    return {15 - index: level for index, level in enumerate(text)}
+
+
+def equation_ns(value, parameters=BASE):
+    amp = parameters["t_amp1_ns"] if value else parameters["t_amp0_ns"]
+    q = parameters["t_q_rise_ns"] if value else parameters["t_q_fall_ns"]
+    return parameters["t_rd_ns"] + parameters["t_sense_ns"] + max(amp, parameters["t_decide_ns"]) + q
+
+
+def test_write_then_read_at_the_equations_time(binary, tmp_path):
+    code, _, lines, edges = simulate(binary, tmp_path)
+    assert code == 0
+    assert lines["read"] == f"{WORD:016b}"
+    assert lines["word"] == f"{WORD:016b}"
+    assert lines["held"] == f"{WORD:016b}"
+    assert len(edges) == 16
+    for bit_index in range(16):
+        value = (WORD >> bit_index) & 1
+        at, level = edges[bit_index]
+        assert level == str(value)
+        assert at == pytest.approx(equation_ns(value), abs=1e-3)
+    assert equation_ns(0) == pytest.approx(1.2) and equation_ns(1) == pytest.approx(1.05)
+    assert float(lines["leakage"]) == pytest.approx(256 * 4.0e-9)
+
+
+def test_development_after_sa_en_is_unknown(binary, tmp_path):
+    # RWL at 0.2 ns and 0.25 ns of discharge end after SA_EN at 0.4 ns
+    code, _, lines, _ = simulate(binary, tmp_path, {"t_rbl_ns": 0.25})
+    assert code == 0
+    read = bits(lines["read"])
+    for bit_index in range(16):
+        expected = "1" if (WORD >> bit_index) & 1 else "x"
+        assert read[bit_index] == expected
+
+
+def test_development_just_before_sa_en_reads(binary, tmp_path):
+    code, _, lines, _ = simulate(binary, tmp_path, {"t_rbl_ns": 0.19})
+    assert code == 0
+    assert lines["read"] == f"{WORD:016b}"
+
+
+def test_decision_after_the_pulse_is_unknown(binary, tmp_path):
+    # Q_EN is open from 0.9 to 1.3 ns; a read of 0 decides at 0.4 + 1.0 ns
+    code, _, lines, _ = simulate(binary, tmp_path, {"t_amp0_ns": 1.0})
+    assert code == 0
+    read = bits(lines["read"])
+    for bit_index in range(16):
+        expected = "1" if (WORD >> bit_index) & 1 else "x"
+        assert read[bit_index] == expected
+
+
+def test_clk_falling_before_q_en_opens_is_unknown(binary, tmp_path):
+    code, _, lines, _ = simulate(binary, tmp_path, {"t_decide_ns": HIGH_NS})
+    assert code == 0
+    assert set(lines["read"]) == {"x"}
+
+
+def test_clk_falling_inside_the_pulse_ends_it(binary, tmp_path):
+    # Q_EN opens at 2.0 ns, its pulse would end at 3.0 ns, CLK falls at 2.5 ns
+    changes = {"t_decide_ns": 1.6, "t_pulse_ns": 1.0, "t_amp0_ns": 2.2, "t_amp1_ns": 0.2}
+    code, _, lines, _ = simulate(binary, tmp_path, changes)
+    assert code == 0
+    read = bits(lines["read"])
+    for bit_index in range(16):
+        expected = "1" if (WORD >> bit_index) & 1 else "x"
+        assert read[bit_index] == expected
+
+
+def test_short_write_wordline_is_unknown_and_warned(binary, tmp_path):
+    # WWL from 0.2 ns to CLK falling at 2.5 ns is shorter than 2.4 ns of write
+    code, output, lines, _ = simulate(binary, tmp_path, {"t_write_ns": 2.4})
+    assert code == 0
+    assert set(lines["word"]) == {"x"}
+    assert set(lines["read"]) == {"x"}
+    assert "shorter than the write time" in output
+
+
+def test_write_that_fits_the_wordline_is_not_warned(binary, tmp_path):
+    code, output, lines, _ = simulate(binary, tmp_path, {"t_write_ns": 2.2})
+    assert code == 0
+    assert lines["word"] == f"{WORD:016b}"
+    assert "shorter than the write time" not in output
+
+
+def test_input_inside_setup_spoils_the_access(binary, tmp_path):
+    # WE falls 0.3 ns before the read's edge
+    code, _, lines, _ = simulate(binary, tmp_path, plusargs=["+input_delay=4.7"])
+    assert code == 0
+    assert set(lines["read"]) == {"x"}
+
+
+def test_input_inside_hold_spoils_the_write(binary, tmp_path):
+    # WE and D change 0.05 ns after the write's edge
+    code, _, lines, _ = simulate(binary, tmp_path, plusargs=["+input_delay=0.05"])
+    assert code == 0
+    assert set(lines["word"]) == {"x"}
+
+
+@pytest.mark.parametrize("plusarg", ["+vdd=1.1", "+vdd=1.3", "+vref=0.9", "+vref=1.1"])
+def test_supply_or_reference_out_of_range_is_unknown(binary, tmp_path, plusarg):
+    code, _, lines, _ = simulate(binary, tmp_path, plusargs=[plusarg])
+    assert code == 0
+    assert set(lines["read"]) == {"x"}
+
+
+def test_supply_inside_its_tolerance_reads(binary, tmp_path):
+    code, _, lines, _ = simulate(binary, tmp_path, plusargs=["+vdd=1.21", "+vref=1.04"])
+    assert code == 0
+    assert lines["read"] == f"{WORD:016b}"
+
+
+def test_no_parameter_file_is_fatal(binary):
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no +params" in result.stdout + result.stderr
+
+
+def test_missing_parameter_is_fatal(binary, tmp_path):
+    parameters = dict(BASE)
+    del parameters["t_amp1_ns"]
+    code, output, _, _ = simulate(binary, tmp_path, parameters=parameters)
+    assert code != 0
+    assert "18 of the 19 parameters" in output
+
+
+def test_garbled_parameter_is_fatal(binary, tmp_path):
+    path = write_file(tmp_path, BASE)
+    path.write_text(path.read_text().replace("t_sense_ns = 0.3", "t_sense_ns : 0.3"))
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={path}"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_unknown_parameter_is_fatal(binary, tmp_path):
+    code, _, _, _ = simulate(binary, tmp_path, parameters=dict(BASE, t_extra_ns=1.0))
+    assert code != 0
