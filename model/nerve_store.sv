@@ -53,7 +53,7 @@ module nerve_store (
   localparam int PARAMETERS = 19;
 
   initial begin : load
-    string path;
+    string path, line;
     reg [8*40-1:0] name, equals;
     int fd, count, found;
     real value;
@@ -63,8 +63,11 @@ module nerve_store (
     if (fd == 0)
       $fatal(1, "nerve_store: cannot open %s", path);
     found = 0;
-    while (!$feof(fd)) begin
-      count = $fscanf(fd, "%s %s %f\n", name, equals, value);
+    // skip comment lines, which name the run that wrote the file
+    while ($fgets(line, fd)) begin
+      if (line.len() > 0 && line[0] == "#")
+        continue;
+      count = $sscanf(line, "%s %s %f", name, equals, value);
       if (count == 3 && string'(equals) == "=" && set_parameter(string'(name), value))
         found += 1;
       else if (count > 0)

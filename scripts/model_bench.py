@@ -11,13 +11,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Setup and hold are the architecture's budgets (0.6 ns setup at ss, 0.1 ns
-# hold), not measured figures, until a bench of the input latches measures them.
-SETUP_NS = 0.6
+# Setup and hold are the worst of make setup-hold on the extracted column
+# (A setup and D hold, both at ss), taken at every corner, because the model
+# bench does not run those decks.
+SETUP_NS = 0.2
 HOLD_NS = 0.1
 
 # Reads are unknown when VDD is off the corner's supply by more than this, or
-# VREF is more than VREF_WINDOW_V from VDD - 0.2 V. Both are model choices.
+# VREF is more than VREF_WINDOW_V from VDD - 0.2 V. The window is the range
+# that the datasheet asks for; the reads themselves stand more (make vref).
 VDD_TOLERANCE_V = 0.02
 VREF_OFFSET_V = 0.2
 VREF_WINDOW_V = 0.05

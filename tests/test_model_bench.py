@@ -45,7 +45,7 @@ def test_block_parameters_known():
         12.1275 / 16 + (14.7297 + 3.16298 + 7.44915) / 256)
     assert values["vref_low_v"] == pytest.approx(0.95)
     assert values["vref_high_v"] == pytest.approx(1.05)
-    assert values["setup_ns"] == 0.6 and values["hold_ns"] == 0.1
+    assert values["setup_ns"] == 0.2 and values["hold_ns"] == 0.1
 
 
 def test_block_parameters_take_the_worst_read_in_both_orders():
