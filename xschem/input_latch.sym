@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -40 100 -40 {}
+L 4 100 -40 100 40 {}
+L 4 100 40 -100 40 {}
+L 4 -100 40 -100 -40 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=D dir=in}
+L 4 -120 -20 -100 -20 {}
+T {D} -95 -26 0 0 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=CLKB dir=in}
+L 4 -120 0 -100 0 {}
+T {CLKB} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=CLKB_N dir=in}
+L 4 -120 20 -100 20 {}
+T {CLKB_N} -95 14 0 0 0.2 0.2 {}
+B 5 117.5 -22.5 122.5 -17.5 {name=Q_N dir=out}
+L 4 120 -20 100 -20 {}
+T {Q_N} 95 -26 0 1 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=VDD dir=inout}
+L 4 120 0 100 0 {}
+T {VDD} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=VSS dir=inout}
+L 4 120 20 100 20 {}
+T {VSS} 95 14 0 1 0.2 0.2 {}
+T {@symname} -95 -65 0 0 0.3 0.3 {}
+T {@name} -95 45 0 0 0.2 0.2 {}
