@@ -4,17 +4,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: checker schematics netlist layout rules benches unit generated signoff pending test \
-	crossings mismatch duty coupling clean
+.PHONY: checker netlist layout rules benches unit generated signoff pending test \
+	crossings mismatch duty coupling redraw-compare clean
 
 # checkerboard at the typical corner
 checker: netlist
 	$(SIGNOFF) sim signoff/nerve_store.toml checker --corner tt
 
-schematics:
-	$(PYTHON) xschem/gen/generate.py
-
-netlist: schematics
+netlist:
 	$(PYTHON) scripts/netlist.py
 
 # the drawn column and its picture
@@ -34,9 +31,9 @@ benches:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# committed schematics and decks must equal what their generators write
-generated: schematics benches
-	git diff --exit-code -- xschem bench
+# committed decks must equal what their generators write
+generated: benches
+	git diff --exit-code -- bench
 
 signoff: netlist layout
 	@for config in $(CONFIGS); do \
@@ -89,6 +86,10 @@ coupling: layout
 	cd build/coupling && echo "$(PAIR_EXTRACTION)" \
 	  | magic -dnull -noconsole -rcfile $(KIT_TECH)/magic/ihp-sg13g2.magicrc > magic.log 2>&1
 	$(PYTHON) scripts/coupling.py build/coupling/column_pair.spice
+
+# the hand-drawn schematics against the writer's netlists kept in build/old_netlist
+redraw-compare: netlist
+	$(PYTHON) scripts/redraw_compare.py
 
 clean:
 	rm -rf build

@@ -35,11 +35,11 @@ def settings(extracted):
             level, inverse = (ODD, NOT_ODD) if (row + bit) % 2 else (EVEN, NOT_EVEN)
             cells.append([(cell_node(bit, row, "q", extracted), level),
                           (cell_node(bit, row, "qb", extracted), inverse)])
-    output_latches = [[(f"xdut.xdout{bit}.latch", EVEN), (f"xdut.xdout{bit}.latch_n", NOT_EVEN)]
+    output_latches = [[(f"xdut.xdout{bit}.xlatch.latch", EVEN), (f"xdut.xdout{bit}.latch_n", NOT_EVEN)]
                       for bit in range(BITS)]
-    write_latches = [[(f"xdut.xwrite{bit}.latch", LOW), (f"xdut.xwrite{bit}.data_n", HIGH)]
+    write_latches = [[(f"xdut.xwrite{bit}.xlatch.latch", LOW), (f"xdut.xwrite{bit}.data_n", HIGH)]
                      for bit in range(BITS)]
-    control = [[(f"xdut.xcontrol.{name}_x", LOW) for name in ("cs", "we", "a0", "a1", "a2", "a3")]]
+    control = [[(f"xdut.xcontrol.x_{name}.x", LOW) for name in ("cs", "we", "a0", "a1", "a2", "a3")]]
     return [("cells, Q at the pattern's level for its row and bit", cells),
             ("output latches at the even cells' level", output_latches),
             ("write latches at 0", write_latches),
