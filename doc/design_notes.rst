@@ -334,6 +334,116 @@ lower blocks were also equal as text, ng included, which netgen does not
 compare. The column kept its three estimated wire loads for that comparison
 and lost them in the next change, because the extraction now holds them.
 
+write_driver, dout_latch, row_decoder and control were redrawn the same way,
+and the Python writer (``xschem/gen``) was then removed. Their repeated gates
+are leaf blocks of their own, each with a schematic and a symbol, netlisted as
+a ``.subckt`` and listed in ``[library] cells`` of ``signoff/nerve_store.toml``
+so that every deck gets them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Contents
+     - Used in
+   * - data_latch
+     - Transparent latch with its enable complement
+     - write_driver (``xlatch``), dout_latch (``xlatch``)
+   * - input_latch
+     - Latch open while CLKB is high, with clocked keeper
+     - control (``x_cs``, ``x_we``, ``x_a3`` .. ``x_a0``)
+   * - predecoder
+     - Two-input predecode gate
+     - row_decoder (``xlo[3:0]``, ``xhi[3:0]``)
+   * - rwl_driver, wwl_driver
+     - NAND3 and wordline inverter
+     - row_decoder (``xrwl[15:0]``, ``xwwl[15:0]``)
+   * - delay_pair
+     - Minimum inverter and NOR with RD_C, two chain stages
+     - control (``x_decide[5:0]``, ``x_pulse``)
+   * - delay_tap
+     - The same pair at 0.3 and 0.6 um, ending on a tap
+     - control (``x_sense``, ``x_qs``)
+
+The latch nodes moved into the leaves, so the benches reach them one level
+down: ``xcontrol.x_cs.x`` (and ``x_we``, ``x_a0`` .. ``x_a3``) in place of
+``xcontrol.cs_x``, ``xdout<n>.xlatch.latch`` and ``xwrite<n>.xlatch.latch``
+in place of ``xdout<n>.latch`` and ``xwrite<n>.latch``. ``latch_n`` and
+``data_n`` stay on the block level. ``scripts/leak_ic.py`` and the probes of
+``bench/control_char.sp`` use the new names, and ``make generated`` passes
+with the regenerated ``bench/leakage_ic.inc``.
+
+In control.sch the decide chain is the instance array ``x_decide[5:0]`` of
+delay_pair followed by the tap ``x_qs``, 2 stages a pair plus 2, so 14
+stages. To shorten it by two stages, lower the range to ``x_decide[4:0]`` and
+drop ``DEC5`` from the two bus labels beside the array (the input label
+``DEC5,DEC4,DEC3,DEC2,DEC1,RD_D`` and the output label
+``DECIDE,DEC5,DEC4,DEC3,DEC2,DEC1``). The count must stay even, so that QS
+stays a NOR output.
+
+You can repeat the comparison with ``make redraw-compare`` while
+``build/old_netlist`` holds the writer's netlists (``make clean`` removes
+them). It runs ``scripts/redraw_compare.py``, which concatenates the old and
+the new block netlists and runs, for each block,
+``netgen -batch source <block>.tcl`` in ``build/redraw`` with
+``lvs "$old <block>" "$new <block>" ihp-sg13g2_setup.tcl``. For slice and
+nerve_store the script first runs ``flatten`` on both cells, so they are
+compared as devices. The blocks are compared as cells, and netgen flattens
+the leaves, which have no counterpart in the old netlists. The script also
+flattens both netlists itself and compares the device lines (model, w, l, ng
+and m) as text, because netgen does not compare ng. Every comparison passed
+after the last change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - netgen
+     - MOS
+     - Wire loads
+     - Device lines
+   * - write_driver
+     - Circuits match uniquely
+     - 20
+     - 0
+     - equal
+   * - dout_latch
+     - Circuits match uniquely
+     - 12
+     - 0
+     - equal
+   * - row_decoder
+     - Circuits match uniquely
+     - 312
+     - 8
+     - equal
+   * - control
+     - Circuits match uniquely
+     - 202
+     - 0
+     - equal
+   * - slice, flattened
+     - Circuits match uniquely
+     - 1,701
+     - 133
+     - equal
+   * - nerve_store, flattened
+     - Circuits match uniquely
+     - 3,426
+     - 11
+     - equal
+
+The counts hold the column's schematic, not its extraction. The write bench
+was run once after the change, ``signoff sim signoff/nerve_store.toml write
+--corner tt --out build/signoff/write_tt``, and gave write_ns = 0.190 ns
+(extracted column), as before.
+
+The redraw of write_driver and dout_latch moved ``latch`` into the leaf
+before the leakage deck's initial conditions followed it, so for one commit
+``bench/leakage_ic.inc`` set ``.ic`` on nodes that no longer existed. The
+generator now names the leaf's node, and ``make generated`` checks the deck
+against it.
+
 Crossings of the ranges
 -----------------------
 

@@ -158,7 +158,8 @@ named below ran on the extracted column in the CI run of commit 1097a89
        supply at the top, with each size's reason beside the device. Repeated
        instances are instance arrays on comma-listed labels, so each instance
        keeps its old name. write_driver, dout_latch, row_decoder and control
-       still come from the writer.
+       followed, with small leaf blocks for their repeated gates, and the
+       writer was removed.
      - netgen found each redraw, and the flattened slice and nerve_store,
        equal to the writer's netlists (devices, sizes and nets; run recorded
        in the design notes). LVS of the drawn column.

@@ -20,8 +20,9 @@ def subcircuits(text):
     """Map each .subckt name to its element lines, continuations joined"""
     cells, name, lines = {}, None, []
     for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+        if line.startswith("+"):
+            if lines:
+                lines[-1] += " " + line[1:]
             continue
         words = line.split()
         if not words or line.startswith("*"):
@@ -81,10 +82,12 @@ def main():
     failed = False
     for name in BLOCKS + FLAT:
         verdict, count = netgen(name, name in FLAT)
-        same = devices(old_cells, name) == devices(new_cells, name)
-        total = sum(devices(new_cells, name).values())
-        print(f"{name}: netgen {verdict} {count} devices, "
-              f"device lines {'equal' if same else 'different'} ({total} with wire loads)")
+        found = devices(new_cells, name)
+        same = devices(old_cells, name) == found
+        mos = sum(n for line, n in found.items() if line.startswith("sg13_lv_"))
+        loads = sum(found.values()) - mos
+        print(f"{name}: netgen {verdict} {count} devices, device lines "
+              f"{'equal' if same else 'different'} ({mos} MOS, {loads} wire loads)")
         failed |= verdict != "Circuits match uniquely." or not same
     if failed:
         raise SystemExit("redraw comparison failed")

@@ -18,7 +18,7 @@ and four NAND2 inputs; long PMOS,
 since they rest low} -1000 -600 0 0 0.2 0.2 {layer=13}
 T {decode the access} -700 -1220 0 0 0.3 0.3 {}
 T {static during the low phase of CLK,
-so minimum devices; long PMOS} -700 -760 0 0 0.2 0.2 {layer=13}
+so small devices; long PMOS} -700 -760 0 0 0.2 0.2 {layer=13}
 T {open the read phase} -100 -1300 0 0 0.3 0.3 {}
 T {SA_EN in the OR holds RD_PH past a falling CLK,
 so the wordline falls only after the amplifiers
