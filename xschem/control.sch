@@ -37,7 +37,7 @@ T {release and restore precharge} 1500 -1820 0 0 0.3 0.3 {}
 T {PRE_N drives sixteen precharge
 gates of 1 um and 20 fF} 2100 -1080 0 0 0.2 0.2 {layer=13}
 T {time the amplifier and latch enables} -1600 60 0 0 0.3 0.3 {}
-T {Every even stage counted from RD_C is a NOR with RD_C, so the chain clears within
+T {Every even stage after SD2 is a NOR with RD_C, so the chain clears within
 two gate delays of RD_PH falling. RD_D and QS end on NOR stages, QE_N and QE_LATE_N
 on inverters, so each tap is already the sense that its gate uses. Minimum stages,
 0.3 um before a tap, 0.6 um at a tap.} -1600 100 0 0 0.2 0.2 {layer=13}
