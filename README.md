@@ -97,7 +97,7 @@ that every failing item is on the pending list.
 | Command | What it does |
 |---|---|
 | `make` | Netlists the schematics and writes and reads the checkerboard and its inverse at 200 MHz at the typical corner, printing the bit errors |
-| `make test` | Builds everything from source (schematics, netlists and the column's GDS), checks the committed generated files, runs the unit tests and the project's LU.b and wide-metal checks on the column, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | Builds everything from source (netlists and the column's GDS), checks the committed generated files, runs the unit tests and the project's LU.b and wide-metal checks on the column, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make layout` | Draws the column into `build/gds/column.gds` and `doc/column_layout.png` |
 | `make crossings` | Runs each block's shortest bench at slow and cold, at fast and hot with low supply, and with the passives opposite the MOS corner |
 | `make mismatch` | Runs the read bench with ten mismatch samples at sf, ss and fs, and the offset bench with thirty at every corner |
