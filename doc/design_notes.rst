@@ -1128,7 +1128,8 @@ up w0; up r0,w1; up r1,w0; down r0,w1; down r1,w0; down r0. A 0 of the
 solid background is 0x0000 and a 1 is 0xFFFF. The checkerboard is the one
 of the macro's checker bench: bit b of row r holds (r + b) mod 2 for a 0
 (0xAAAA in even rows, 0x5555 in odd rows), and its inverse for a 1. A pass
-takes 320 accesses, and the controller reports done 323 cycles after start.
+takes 320 accesses, and done rises 322 cycles after the edge that samples
+start.
 
 .. list-table::
    :header-rows: 1
