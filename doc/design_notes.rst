@@ -863,9 +863,9 @@ times. The bitcell deck is ``bench/bitcell_char.sp`` as it stands.
        write drivers and sixteen output latches over 256
      - column, control
 
-Setup (0.6 ns) and hold (0.1 ns) are the architecture's budgets, written by
-the bench from constants in ``scripts/model_bench.py`` until a bench of the
-input latches measures them.
+Setup (0.20 ns) and hold (0.10 ns) are the worst of ``make setup-hold`` on
+the extracted column (A setup and D hold, both at ss), written by the bench
+from constants in ``scripts/model_bench.py`` at every corner.
 
 Model bench
 ~~~~~~~~~~~
@@ -1174,11 +1174,11 @@ Timing
 ~~~~~~
 
 The macro closes its input latches at the rising edge of CLK, with a setup
-of 0.6 ns and a hold under 0.1 ns. The controller launches cs, we, addr and
+of 0.20 ns and a hold of 0.10 ns at worst (ss, make setup-hold). The controller launches cs, we, addr and
 data from flip-flops on the falling edge, so they settle 2.5 ns before the
 macro's edge at 200 MHz and change 2.5 ns after it. Both windows are far
-wider than the macro needs, and they do not depend on the hold that the
-model's parameter file states (0.1 ns).
+wider than the macro needs, and they do not depend on the setup and hold
+that the model's parameter file states.
 
 Q of a read is valid 2.3 ns after its rising edge at ss and holds until
 the next read opens its output latches, which is at least 0.9 ns after the
