@@ -271,3 +271,51 @@ read energy at tt came to about 0.85 pJ against 2.3 pJ.
      - The rule becomes that the pulse ends before CLK falls, and the datasheet
        states the minimum CLK high time.
      - checker_250 at every corner; make duty.
+
+Findings for the model, the self-test and CI
+--------------------------------------------
+
+Three findings of the review before design began bear on the model, the
+March C- controller and the length of CI. They are covered as below, in
+the CI run named in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W3
+     - serious
+     - A synchronous reset leaves every controller output unknown until the
+       first clock edge, so a reset test reads about 28 unknown outputs
+       against a limit of 0, and only an ``initial`` value, which synthesis
+       drops, would pass it.
+     - ``rtl/march_c.sv`` has an asynchronous active-low reset and no
+       ``initial`` value. The reset test checks every output bit under reset
+       before any clock edge and through a whole March C- run.
+     - bist (bist_reset, unknown_outputs), run on the RTL and on the netlist
+       from synthesis.
+   * - W4
+     - serious, since the pulse was chosen
+     - With Q_EN as a pulse, a decision after the pulse ends latches the
+       amplifier's rest state (a read of 0 returns 1), while max(t_amp,
+       t_decide) returns the right data late.
+     - The model's read follows the pulse: a decision after Q_EN closes, a
+       bitline that develops after SA_EN, or CLK falling before Q_EN opens
+       drives Q unknown. The pulse width comes from the control block's own
+       simulation at each corner.
+     - model at every corner (model_agreement); the model's Icarus tests;
+       read_late (late_decision).
+   * - W5
+     - serious
+     - Dropping the slice read from CI to save time saves nothing, because the
+       ten checker runs set the critical path, and it loses the locked read
+       rows.
+     - The read bench stays in CI, the model bench runs its own read, CI
+       stays under 45 minutes on 8 cores, and each closing note gives the
+       minutes of every bench.
+     - CI_MINUTES

@@ -1,0 +1,368 @@
+nerve-store datasheet
+=====================
+
+nerve-store is a 256-bit synchronous SRAM macro, 16 words by 16 bits, on
+IHP SG13G2 with sg13_lv MOS devices only. It serves as the scratchpad of a
+wearable biosignal DSP and runs from a 200 MHz clock over 1.08 to 1.32 V
+and -20 to 85 C. Each bit is an 8T cell with a separate read port that
+discharges a single-ended read bitline (RBL). A positive-feedback op-amp
+sense amplifier (PFOS) in each column compares RBL with the reference VREF,
+and its decision drives a weak PMOS restore that holds an undischarged
+bitline at full swing, so every read returns a full-swing Q.
+
+Every figure below names its source: *extracted* where the drawn column is
+simulated from its Magic extraction (capacitance only) with the other blocks
+from their schematics, *schematic* where every block is a schematic, and
+*model* where it comes from the real-number model. The run that made each
+figure is named under `Sources of the figures`_.
+
+Block diagram
+-------------
+
+::
+
+   A0..A3 CS WE CLK                                     D0..D15
+          |                                                 |
+    +-----------+  RD_PH WR_PH CLKB                 +------------------+
+    |  control  |---------------------------------->| write_driver x16 |
+    +-----------+                                   +------------------+
+      | A_L   | PRE_N SA_EN Q_EN                         | WBL WBLB
+      v       |                                          v
+    +-------------+  RWL0..15   +-------------------------------------+
+    | row_decoder |------------>| 16 columns: 16 bitcells, precharge, |
+    |             |  WWL0..15   | pfos_sense_amp                      |<-- VREF
+    +-------------+------------>+-------------------------------------+
+                                       | SA_OUT x16
+                                +------------------+
+                                | dout_latch x16   |---> Q0..Q15
+                                +------------------+
+
+A word is one row, so there is no column multiplexer and every access reads
+or writes all sixteen bits.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Description
+   * - CLK
+     - input
+     - Clock. The rising edge samples A, D, WE and CS and starts the access.
+   * - CS
+     - input
+     - Chip select, active high. With CS low the cycle is idle.
+   * - WE
+     - input
+     - Write enable, active high. With CS high, WE high writes and WE low reads.
+   * - A0..A3
+     - input
+     - Word address, A3 the most significant bit.
+   * - D0..D15
+     - input
+     - Write data.
+   * - Q0..Q15
+     - output
+     - Read data. Q changes only in a read and holds its value until the next read.
+   * - VREF
+     - analog input
+     - Sense reference, VDD - 0.20 V nominal. Feed it through about 1 kOhm and
+       decouple it with about 1 pF to VSS, as the benches do.
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V.
+
+Operation
+---------
+
+While CLK is low the input latches are transparent, the address is decoded
+and every read bitline is precharged to VDD. The rising edge of CLK closes
+the latches and starts the access that CS and WE select.
+
+In a read, the read wordline of the addressed row rises and each cell that
+holds 0 discharges its RBL. A fixed delay chain in the control block then
+raises SA_EN, and the sixteen amplifiers decide. A second chain opens the
+output latches with a short Q_EN pulse after the latest decision, and SA_EN
+falls two stages after the pulse has closed, so the amplifiers draw current
+only until Q is held. Q therefore changes once in a read, from the value of
+the previous read to the new one, and then holds.
+
+In a write, the write wordline of the addressed row rises with the write
+phase and the write drivers force WBL and WBLB. The cell flips within the
+write time, well inside the high phase.
+
+When CLK falls, whatever is still on ends in a fixed order: Q_EN, then
+SA_EN, then the wordlines, and only then does precharge start and do the
+latches open. Nothing of one access reaches the next. With CS low, no
+wordline rises and Q holds.
+
+Timing
+------
+
+::
+
+              |<------------------ tCYC ------------------>|
+              |<------ tCH ------>|<-------- tCL --------->|
+          ____                     _________________________                     ____
+   CLK        \___________________/                         \___________________/
+              ^ rising edge samples the inputs
+     tSU  tH
+   <----><-->
+   ==X==========X=================================X==========X==================
+   A, D, WE, CS   stable around the rising edge     may change
+          |<-------- tACC -------->|
+   Q  ===========previous read=====X==========new read data, held========
+
+.. list-table:: Timing at 200 MHz (inputs and CLK through the kit's buffers with
+   0.1 ns edges, each Q loaded by a flip-flop input and 10 fF)
+   :header-rows: 1
+   :widths: 30 12 12 12 34
+
+   * - Parameter
+     - ss
+     - tt
+     - ff
+     - Source and notes
+   * - Clock period tCYC
+     - 5.0 ns
+     - 5.0 ns
+     - 5.0 ns
+     - extracted; the checkerboard and its inverse read clean at every corner.
+       At 4.0 ns (250 MHz) they also read clean at every corner.
+   * - Minimum CLK high tCH
+     - 1.9 ns
+     - not run
+     - 0.9 ns
+     - extracted; shortest high time at which the checkerboard reads clean,
+       in 0.1 ns steps. Below it CLK falls before Q_EN opens.
+   * - Minimum CLK low tCL
+     - 1.2 ns
+     - not run
+     - 0.7 ns or less
+     - extracted; the read bench fails at 1.0 ns at ss. At ff 0.7 ns was the
+       shortest step run. A short low phase leaves RBL less precharged, and
+       the read access at ss grows from 2.25 ns to 2.75 ns at 1.2 ns.
+   * - Setup tSU of A
+     - 0.20 ns
+     - not run
+     - 0.13 ns
+     - extracted; fails at 0.15 ns (ss) and 0.07 ns (ff), where the read of a
+       newly addressed row returns the old row's data.
+   * - Setup tSU of D, WE, CS
+     - 0.05 ns
+     - not run
+     - 0.03 ns
+     - extracted; no failure at the shortest step run, an input arriving
+       0.04 ns (ss) or 0.02 ns (ff) before CLK.
+   * - Hold tH of A, WE, CS
+     - 0.06 ns
+     - not run
+     - 0.04 ns
+     - extracted; fails at 0.02 ns (ss) and 0.01 ns (ff).
+   * - Hold tH of D
+     - 0.10 ns
+     - not run
+     - 0.07 ns
+     - extracted; fails at 0.06 ns (ss) and 0.04 ns (ff). D is latched in the
+       write drivers on CLKB, which follows CLK.
+   * - Read access tACC, CLK to Q at 90% of swing
+     - 2.25 ns
+     - 1.37 ns
+     - 0.95 ns
+     - extracted; limit 3.5 ns at every corner. sf 1.71 ns, fs 1.79 ns.
+   * - Write time, WWL rising to the cell flipping
+     - 0.32 ns
+     - 0.19 ns
+     - 0.12 ns
+     - extracted; limit 2.0 ns. sf 0.26 ns, fs 0.23 ns.
+
+The times are taken at half supply at the macro's pins. Setup and hold are
+the shortest skews, in steps of about 0.05 ns, at which a write and a
+read-back of each input's test pattern stay correct. Drive the inputs from
+flip-flops clocked by the rising edge of CLK: a flip-flop's clock-to-output
+delay covers the hold time. Corners are named as in the specification: tt
+(1.2 V, 27 C), ss (1.08 V, 85 C), ff (1.32 V, 85 C), sf and fs (1.08 V,
+-20 C).
+
+Supplies and reference
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 25 40
+
+   * - Parameter
+     - Value
+     - Source and notes
+   * - VDD
+     - 1.08 to 1.32 V
+     - The specification's range; every corner is simulated at its end.
+   * - VREF, nominal
+     - VDD - 0.20 V
+     - Through 1 kOhm and a 30 um x 30 um MIM capacitor in every bench.
+   * - VREF range that the reads stand
+     - VDD - 0.50 V to VDD - 0.10 V (ss); VDD - 0.55 V to VDD - 0.08 V (ff)
+     - extracted; reads fail 0.05 V lower and 0.02 V to 0.03 V higher. Hold
+       VREF within 0.05 V of nominal, which keeps the SA_EN margin above
+       60 mV at ss.
+   * - Standby leakage, ff, 1.32 V, 85 C
+     - 4.79 nA per bit, 1.23 uA for the macro
+     - extracted column; clock stopped, wordlines low, bitlines precharged,
+       sense off. Limit 12 nA per bit.
+   * - Read energy, worst data, tt, 1.2 V, 27 C
+     - 2.94 pJ per 16-bit read
+     - extracted; a read of 0 after a read of 0. A read of 1 after 1 takes
+       2.44 pJ. Limit 5 pJ.
+   * - Hold SNM, mean minus 3 sigma, 1.08 V
+     - 371 mV (worst corner ff)
+     - schematic, 30 mismatch samples a corner. Limit 100 mV.
+   * - Amplifier offset sigma, ss, 1.08 V
+     - 10.6 mV
+     - schematic, 30 mismatch samples. Limit 15 mV. At fs it is 24.5 mV.
+
+Area
+----
+
+The drawn column is 4.10 um by 83.64 um, 342.92 um2, so the sixteen columns
+take 5,487 um2. The row decoder, control, write drivers and output latches
+are not drawn. At the density of the column's periphery they are estimated
+at a 12 um strip beside the array and a 20 um strip below it, which puts the
+whole macro at about 78 um by 104 um, some 8,100 um2. This is an estimate,
+not a layout.
+
+.. figure:: column_layout.png
+   :width: 30%
+
+   The drawn column (``make layout``).
+
+Real-number model
+-----------------
+
+``model/nerve_store.sv`` is a real-number SystemVerilog model of the macro
+with the same ports. Its read access is t_rd + t_sense + max(t_amp,
+t_decide) + t_q, from the block figures of each corner. A read whose
+bitline develops after SA_EN rises, or whose decision comes after the Q_EN
+pulse closes, drives Q unknown, as the macro would misread. A write whose
+wordline is shorter than the write time leaves the word unknown with a
+warning. The model also gives the standby current of the macro as a real
+value. You run it in Icarus (``iverilog -g2012``) with the plusarg
+``+params=FILE``, a parameter file that the model bench writes for each
+corner; ``model/params/ss.params`` is the slow corner's.
+
+.. list-table:: Model against the extracted column, read access
+   :header-rows: 1
+
+   * - Corner
+     - Model (ns)
+     - Extracted column (ns)
+     - Difference
+   * - tt
+     - 1.339
+     - 1.371
+     - 2.3%
+   * - ss
+     - 2.158
+     - 2.246
+     - 3.9%
+   * - ff
+     - 0.945
+     - 0.953
+     - 0.8%
+   * - sf
+     - 1.661
+     - 1.710
+     - 2.8%
+   * - fs
+     - 1.721
+     - 1.785
+     - 3.6%
+
+The limit is 15% at every corner. The model's standby leakage is 35% above
+the leakage bench's at ff, because it adds block standby currents taken at
+one data state each, so take the leakage figure from the table above.
+
+Self-test
+---------
+
+``rtl/march_c.sv`` is a March C- self-test controller for this macro. It
+runs up w0; up r0,w1; up r1,w0; down r0,w1; down r1,w0; down r0 over the
+sixteen words, first with the solid background (0x0000 and 0xFFFF) and then
+with the checkerboard. You start it with ``start`` after releasing the
+asynchronous active-low reset ``rst_n``. ``done`` rises 322 cycles later,
+and ``fail`` with ``fail_addr``, ``fail_element``, ``fail_background`` and
+``fail_bits`` give the first read that differed. The controller launches
+CS, WE, A and D on the falling edge of CLK, so the macro sees 2.5 ns of
+setup and hold at 200 MHz, and it registers Q at the next rising edge.
+
+Against the model at 200 MHz it passes the fault-free macro and finds each
+injected fault: stuck-at 0 and 1, a rising and a falling transition fault,
+two idempotent coupling faults and two address faults. No output is
+unknown under reset or through a pass. Through the kit's OpenROAD flow at
+200 MHz, with the slow and fast corners and a 5% derate, it routes with no
+violation, with 0.47 ns of setup slack and 0.045 ns of hold slack.
+
+What is not simulated
+---------------------
+
+No block of the macro has a feedback amplifier or a self-biased circuit, so
+no stability or start-up figure applies. The PFOS amplifier is a clocked
+regenerative comparator whose tail is a switch on SA_EN, and its bias
+exists only while SA_EN is high. The noise of a clocked circuit is not
+simulated in transient, because ngspice's devices are silent there, so the
+amplifier's noise is not among the figures. The kT/C noise of a 20 fF
+bitline is 0.45 mV rms, small against the offset.
+
+Plots
+-----
+
+.. figure:: read_waveform.png
+
+   Read of 0 and read of 1 on the critical cell (row 15 of bit 15), tt,
+   extracted column (``make plots``).
+
+.. figure:: butterfly.png
+   :width: 50%
+
+   Hold butterflies of 30 mismatch samples at ff and 1.08 V, the worst
+   corner for hold SNM (schematic).
+
+.. figure:: offset_spread.png
+   :width: 60%
+
+   Amplifier input offset of 30 mismatch samples at ss and 1.08 V
+   (schematic).
+
+Sources of the figures
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Figures
+     - Run
+   * - Clock period, read access, write time, leakage, read energy, hold SNM,
+       offset at ss, model against the extracted column, self-test and flow
+     - ``.ci/run`` on a clean clone of commit CI_COMMIT (``signoff run
+       signoff/nerve_store.toml``), benches checker, checker_250, read, write,
+       leakage, energy, snm, offset, model, bist and bist_flow
+   * - Minimum CLK high
+     - ``make duty``, 24 December 2026
+   * - Minimum CLK low
+     - ``make clk-low``, 24 December 2026
+   * - Setup and hold
+     - ``make setup-hold``, 24 December 2026
+   * - VREF range
+     - ``make vref``, 24 December 2026
+   * - Offset at fs
+     - ``make mismatch``, 24 December 2026
+   * - Column area and layout plot
+     - ``make layout``
+   * - Read waveform, butterflies, offset spread
+     - ``make plots``, 24 December 2026
+
+The runs outside CI are recorded with their tables in the design notes.
