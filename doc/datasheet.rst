@@ -145,7 +145,7 @@ Timing
      - 0.7 ns or less
      - extracted; the read bench fails at 1.0 ns at ss. At ff 0.7 ns was the
        shortest step run. A short low phase leaves RBL less precharged, and
-       the read access at ss grows from 2.25 ns to 2.75 ns at 1.2 ns.
+       the read access at ss grows from 2.24 ns to 2.75 ns at 1.2 ns.
    * - Setup tSU of A
      - 0.20 ns
      - not run
@@ -170,7 +170,7 @@ Timing
      - extracted; fails at 0.06 ns (ss) and 0.04 ns (ff). D is latched in the
        write drivers on CLKB, which follows CLK.
    * - Read access tACC, CLK to Q at 90% of swing
-     - 2.25 ns
+     - 2.24 ns
      - 1.37 ns
      - 0.95 ns
      - extracted; limit 3.5 ns at every corner. sf 1.71 ns, fs 1.79 ns.
@@ -262,23 +262,23 @@ corner; ``model/params/ss.params`` is the slow corner's.
      - Difference
    * - tt
      - 1.339
-     - 1.371
+     - 1.370
      - 2.3%
    * - ss
      - 2.158
-     - 2.246
-     - 3.9%
+     - 2.244
+     - 3.8%
    * - ff
      - 0.945
-     - 0.953
+     - 0.952
      - 0.8%
    * - sf
      - 1.661
-     - 1.710
+     - 1.708
      - 2.8%
    * - fs
      - 1.721
-     - 1.785
+     - 1.786
      - 3.6%
 
 The limit is 15% at every corner. The model's standby leakage is 35% above
@@ -347,7 +347,7 @@ Sources of the figures
      - Run
    * - Clock period, read access, write time, leakage, read energy, hold SNM,
        offset at ss, model against the extracted column, self-test and flow
-     - ``.ci/run`` on a clean clone of commit CI_COMMIT (``signoff run
+     - ``.ci/run`` on a clean clone of commit 1799ed7 (``signoff run
        signoff/nerve_store.toml``), benches checker, checker_250, read, write,
        leakage, energy, snm, offset, model, bist and bist_flow
    * - Minimum CLK high

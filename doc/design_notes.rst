@@ -1167,7 +1167,7 @@ start.
        checkerboard) and differing bits of the first failing read
 
 Every register is reset by rst_n without a clock, so no output is unknown
-while reset is asserted (design review, W3). A pass continues after a
+while reset is asserted (design review, finding W3). A pass continues after a
 failure, and the fail outputs keep the first one.
 
 Timing
@@ -1315,6 +1315,95 @@ registers (``at_mean_arrival`` of the sign-off tool's SDC helper), where the
 macro's own CLK is taken to arrive. The ABC period is set in the
 configuration because the platform reads it from a ``set clk_period`` line
 or a literal ``-period``, and this SDC has neither.
+
+The kit's minimal KLayout deck on the final GDS (``make -C $FLOW_HOME
+DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow/orfs drc``, 12 s)
+reports 15 items, every one a density rule of the active, poly and metal
+layers. Those rules apply to the filled chip, not to a block of 170 um by
+170 um, so they are not counted as routing violations.
+
+Parameter file
+~~~~~~~~~~~~~~
+
+The bist bench reads ``model/params/ss.params``, the slow corner's
+parameters as the model bench wrote them. The file is generated: it is
+``nerve_store.params`` of the run ``signoff sim signoff/nerve_store.toml model
+--corner ss --out build/signoff/model_ss`` (2.3 minutes, read_error_pct =
+3.898), with the setup taken from ``make setup-hold`` (0.20 ns) and a first
+comment line that names the run. Run the same command and copy the file
+again whenever the blocks or the model bench change.
+
+Runs
+~~~~
+
+Each figure below is from the runs of 24 December 2026, on the model
+(bist) or from the flow's own reports (bist_flow).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Figures
+     - Time
+   * - ``signoff sim signoff/nerve_store.toml bist --out build/signoff/bist``
+     - failures = 0, unknown_outputs = 0 (nine cases and the reset test, on
+       the RTL and on the netlist, model)
+     - 3 s
+   * - ``signoff sim signoff/nerve_store.toml bist_flow --out
+       build/signoff/bist_flow``
+     - route_violations = 0, setup_slack_ns = 0.47, hold_slack_ns = 0.045
+     - 1.5 minutes on 2 cores
+   * - The bist bench on a copy with ``tests/faults/march_down_counts_up.patch``
+       applied
+     - failures = 2 (coupling_rise_0 missed on the RTL and on the netlist),
+       bist_bench missed
+     - 3 s
+   * - The reset bench on a copy whose reset is synchronous (the reset term
+       taken out of every sensitivity list)
+     - unknown_outputs = 49, every output bit unknown until the first clock
+       edge
+     - 1 s
+
+The routed block holds 434 cells, 83 of them flip-flops, in 7274 um2 of
+cells on a 29111 um2 die (40.6% of the core). The worst setup path is the
+release of rst_n into the falling-edge flip-flops (recovery, slow corner),
+and the worst hold path is start into done at the fast corner, which the
+flow repaired to its 0.05 ns margin. The macro's own ports have more room.
+OpenSTA on the final database, with both corners, the final SDC and
+placement parasitics, gives 2.23 ns of setup and 0.88 ns of hold slack on q,
+and 1.22 ns of setup and 2.50 ns of hold slack on cs, we, addr and data. An
+access at the specification's 3.5 ns limit, 1.2 ns later than the input
+delay, would still leave about 1 ns on q.
+
+Failures met
+~~~~~~~~~~~~
+
+Compare straight from the port
+   The first flow run compared q as it arrived from the macro and left
+   0.36 ns of setup slack at the slow corner. The compare now works on a
+   registered copy of q (see Timing above).
+
+Router stuck on one violation
+   In the same first run the detailed router needed 27 iterations to clear
+   one Metal3 spacing violation between clk and VDD. After the change above
+   it finished in 4 iterations. The bench reads the router's final count,
+   so a violation left behind fails it.
+
+Verdicts padded by Icarus
+   The fault bench printed a missed case as ``:   missed``, because Icarus
+   pads the result of a conditional operator between two string literals to
+   the longer one. The log parser refused the line, so the run failed
+   rather than miscounting. The verdict is now assigned in an if statement.
+
+RTL refused by read_verilog
+   Yosys's own SystemVerilog reader rejected ``return`` in a function. The
+   function now assigns its result to its name, so both read_slang (used by
+   the bench and the flow) and read_verilog -sv accept the RTL.
+
+Empty antenna report
+   The flow writes its antenna report only when a net breaks the rule, so a
+   clean run leaves the file empty. The count is taken from the router's log
+   after the last check, and the file must still exist.
 
 Setup, hold and CLK low time
 ----------------------------

@@ -37,7 +37,8 @@ Findings before design
      - Read access is t_rd + t_sense + max(t_amp, t_decide) + t_q, and the
        bitline development is a condition that drives Q unknown when it ends
        after SA_EN.
-     - model bench, model_agreement at every corner (still to come, pending).
+     - model bench, model_agreement at every corner (3.8% worst, ss, CI run
+       of 1799ed7).
    * - R3
      - serious
      - A leakage bench that set only the cells left the output latches at
@@ -263,7 +264,8 @@ read energy at tt came to about 0.85 pJ against 2.3 pJ.
        of T1, where the transistors latch a 1.
      - The model's read follows the pulse: a decision after Q_EN closes
        drives Q unknown.
-     - model_agreement (still to come with the model, pending).
+     - model_agreement at every corner; the model's Icarus tests of a
+       decision after the pulse.
    * - T3
      - minor
      - The plan's rule that Q settles 0.35 ns before CLK falls at 250 MHz no
@@ -277,7 +279,8 @@ Findings for the model, the self-test and CI
 
 Three findings of the review before design began bear on the model, the
 March C- controller and the length of CI. They are covered as below, in
-the CI run named in the README's results.
+the CI run of commit 1799ed7 (24 December 2026), where every row named was
+met.
 
 .. list-table::
    :header-rows: 1
@@ -318,4 +321,6 @@ the CI run named in the README's results.
      - The read bench stays in CI, the model bench runs its own read, CI
        stays under 45 minutes on 8 cores, and each closing note gives the
        minutes of every bench.
-     - CI_MINUTES
+     - ``.ci/run`` at commit 1799ed7: 37 minutes on 8 cores, with the
+       checker_250 and checker runs (14.5 and 12.8 minutes at most) the
+       longest and the leakage deck third (10.5 minutes).

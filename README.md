@@ -35,25 +35,26 @@ next.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of
-commit 1097a89 on 24 December 2026 (27 minutes on 8 cores; an earlier run on
-2ebb523, whose circuits and benches are the same, gave the same figures),
-which ran `signoff run
-signoff/column.toml` and `signoff run signoff/nerve_store.toml`. The slice
-and macro benches simulate the drawn column as extracted by Magic
-(capacitance only) in the critical column, with every other block and the
-fifteen other columns from their schematics; signoff prints these figures
-"on the schematic" because those blocks have no layout. "Extracted column"
-in the source column means this. The bench column names the testbench in
-`bench/`, and "worst" is over the corners that the row lists. Corners are
-those of the specification's limits file: tt (1.2 V, 27 C), ss (1.08 V,
-85 C), ff (1.32 V, 85 C), sf and fs (1.08 V, -20 C).
+The datasheet, `doc/datasheet.rst`, gives the macro's timing, supplies,
+VREF range, leakage, energy and area for the user. Every figure below comes
+from the run of `.ci/run` on a clean clone of commit 1799ed7 on 24 December
+2026 (37 minutes on 8 cores), which ran `signoff run signoff/column.toml`
+and `signoff run signoff/nerve_store.toml`. Both verdicts were SIGNOFF PASS,
+and `signoff/pending` is empty. The slice and macro benches simulate the
+drawn column as extracted by Magic (capacitance only) in the critical
+column, with every other block and the fifteen other columns from their
+schematics; signoff prints these figures "on the schematic" because those
+blocks have no layout. "Extracted column" in the source column means this.
+The bench column names the testbench, and "worst" is over the corners that
+the row lists. Corners are those of the specification's limits file: tt
+(1.2 V, 27 C), ss (1.08 V, 85 C), ff (1.32 V, 85 C), sf and fs (1.08 V,
+-20 C).
 
 | Row | Limit | Result | Bench and corners | Source |
 |---|---|---|---|---|
 | Checkerboard and inverse, 200 MHz | 0 bit errors | 0 at tt, ss, ff, sf and fs | checker, slice | extracted column |
 | Checkerboard and inverse, 250 MHz (stretch) | 0 bit errors | 0 at tt, ss, ff, sf and fs | checker_250, slice | extracted column |
-| Read access, CLK to Q at 90% of swing | 3.5 ns or less, extracted column | 2.25 ns worst (ss); 1.37 tt, 0.95 ff, 1.71 sf, 1.79 fs | read, slice | extracted column |
+| Read access, CLK to Q at 90% of swing | 3.5 ns or less, extracted column | 2.24 ns worst (ss); 1.37 tt, 0.95 ff, 1.71 sf, 1.79 fs | read, slice | extracted column |
 | Read access at tt (stretch) | 2.0 ns or less, extracted column | 1.37 ns | read, slice, tt | extracted column |
 | Write time, WWL to cell flip | 2.0 ns or less, extracted column | 0.32 ns worst (ss); 0.19 tt, 0.12 ff, 0.26 sf, 0.23 fs | write, slice | extracted column |
 | Hold SNM, mean minus 3 sigma, 1.08 V | 100 mV or more | 371 mV worst (ff), 30 mismatch samples a corner | snm, bitcell | schematic |
@@ -61,39 +62,40 @@ those of the specification's limits file: tt (1.2 V, 27 C), ss (1.08 V,
 | Standby leakage per bit, ff, 1.32 V, 85 C | 12 nA or less | 4.79 nA, worst of all 0, all 1 and checkerboard | leakage, nerve_store | extracted column |
 | Energy per 16-bit read, tt | 5 pJ or less | 2.94 pJ, worst of four data cases (a read of 0 after a read of 0; 2.94 pJ also after a read of 1, 2.86 pJ for a 1 after a 0, 2.44 pJ for a 1 after a 1) | energy, slice | extracted column |
 | Read energy for the worst data, tt (the project's stretch row) | 3.5 pJ or less | 2.94 pJ | energy, slice | extracted column |
+| Model read access against the extracted column | 15% or less at every corner | 3.84% worst (ss, model 2.158 ns against 2.244 ns); 2.27 tt, 0.79 ff, 2.77 sf, 3.63 fs | model, blocks and slice | model against extracted column |
+| March C- controller against the model, 200 MHz | 0 failures | 0 (fault-free pass and eight injected faults, on the RTL and the netlist from synthesis) | bist | model |
+| March C- reset test | 0 unknown outputs | 0 | bist | model |
+| March C- controller through the kit's OpenROAD flow, 200 MHz | 0 violations, slack 0 or more | 0 violations, setup slack 0.47 ns, hold slack 0.045 ns (slow and fast corners, 5% derate) | bist_flow | routed controller |
 | Four distinct words on the top level, 200 MHz (the project's own row) | 0 bit errors | 0 at tt | words, nerve_store | extracted column |
 | Write 1, read, write 0, read, write 1, read on the critical row (the project's own row) | 0 bit errors | 0 at tt, ss, ff, sf and fs | read, slice | extracted column |
-| SA_EN margin, VREF minus RBL when SA_EN rises (the project's own row) | 60 mV or more | 187 mV worst (sf); 309 tt, 205 ss, 372 ff, 318 fs | read, slice | extracted column |
+| SA_EN margin, VREF minus RBL when SA_EN rises (the project's own row) | 60 mV or more | 187 mV worst (sf); 308 tt, 206 ss, 373 ff, 316 fs | read, slice | extracted column |
 | Q in a read of 0 after a read of 0, VREF moved by 3 sigma of offset (the project's own row) | 10% of VDD or less | 0.09% worst (ff) | read_late, slice | extracted column |
 | Column read, RWL at 50% to SA_OUT at 50%, read of 0 (the project's own row) | 1.2 ns or less | 1.18 ns worst (ss); 0.93 tt, 0.86 ff, 1.03 sf, 0.99 fs | column_read, column | extracted column |
 | Column DRC, LVS and extraction | zero errors, a match | 0 errors, LVS match | signoff/column.toml | layout |
-| Model read access against the extracted column | 15% or less | 3.90% worst (ss); 2.31 tt, 0.80 ff, 2.84 sf, 3.59 fs, from `signoff sim` runs outside CI, listed in the design notes | model, blocks and slice | model against extracted column |
-| March C- controller rows (bench, reset, routing, slack) | as the limits file | not built yet | bist, bist_flow | model |
 
-Both planted faults were caught in the same run: the swapped amplifier
-inputs (`tests/faults/sense_inputs_swapped.patch`) by read_sequence, and the
+The four planted faults were caught in the same run: the swapped amplifier
+inputs (`tests/faults/sense_inputs_swapped.patch`) by read_sequence, the
 Via1 of the read bitline contact left out of the bit cell
-(`tests/faults/rbl_via_missing.patch`) by LVS of the column. The third, a decide chain of four
-stages in place of fourteen (`tests/faults/decide_chain_short.patch`), is newer
-than that run. On a patched copy it moved the model's t_decide from 0.34 to
-0.09 ns at ff, and late_decision missed at ff and tt. The drawn column is 4.10 um by 83.64 um (342.92 um2,
+(`tests/faults/rbl_via_missing.patch`) by LVS of the column, a decide chain
+of four stages in place of fourteen (`tests/faults/decide_chain_short.patch`),
+which moves the model's t_decide, by late_decision, and a down element of the
+controller that counts up (`tests/faults/march_down_counts_up.patch`) by
+bist_bench. The drawn column is 4.10 um by 83.64 um (342.92 um2,
 `layout/column.py`), and the project's LU.b and wide-metal checks find no
-violation in it.
+violation in it. After that run, only comments of `rtl/march_c.sv` and the
+documents changed.
 
 Figures of runs kept outside CI (crossings of the ranges, mismatch beyond the
-locked rows, the shortest CLK high time, neighbour coupling) are in
-`doc/design_notes.rst`, each with its command and commit.
-
-The verdicts of that run were SIGNOFF PASS for the column and SIGNOFF OPEN
-for nerve_store, whose open items are only the model and March C- rows that
-are not built yet. Rows that are not met yet, and parts not built yet, are
-listed in `signoff/pending`, which `make test` prints.
+locked rows, the shortest CLK high and low times, setup and hold, the VREF
+range, neighbour coupling) are in `doc/design_notes.rst`, each with its
+command and date.
 
 ## Using it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, KLayout,
-Magic and netgen, Python 3 with NumPy, pytest and the klayout module, and
-the project's sign-off tool `signoff`. Only a run
+Magic and netgen, Icarus Verilog, Yosys and OpenROAD-flow-scripts in
+`$FLOW_HOME`, Python 3 with NumPy, pytest and the klayout module (matplotlib
+for `make plots`), and the project's sign-off tool `signoff`. Only a run
 of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is on the pending list.
 
@@ -106,11 +108,16 @@ that every failing item is on the pending list.
 | `make crossings` | Runs each block's shortest bench at slow and cold, at fast and hot with low supply, and with the passives opposite the MOS corner |
 | `make mismatch` | Runs the read bench with ten mismatch samples at sf, ss and fs, and the offset bench with thirty at every corner |
 | `make duty` | Runs the read bench and then the checkerboard at 200 MHz at ss and ff with shortened CLK high times |
+| `make clk-low` | Runs the read bench at 200 MHz at ss and ff with shortened CLK low times |
+| `make setup-hold` | Moves each input group toward the rising edge at ss and ff and prints the errors of a write and read-back |
+| `make vref` | Runs the read bench at ss and ff with VREF moved from VDD - 0.20 V |
+| `make plots` | Runs the extracted read at tt, the butterflies at ff and the offsets at ss under mismatch, and draws the datasheet's plots (needs matplotlib) |
+| `make redraw-compare` | Compares the hand-drawn schematics with the writer's netlists kept in `build/old_netlist` with netgen (a one-time check) |
 | `make coupling` | Extracts two abutted columns and prints the coupling between their read bitlines |
 | `make bist` | Runs the March C- controller against the model in Icarus, with injected faults and the reset test, and prints failures and unknown outputs |
 | `make flow` | Runs the kit's OpenROAD flow on the controller in `build/flow` and prints routing violations and the worst setup and hold slack |
 
-Crossings, mismatch, duty and coupling are kept out of CI, and their results are in `doc/design_notes.rst`. The benches of `make bist` and `make flow` also run in CI as part of `signoff run`.
+Crossings, mismatch, duty, CLK low, setup and hold, VREF, plots, the redraw comparison and coupling are kept out of CI, and their results are in `doc/design_notes.rst`. The benches of `make bist` and `make flow` also run in CI as part of `signoff run`.
 
 `.ci/run` installs what the tests use and calls `make test`.
 
@@ -141,4 +148,4 @@ Crossings, mismatch, duty and coupling are kept out of CI, and their results are
 | `scripts/` | Netlisting, bench generators, the measurements that post-process benches, and the project's LU.b and wide-metal checks |
 | `signoff/` | The two sign-off configurations, the locked limits and the pending list; `signoff/extra/` holds the configurations of the runs kept outside CI |
 | `tests/` | Unit tests of the measurements and checks, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | Design notes and the design review |
+| `doc/` | The datasheet, the design notes and the design review, with the datasheet's plots |
