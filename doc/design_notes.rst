@@ -1053,12 +1053,19 @@ figure is only a model.
 Planted fault in the decide chain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``tests/faults/decide_chain_short.patch`` sets DECIDE_STAGES in
-``xschem/gen/control.py`` from 14 to 4, the count of the sense chain, and
-``make netlist`` rebuilds the control netlist from it. Its [[fault]] entry
-expects late_decision to fail. On a copy of the project with the patch
-applied, ``signoff sim signoff/nerve_store.toml model --corner ff`` and the
-same with ``read_late`` at ff and tt gave:
+``tests/faults/decide_chain_short.patch`` cuts the decide chain from 14
+stages to 4, the count of the sense chain. It was first made against the
+schematic writer (DECIDE_STAGES in its control description), and the figures
+below are from that form. In the hand-drawn ``xschem/control.sch`` it turns
+the arrayed decide pairs ``x_decide[5:0]`` into one pair, so the chain is
+that pair and the tap ``x_qs``. Its [[fault]] entry expects late_decision
+to fail. On a copy of the project with the patch applied, ``signoff sim
+signoff/nerve_store.toml model --corner ff`` and the same with
+``read_late`` at ff and tt gave the table below. With the patch made
+against the drawn control, ``read_late`` at ff again gave q_peak_pct =
+100.1, and the CI run of 1799ed7 caught the fault by late_decision. A
+first choice of eight decide stages was caught by no row at ff, so the
+patch takes four.
 
 .. list-table::
    :header-rows: 1
@@ -1095,8 +1102,7 @@ At ff the model shows the fault itself, since its read of 0 decides at
 circuit keeps the rest state of the amplifier and the read deck finds no
 falling Q. The model has no term for the time that the output latch needs
 to take a decision before Q_EN closes, so a decision just inside the pulse
-is read better by the model than by the circuit. When the control block is
-drawn as a schematic, the patch must be made again against it.
+is read better by the model than by the circuit.
 
 Failures met
 ~~~~~~~~~~~~
