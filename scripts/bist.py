@@ -12,6 +12,7 @@ RTL = "rtl/march_c.sv"
 FAULT_BENCH = "tb/march_c_tb.sv"
 RESET_BENCH = "tb/march_c_reset_tb.sv"
 MODEL = "model/nerve_store.sv"
+MODEL_WORDS = "model/nerve_store_words.sv"
 PARAMS = "model/params/ss.params"
 VDD = 1.08
 
@@ -126,7 +127,7 @@ def simulate(folder, model, params, vdd):
     """Synthesise the controller, then run both benches on the RTL and on the netlist"""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for path in (RTL, FAULT_BENCH, RESET_BENCH, model, params):
+    for path in (RTL, FAULT_BENCH, RESET_BENCH, model, MODEL_WORDS, params):
         if not (ROOT / path).is_file():
             raise BenchError(f"{path}: missing")
 
@@ -139,7 +140,7 @@ def simulate(folder, model, params, vdd):
         for bench, top in (("faults", FAULT_BENCH), ("reset", RESET_BENCH)):
             image = folder / f"{bench}_{design}.vvp"
             # the bench comes first, so that its timescale covers the design
-            run(["iverilog", "-g2012", "-o", str(image), top, sources[design], model],
+            run(["iverilog", "-g2012", "-o", str(image), top, sources[design], model, MODEL_WORDS],
                 folder / f"{bench}_{design}.compile.log")
             run(["vvp", "-n", str(image), f"+params={params}", f"+vdd={vdd}"],
                 folder / log_name(bench, design))

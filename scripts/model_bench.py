@@ -217,7 +217,8 @@ def finish_deck(started):
 
 def run_model(folder, parameter_file, vdd):
     binary = folder / "model.vvp"
-    sources = [ROOT / "model" / "nerve_store.sv", ROOT / "model" / "read_bench.sv"]
+    sources = [ROOT / "model" / "nerve_store.sv", ROOT / "model" / "nerve_store_words.sv",
+               ROOT / "model" / "read_bench.sv"]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:

@@ -32,20 +32,9 @@ module march_c_reset_tb;
         .busy, .done, .fail, .fail_addr, .fail_element, .fail_background, .fail_bits
     );
 
-    nerve_store memory (
-        .CLK(clk), .CS(cs), .WE(we),
-        .A0(addr[0]), .A1(addr[1]), .A2(addr[2]), .A3(addr[3]),
-        .D0(data[0]), .D1(data[1]), .D2(data[2]), .D3(data[3]),
-        .D4(data[4]), .D5(data[5]), .D6(data[6]), .D7(data[7]),
-        .D8(data[8]), .D9(data[9]), .D10(data[10]), .D11(data[11]),
-        .D12(data[12]), .D13(data[13]), .D14(data[14]), .D15(data[15]),
-        .VREF(vref),
-        .Q0(q[0]), .Q1(q[1]), .Q2(q[2]), .Q3(q[3]),
-        .Q4(q[4]), .Q5(q[5]), .Q6(q[6]), .Q7(q[7]),
-        .Q8(q[8]), .Q9(q[9]), .Q10(q[10]), .Q11(q[11]),
-        .Q12(q[12]), .Q13(q[13]), .Q14(q[14]), .Q15(q[15]),
-        .VDD(vdd), .VSS(vss)
-    );
+    nerve_store_words memory (
+        .CLK(clk), .CS(cs), .WE(we), .A(addr), .D(data), .VREF(vref), .Q(q),
+        .VDD(vdd), .VSS(vss));
 
     assign outputs = {cs, we, addr, data, busy, done, fail, fail_addr, fail_element,
                       fail_background, fail_bits};

@@ -65,41 +65,30 @@ module march_c_tb;
         .cs_in(cs), .addr_in(addr), .cs_out(macro_cs), .addr_out(macro_addr)
     );
 
-    nerve_store memory (
-        .CLK(clk), .CS(macro_cs), .WE(we),
-        .A0(macro_addr[0]), .A1(macro_addr[1]), .A2(macro_addr[2]), .A3(macro_addr[3]),
-        .D0(data[0]), .D1(data[1]), .D2(data[2]), .D3(data[3]),
-        .D4(data[4]), .D5(data[5]), .D6(data[6]), .D7(data[7]),
-        .D8(data[8]), .D9(data[9]), .D10(data[10]), .D11(data[11]),
-        .D12(data[12]), .D13(data[13]), .D14(data[14]), .D15(data[15]),
-        .VREF(vref),
-        .Q0(q[0]), .Q1(q[1]), .Q2(q[2]), .Q3(q[3]),
-        .Q4(q[4]), .Q5(q[5]), .Q6(q[6]), .Q7(q[7]),
-        .Q8(q[8]), .Q9(q[9]), .Q10(q[10]), .Q11(q[11]),
-        .Q12(q[12]), .Q13(q[13]), .Q14(q[14]), .Q15(q[15]),
-        .VDD(vdd), .VSS(vss)
-    );
+    nerve_store_words memory (
+        .CLK(clk), .CS(macro_cs), .WE(we), .A(macro_addr), .D(data), .VREF(vref), .Q(q),
+        .VDD(vdd), .VSS(vss));
 
     // Array faults act on the model's storage new_word every change of a word.
     // The shadow copy gives the value before the change, for transitions.
     logic [15:0] shadow [0:15];
 
     for (genvar w = 0; w < 16; w++) begin : watch
-        always @(memory.mem[w]) begin
+        always @(memory.macro.mem[w]) begin
             logic [15:0] old_word, new_word;
             old_word = shadow[w];
-            new_word = memory.mem[w];
+            new_word = memory.macro.mem[w];
             if (kind == STUCK_AT && w == victim_word)
                 new_word[victim_bit] = victim_value;
             if (kind == TRANSITION && w == victim_word && old_word[victim_bit] === !victim_value
                 && new_word[victim_bit] === victim_value)
                 new_word[victim_bit] = !victim_value;
             shadow[w] = new_word;
-            if (new_word !== memory.mem[w])
-                memory.mem[w] = new_word;
+            if (new_word !== memory.macro.mem[w])
+                memory.macro.mem[w] = new_word;
             if (kind == COUPLING && w == aggressor_word
                 && old_word[aggressor_bit] === !aggressor_rise && new_word[aggressor_bit] === aggressor_rise)
-                memory.mem[victim_word][victim_bit] = victim_value;
+                memory.macro.mem[victim_word][victim_bit] = victim_value;
         end
     end
 
@@ -117,7 +106,7 @@ module march_c_tb;
         repeat (2) @(posedge clk);
         for (int w = 0; w < 16; w++) begin
             shadow[w] = 'x;
-            memory.mem[w] = 'x;
+            memory.macro.mem[w] = 'x;
         end
 
         @(negedge clk) rst_n = 1'b1;

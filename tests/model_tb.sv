@@ -13,13 +13,8 @@ module model_tb;
   real vdd = 1.2, vref = 1.0, vss = 0.0;
   real input_delay = 0.5;
 
-  nerve_store dut (
-    .CLK(clk), .CS(cs), .WE(we), .A0(a[0]), .A1(a[1]), .A2(a[2]), .A3(a[3]),
-    .D0(d[0]), .D1(d[1]), .D2(d[2]), .D3(d[3]), .D4(d[4]), .D5(d[5]), .D6(d[6]), .D7(d[7]),
-    .D8(d[8]), .D9(d[9]), .D10(d[10]), .D11(d[11]), .D12(d[12]), .D13(d[13]), .D14(d[14]), .D15(d[15]),
-    .VREF(vref),
-    .Q0(q[0]), .Q1(q[1]), .Q2(q[2]), .Q3(q[3]), .Q4(q[4]), .Q5(q[5]), .Q6(q[6]), .Q7(q[7]),
-    .Q8(q[8]), .Q9(q[9]), .Q10(q[10]), .Q11(q[11]), .Q12(q[12]), .Q13(q[13]), .Q14(q[14]), .Q15(q[15]),
+  nerve_store_words dut (
+    .CLK(clk), .CS(cs), .WE(we), .A(a), .D(d), .VREF(vref), .Q(q),
     .VDD(vdd), .VSS(vss));
 
   // clock from 5 ns, four cycles
@@ -58,8 +53,8 @@ module model_tb;
 
   initial begin
     #19.95 $display("read %b", q);
-    $display("word %b", dut.mem[ADDRESS]);
-    $display("leakage %g", dut.leakage_current_a);
+    $display("word %b", dut.macro.mem[ADDRESS]);
+    $display("leakage %g", dut.macro.leakage_current_a);
     #5 $display("held %b", q);
     $finish;
   end

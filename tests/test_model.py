@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "model" / "nerve_store.sv", ROOT / "tests" / "model_tb.sv"]
+SOURCES = [ROOT / "model" / "nerve_store.sv", ROOT / "model" / "nerve_store_words.sv",
+           ROOT / "tests" / "model_tb.sv"]
 WORD = 0xA5C3
 HIGH_NS = 2.5
 

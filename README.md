@@ -139,7 +139,7 @@ Crossings, mismatch, duty, CLK low, setup and hold, VREF, plots, the redraw comp
 | Path | Contents |
 |---|---|
 | `xschem/` | The hand-drawn xschem schematics and symbols, one block a file, with the leaf blocks that the larger blocks array (data_latch, input_latch, predecoder, rwl_driver, wwl_driver, delay_pair, delay_tap) |
-| `model/` | `nerve_store.sv`, the real-number SystemVerilog model, and `read_bench.sv`, the read sequence that the model bench runs on it |
+| `model/` | `nerve_store.sv`, the real-number SystemVerilog model, `nerve_store_words.sv`, the same with bussed ports for the testbenches, `read_bench.sv`, the read sequence that the model bench runs on it, and `params/ss.params`, the slow corner's parameters for the self-test |
 | `layout/` | `column.py`, the KLayout script that draws the column, and `column_pair.py`, which abuts two of them for the coupling extraction |
 | `rtl/` | `march_c.sv`, the March C- controller |
 | `tb/` | The controller's Icarus testbenches, with fault injection and the reset test |
