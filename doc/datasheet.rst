@@ -347,7 +347,7 @@ Sources of the figures
      - Run
    * - Clock period, read access, write time, leakage, read energy, hold SNM,
        offset at ss, model against the extracted column, self-test and flow
-     - ``.ci/run`` on a clean clone of commit 1799ed7 (``signoff run
+     - ``.ci/run`` on a clean clone of commit 17c82b8 (``signoff run
        signoff/nerve_store.toml``), benches checker, checker_250, read, write,
        leakage, energy, snm, offset, model, bist and bist_flow
    * - Minimum CLK high

@@ -1063,7 +1063,7 @@ to fail. On a copy of the project with the patch applied, ``signoff sim
 signoff/nerve_store.toml model --corner ff`` and the same with
 ``read_late`` at ff and tt gave the table below. With the patch made
 against the drawn control, ``read_late`` at ff again gave q_peak_pct =
-100.1, and the CI run of 1799ed7 caught the fault by late_decision. A
+100.1, and the CI run of 17c82b8 caught the fault by late_decision. A
 first choice of eight decide stages was caught by no row at ff, so the
 patch takes four.
 

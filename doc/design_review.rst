@@ -38,7 +38,7 @@ Findings before design
        bitline development is a condition that drives Q unknown when it ends
        after SA_EN.
      - model bench, model_agreement at every corner (3.8% worst, ss, CI run
-       of 1799ed7).
+       of 17c82b8).
    * - R3
      - serious
      - A leakage bench that set only the cells left the output latches at
@@ -279,7 +279,7 @@ Findings for the model, the self-test and CI
 
 Three findings of the review before design began bear on the model, the
 March C- controller and the length of CI. They are covered as below, in
-the CI run of commit 1799ed7 (24 December 2026), where every row named was
+the CI run of commit 17c82b8 (24 December 2026), where every row named was
 met.
 
 .. list-table::
@@ -321,6 +321,6 @@ met.
      - The read bench stays in CI, the model bench runs its own read, CI
        stays under 45 minutes on 8 cores, and each closing note gives the
        minutes of every bench.
-     - ``.ci/run`` at commit 1799ed7: 37 minutes on 8 cores, with the
-       checker_250 and checker runs (14.5 and 12.8 minutes at most) the
-       longest and the leakage deck third (10.5 minutes).
+     - ``.ci/run`` at commit 17c82b8: 35 minutes on 8 cores, with the
+       checker_250 and checker runs (12.9 and 12.3 minutes at most) the
+       longest and the leakage deck third (9.0 minutes).

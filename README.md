@@ -37,8 +37,8 @@ next.
 
 The datasheet, `doc/datasheet.rst`, gives the macro's timing, supplies,
 VREF range, leakage, energy and area for the user. Every figure below comes
-from the run of `.ci/run` on a clean clone of commit 1799ed7 on 24 December
-2026 (37 minutes on 8 cores), which ran `signoff run signoff/column.toml`
+from the run of `.ci/run` on a clean clone of commit 17c82b8 on 24 December
+2026 (35 minutes on 8 cores), which ran `signoff run signoff/column.toml`
 and `signoff run signoff/nerve_store.toml`. Both verdicts were SIGNOFF PASS,
 and `signoff/pending` is empty. The slice and macro benches simulate the
 drawn column as extracted by Magic (capacitance only) in the critical
@@ -82,8 +82,7 @@ which moves the model's t_decide, by late_decision, and a down element of the
 controller that counts up (`tests/faults/march_down_counts_up.patch`) by
 bist_bench. The drawn column is 4.10 um by 83.64 um (342.92 um2,
 `layout/column.py`), and the project's LU.b and wide-metal checks find no
-violation in it. After that run, only comments of `rtl/march_c.sv` and the
-documents changed.
+violation in it.
 
 Figures of runs kept outside CI (crossings of the ranges, mismatch beyond the
 locked rows, the shortest CLK high and low times, setup and hold, the VREF
