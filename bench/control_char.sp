@@ -120,9 +120,9 @@ XCW15 WWL15 0 cparasitic C=5f
 set num_threads=1
 save v(VDD) i(Vctl) i(Vdec) i(Vcbuf) v(CLK) v(A0) v(A_L0) v(CLKB) v(RD_PH) v(WR_PH)
 + v(PRE_N) v(SA_EN) v(Q_EN) v(RWL0) v(RWL5) v(RWL10) v(WWL15)
-+ v(x1.x_cs.X) v(x1.CS_LN) v(x1.x_we.X) v(x1.WE_LN) v(x1.WE_L)
-+ v(x1.x_a0.X) v(x1.A_LN0) v(A_L0) v(x1.x_a1.X) v(x1.A_LN1) v(A_L1)
-+ v(x1.x_a2.X) v(x1.A_LN2) v(A_L2) v(x1.x_a3.X) v(x1.A_LN3) v(A_L3)
++ v(x1.x_cs.STORE) v(x1.CS_LATCHED_N) v(x1.x_we.STORE) v(x1.WE_LATCHED_N) v(x1.WE_LATCHED)
++ v(x1.x_a0.STORE) v(x1.A_LATCHED_N0) v(A_L0) v(x1.x_a1.STORE) v(x1.A_LATCHED_N1) v(A_L1)
++ v(x1.x_a2.STORE) v(x1.A_LATCHED_N2) v(A_L2) v(x1.x_a3.STORE) v(x1.A_LATCHED_N3) v(A_L3)
 tran 5p 30n
 
 * Thresholds from the supply
@@ -313,7 +313,7 @@ if standby_ctl < -1e29 or standby_dec < -1e29
   let missing = missing + 1
 end
 let mid_rail_nodes = 0
-foreach node x1.x_cs.X x1.CS_LN x1.x_we.X x1.WE_LN x1.WE_L x1.x_a0.X x1.A_LN0 A_L0 x1.x_a1.X x1.A_LN1 A_L1 x1.x_a2.X x1.A_LN2 A_L2 x1.x_a3.X x1.A_LN3 A_L3
+foreach node x1.x_cs.STORE x1.CS_LATCHED_N x1.x_we.STORE x1.WE_LATCHED_N x1.WE_LATCHED x1.x_a0.STORE x1.A_LATCHED_N0 A_L0 x1.x_a1.STORE x1.A_LATCHED_N1 A_L1 x1.x_a2.STORE x1.A_LATCHED_N2 A_L2 x1.x_a3.STORE x1.A_LATCHED_N3 A_L3
   let level = -1e30
   meas tran level find v($node) at=30n
   if level < -1e29

@@ -141,10 +141,10 @@ SA_EN fell late after the pulse
    0.26 ns at ss.
 
 Delay chain slowed precharge
-   Nine NOR inputs of the new chain hung on RDT1, which delayed it by 0.12 ns
-   at ss. RDT1 starts the trailing copy of PRE_N and CLKB, so precharge came
+   Nine NOR inputs of the new chain hung on READ_LATE1, which delayed it by 0.12 ns
+   at ss. READ_LATE1 starts the trailing copy of PRE_N and CLKB, so precharge came
    later after every read. The chain now has its own complement inverter,
-   RD_C.
+   CHAIN_CLEAR.
 
 Latch pulse too short at ff
    Three pulse stages gave an 83 ps Q_EN pulse at ff, because the chain
@@ -209,10 +209,10 @@ Pulsed read timing
 ------------------
 
 The output latches now open on a pulse. One leading-edge chain from RD_PH,
-which starts at its own complement inverter RD_C, gives RD_D (SA_EN) after 4
-stages (6 when the timing was first built), QS (Q_EN opens) 14 stages later, QE (Q_EN closes) 5 stages after
-that and QE_LATE 2 more. Q_EN is the NAND3 of QS, the complement of QE and
-CLK, and SA_EN the OAI211 of Q_EN, CLK, RD_D and the complement of QE_LATE,
+which starts at its own complement inverter CHAIN_CLEAR, gives SENSE_START (SA_EN) after 4
+stages (6 when the timing was first built), LATCH_OPEN (Q_EN opens) 14 stages later, PULSE_END_N (Q_EN closes, falling) 5 stages after
+that and SENSE_END_N 2 more. Q_EN is the NAND3 of LATCH_OPEN, PULSE_END_N and
+CLK, and SA_EN the OAI211 of Q_EN, CLK, SENSE_START and the complement of SENSE_END_N,
 so the amplifier tails conduct from SA_EN to just after the pulse, and CLK
 falling during the pulse still ends Q_EN first and SA_EN after it. The
 RD_PH driver is larger (OAI NMOS 4.0 um, PMOS 10.5 um). The review of this
@@ -315,7 +315,7 @@ with six sense stages; four are used now):
    * - Row decoder, RWL and control energy per read, tt
      - 0.8 pJ
      - 1.35 pJ, missed
-     - The pulse adds seven chain stages, RD_C, the OAI211 and a larger
+     - The pulse adds seven chain stages, CHAIN_CLEAR, the OAI211 and a larger
        RD_PH driver (control 1.07 pJ, decoder 0.14 pJ, clock 0.14 pJ).
        Smaller SA_EN, Q_EN, CLKB and PRE_N drivers would meet it at the cost
        of timing. The whole read is within the limit and the stretch row.
@@ -359,14 +359,14 @@ so that every deck gets them:
      - NAND3 and wordline inverter
      - row_decoder (``xrwl[15:0]``, ``xwwl[15:0]``)
    * - delay_pair
-     - Minimum inverter and NOR with RD_C, two chain stages
+     - Minimum inverter and NOR with CHAIN_CLEAR, two chain stages
      - control (``x_decide[5:0]``, ``x_pulse``)
    * - delay_tap
      - The same pair at 0.3 and 0.6 um, ending on a tap
-     - control (``x_sense``, ``x_qs``)
+     - control (``x_sense``, ``x_open``)
 
 The latch nodes moved into the leaves, so the benches reach them one level
-down: ``xcontrol.x_cs.x`` (and ``x_we``, ``x_a0`` .. ``x_a3``) in place of
+down: ``xcontrol.x_cs.store`` (and ``x_we``, ``x_a0`` .. ``x_a3``) in place of
 ``xcontrol.cs_x``, ``xdout<n>.xlatch.latch`` and ``xwrite<n>.xlatch.latch``
 in place of ``xdout<n>.latch`` and ``xwrite<n>.latch``. ``latch_n`` and
 ``data_n`` stay on the block level. ``scripts/leak_ic.py`` and the probes of
@@ -374,12 +374,26 @@ in place of ``xdout<n>.latch`` and ``xwrite<n>.latch``. ``latch_n`` and
 with the regenerated ``bench/leakage_ic.inc``.
 
 In control.sch the decide chain is the instance array ``x_decide[5:0]`` of
-delay_pair followed by the tap ``x_qs``, 2 stages a pair plus 2, so 14
+delay_pair followed by the tap ``x_open``, 2 stages a pair plus 2, so 14
 stages. To shorten it by two stages, lower the range to ``x_decide[4:0]`` and
-drop ``DEC5`` from the two bus labels beside the array (the input label
-``DEC5,DEC4,DEC3,DEC2,DEC1,RD_D`` and the output label
-``DECIDE,DEC5,DEC4,DEC3,DEC2,DEC1``). The count must stay even, so that QS
+drop ``DECIDE5`` from the two bus labels beside the array (the input label
+``DECIDE5,DECIDE4,DECIDE3,DECIDE2,DECIDE1,SENSE_START`` and the output label
+``DECIDE,DECIDE5,DECIDE4,DECIDE3,DECIDE2,DECIDE1``). The count must stay even, so that LATCH_OPEN
 stays a NOR output.
+
+The control's inner nets carry whole-word names: CHAIN_CLEAR (RD_PH inverted,
+which clears the timing chain), SENSE_STAGE2 and SENSE_START (the sense
+chain), DECIDE1 to DECIDE5 and DECIDE (the decide chain), LATCH_OPEN,
+PULSE_STAGE2 to PULSE_STAGE4 and PULSE_END_N (the latch pulse),
+SENSE_END_STAGE and SENSE_END_N (the end of SA_EN), READ_SELECT and
+WRITE_SELECT, READ_LATE1, READ_LATE2, READ_LATE_N, WRITE_LATE1, WRITE_LATE2
+and WRITE_LATE_N (the trailing copies), READ_ACTIVE_N, CS_LATCHED_N,
+WE_LATCHED, WE_LATCHED_N and A_LATCHED_N0 to A_LATCHED_N3. The leaves use
+STORE, KEEP_P and KEEP_N (input_latch) and CLEAR (delay_pair, delay_tap).
+Supply and body labels sit on short stubs clear of the device texts. After
+the renaming and the spreading, netgen matched the control's netlist
+uniquely against the one before (``netgen -batch lvs`` on control with its
+leaves, the kit's setup file), so the circuit did not change.
 
 You can repeat the comparison with ``make redraw-compare`` while
 ``build/old_netlist`` holds the writer's netlists (``make clean`` removes
@@ -1058,7 +1072,7 @@ stages to 4, the count of the sense chain. It was first made against the
 schematic writer (DECIDE_STAGES in its control description), and the figures
 below are from that form. In the hand-drawn ``xschem/control.sch`` it turns
 the arrayed decide pairs ``x_decide[5:0]`` into one pair, so the chain is
-that pair and the tap ``x_qs``. Its [[fault]] entry expects late_decision
+that pair and the tap ``x_open``. Its [[fault]] entry expects late_decision
 to fail. On a copy of the project with the patch applied, ``signoff sim
 signoff/nerve_store.toml model --corner ff`` and the same with
 ``read_late`` at ff and tt gave the table below. With the patch made

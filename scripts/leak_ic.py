@@ -39,7 +39,7 @@ def settings(extracted):
                       for bit in range(BITS)]
     write_latches = [[(f"xdut.xwrite{bit}.xlatch.latch", LOW), (f"xdut.xwrite{bit}.data_n", HIGH)]
                      for bit in range(BITS)]
-    control = [[(f"xdut.xcontrol.x_{name}.x", LOW) for name in ("cs", "we", "a0", "a1", "a2", "a3")]]
+    control = [[(f"xdut.xcontrol.x_{name}.store", LOW) for name in ("cs", "we", "a0", "a1", "a2", "a3")]]
     return [("cells, Q at the pattern's level for its row and bit", cells),
             ("output latches at the even cells' level", output_latches),
             ("write latches at 0", write_latches),

@@ -14,9 +14,9 @@ L 4 -100 40 -100 -40 {}
 B 5 -122.5 -22.5 -117.5 -17.5 {name=IN dir=in}
 L 4 -120 -20 -100 -20 {}
 T {IN} -95 -26 0 0 0.2 0.2 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=CLR dir=in}
+B 5 -122.5 -2.5 -117.5 2.5 {name=CLEAR dir=in}
 L 4 -120 0 -100 0 {}
-T {CLR} -95 -6 0 0 0.2 0.2 {}
+T {CLEAR} -95 -6 0 0 0.2 0.2 {}
 B 5 117.5 -22.5 122.5 -17.5 {name=OUT dir=out}
 L 4 120 -20 100 -20 {}
 T {OUT} 95 -26 0 1 0.2 0.2 {}
