@@ -121,7 +121,7 @@ alter @ven[pulse] = [ 0 $&supply $&start_en 0.1n 0.1n $&width_en 20n ]
 tran 20p 9n
 
 * preset every measure
-set measures = ( rwl_rise en_rise rbl_down out0_fall )
+set measures = ( rwl_rise en_rise rbl_down out0_fall pre_fall rbl_restored )
 foreach name $measures
   let $name = -1
 end
@@ -134,6 +134,11 @@ meas tran out1_low min v(sa_out1) from=1n to=4.4n
 meas tran rbl_at_en find v(xread0.rbl) at=$&en_rise
 meas tran vref_at_en find v(vref) at=$&en_rise
 meas tran standby avg i(vdd) from=8n to=9n
+
+* precharge after the read of 0: PRE_N falling to RBL back within 0.1 V of VDD
+let restored_level = supply - 0.1
+meas tran pre_fall when v(pre_n)=$&half fall=1 from=4.4n
+meas tran rbl_restored when v(xread0.rbl)=$&restored_level rise=1 from=4.4n
 let missing = 0
 foreach name $measures
   if $name < 0
@@ -163,11 +168,13 @@ let sa_en_to_sa_out_ns_1 = amp_one * 1e9
 let rwl_to_sa_en_ns = (en_rise - rwl_rise) * 1e9
 let sa_margin_mv = (vref_at_en - rbl_at_en) * 1e3
 let column_standby_na = -standby * 1e9 / 2
+let precharge_ns = (rbl_restored - pre_fall) * 1e9
 echo "rwl_to_rbl_ns = $&rwl_to_rbl_ns"
 echo "sa_en_to_sa_out_ns = $&sa_en_to_sa_out_ns $&sa_en_to_sa_out_ns_1"
 echo "rwl_to_sa_en_ns = $&rwl_to_sa_en_ns"
 echo "sa_margin_mv = $&sa_margin_mv"
 echo "column_standby_na = $&column_standby_na"
+echo "precharge_ns = $&precharge_ns"
 quit 0
 .endc
 .end

@@ -25,57 +25,81 @@ module nerve_store (
   real t_rd_ns, t_sense_ns, t_decide_ns, t_pulse_ns;
   real t_amp0_ns, t_amp1_ns, t_q_fall_ns, t_q_rise_ns;
   real t_rwl_ns, t_rbl_ns, t_wr_ph_ns, t_write_ns, leak_per_bit_na;
+  real t_clk_low_ns, t_capture_ns;
 
-  function automatic bit set_parameter(string name, real value);
-    if (name == "vdd_v") vdd_v = value;
-    else if (name == "vdd_tolerance_v") vdd_tolerance_v = value;
-    else if (name == "vref_low_v") vref_low_v = value;
-    else if (name == "vref_high_v") vref_high_v = value;
-    else if (name == "setup_ns") setup_ns = value;
-    else if (name == "hold_ns") hold_ns = value;
-    else if (name == "t_rd_ns") t_rd_ns = value;
-    else if (name == "t_sense_ns") t_sense_ns = value;
-    else if (name == "t_decide_ns") t_decide_ns = value;
-    else if (name == "t_pulse_ns") t_pulse_ns = value;
-    else if (name == "t_amp0_ns") t_amp0_ns = value;
-    else if (name == "t_amp1_ns") t_amp1_ns = value;
-    else if (name == "t_q_fall_ns") t_q_fall_ns = value;
-    else if (name == "t_q_rise_ns") t_q_rise_ns = value;
-    else if (name == "t_rwl_ns") t_rwl_ns = value;
-    else if (name == "t_rbl_ns") t_rbl_ns = value;
-    else if (name == "t_wr_ph_ns") t_wr_ph_ns = value;
-    else if (name == "t_write_ns") t_write_ns = value;
-    else if (name == "leak_per_bit_na") leak_per_bit_na = value;
-    else return 0;
-    return 1;
+  localparam int PARAMETERS = 21;
+  string names [PARAMETERS] = '{
+    "vdd_v", "vdd_tolerance_v", "vref_low_v", "vref_high_v", "setup_ns", "hold_ns",
+    "t_rd_ns", "t_sense_ns", "t_decide_ns", "t_pulse_ns", "t_amp0_ns", "t_amp1_ns",
+    "t_q_fall_ns", "t_q_rise_ns", "t_rwl_ns", "t_rbl_ns", "t_wr_ph_ns", "t_write_ns",
+    "leak_per_bit_na", "t_clk_low_ns", "t_capture_ns"};
+
+  function automatic int parameter_index(string name);
+    for (int index = 0; index < PARAMETERS; index++)
+      if (name == names[index])
+        return index;
+    return -1;
   endfunction
 
-  localparam int PARAMETERS = 19;
+  task automatic set_parameter(int index, real value);
+    case (index)
+      0: vdd_v = value;
+      1: vdd_tolerance_v = value;
+      2: vref_low_v = value;
+      3: vref_high_v = value;
+      4: setup_ns = value;
+      5: hold_ns = value;
+      6: t_rd_ns = value;
+      7: t_sense_ns = value;
+      8: t_decide_ns = value;
+      9: t_pulse_ns = value;
+      10: t_amp0_ns = value;
+      11: t_amp1_ns = value;
+      12: t_q_fall_ns = value;
+      13: t_q_rise_ns = value;
+      14: t_rwl_ns = value;
+      15: t_rbl_ns = value;
+      16: t_wr_ph_ns = value;
+      17: t_write_ns = value;
+      18: leak_per_bit_na = value;
+      19: t_clk_low_ns = value;
+      20: t_capture_ns = value;
+    endcase
+  endtask
 
   initial begin : load
     string path, line;
     reg [8*40-1:0] name, equals;
-    int fd, count, found;
+    int fd, count, index;
+    bit seen [PARAMETERS];
     real value;
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "nerve_store: no +params=FILE");
     fd = $fopen(path, "r");
     if (fd == 0)
       $fatal(1, "nerve_store: cannot open %s", path);
-    found = 0;
-    // skip comment lines, which name the run that wrote the file
+
+    // read each name once; comment lines name the run that wrote the file
     while ($fgets(line, fd)) begin
       if (line.len() > 0 && line[0] == "#")
         continue;
       count = $sscanf(line, "%s %s %f", name, equals, value);
-      if (count == 3 && string'(equals) == "=" && set_parameter(string'(name), value))
-        found += 1;
-      else if (count > 0)
+      if (count <= 0)
+        continue;
+      index = (count == 3 && string'(equals) == "=") ? parameter_index(string'(name)) : -1;
+      if (index < 0)
         $fatal(1, "nerve_store: %s: cannot read the line of %0s", path, name);
+      if (seen[index])
+        $fatal(1, "nerve_store: %s: %0s is given twice", path, name);
+      seen[index] = 1;
+      set_parameter(index, value);
     end
     $fclose(fd);
-    if (found != PARAMETERS)
-      $fatal(1, "nerve_store: %s holds %0d of the %0d parameters", path, found, PARAMETERS);
+
+    // every name must have come
+    for (index = 0; index < PARAMETERS; index++)
+      if (!seen[index])
+        $fatal(1, "nerve_store: %s: no value for %0s", path, names[index]);
     leakage_current_a = WORDS * BITS * leak_per_bit_na * 1e-9;
     q = 'x;
   end
@@ -92,30 +116,47 @@ module nerve_store (
   always @(a_in) a_at = $realtime;
   always @(d_in) d_at = $realtime;
 
+  // Hold flags, cleared at every rising edge. A and D keep one a bit, so
+  // that only the words and bits that moved become unknown.
+  logic cs_held, we_held;
+  logic [3:0] a_moved, a_last;
+  logic [BITS-1:0] d_moved, d_last;
+  always @(CS) if (inside_hold()) cs_held = 0;
+  always @(WE) if (inside_hold()) we_held = 0;
+  always @(a_in) begin
+    if (inside_hold()) a_moved = a_moved | (a_in ^ a_last);
+    a_last = a_in;
+  end
+  always @(d_in) begin
+    if (inside_hold()) d_moved = d_moved | (d_in ^ d_last);
+    d_last = d_in;
+  end
+
+  function automatic bit inside_hold();
+    return CLK === 1'b1 && $realtime - rise_at < hold_ns;
+  endfunction
+
   // Latch at the rising edge. An input that changed inside the setup window
-  // is latched as unknown.
-  logic cs_l, we_l;
-  logic [3:0] a_l;
-  logic [BITS-1:0] d_l;
+  // is latched as unknown, and so is one that changes inside the hold window.
   int access = 0;
   always @(posedge CLK) begin
+    logic cs_l, we_l, short_low;
+    logic [3:0] a_l;
+    logic [BITS-1:0] d_l;
+    short_low = ($realtime - fall_at < t_clk_low_ns);
     rise_at = $realtime;
     access += 1;
+    cs_held = 1;
+    we_held = 1;
+    a_moved = 0;
+    d_moved = 0;
     cs_l = ($realtime - cs_at < setup_ns) ? 'x : CS;
     we_l = ($realtime - we_at < setup_ns) ? 'x : WE;
     a_l = ($realtime - a_at < setup_ns) ? 'x : a_in;
     d_l = ($realtime - d_at < setup_ns) ? 'x : d_in;
-    if (cs_l !== 1'b0)
-      start_access(access, rise_at, cs_l, we_l, a_l, d_l);
+    start_access(access, rise_at, cs_l, we_l, a_l, d_l, short_low);
   end
   always @(negedge CLK) fall_at = $realtime;
-
-  // an input that changes inside the hold window spoils this access
-  logic hold_broken;
-  always @(posedge CLK) hold_broken = 0;
-  always @(CS or WE or a_in or d_in)
-    if (CLK === 1'b1 && $realtime - rise_at < hold_ns)
-      hold_broken = 1;
 
   function automatic bit supply_good();
     return (VDD >= vdd_v - vdd_tolerance_v) && (VDD <= vdd_v + vdd_tolerance_v)
@@ -123,25 +164,29 @@ module nerve_store (
         && (VREF >= vref_low_v) && (VREF <= vref_high_v);
   endfunction
 
+  // The access starts once the hold window has passed. A CS or WE that is
+  // unknown makes it both a read and a write that may not happen.
   task automatic start_access(int number, realtime started, logic cs, logic we,
-                              logic [3:0] a, logic [BITS-1:0] d);
+                              logic [3:0] a, logic [BITS-1:0] d, logic short_low);
     fork
       begin
         #(hold_ns);
-        if (hold_broken) begin
-          cs = 'x;
-          we = 'x;
-          a = 'x;
-          d = 'x;
-        end
+        if (!cs_held) cs = 'x;
+        if (!we_held) we = 'x;
+        for (int bit_index = 0; bit_index < 4; bit_index++)
+          if (a_moved[bit_index] !== 1'b0) a[bit_index] = 1'bx;
+        for (int bit_index = 0; bit_index < BITS; bit_index++)
+          if (d_moved[bit_index] !== 1'b0) d[bit_index] = 1'bx;
         if (cs === 1'b1 && we === 1'b0)
-          read(started, a);
+          read(started, a, short_low);
         else if (cs === 1'b1 && we === 1'b1)
-          write(number, started, a, d);
-        else
+          write(number, started, a, d, 1, short_low);
+        else if (cs !== 1'b0)
           fork
-            read(started, 'x);
-            write(number, started, a, 'x);
+            if (we !== 1'b1)
+              read(started, a, 1);
+            if (we !== 1'b0)
+              write(number, started, a, d, 0, short_low);
           join
       end
     join_none
@@ -151,7 +196,7 @@ module nerve_store (
   // SA_EN rises t_rd + t_sense after the edge. Each bit decides t_amp after
   // SA_EN, Q_EN opens t_decide after SA_EN, and Q settles t_q after the later
   // of the two. The bitline must have developed before SA_EN rises.
-  task automatic read(realtime started, logic [3:0] a);
+  task automatic read(realtime started, logic [3:0] a, logic spoiled);
     realtime sa_en, develop, q_en_open, q_en_close, decision, next;
     realtime ready [BITS];
     logic [BITS-1:0] word, value, settled;
@@ -162,20 +207,20 @@ module nerve_store (
     q_en_close = q_en_open + t_pulse_ns;
     supply_ok = supply_good();
     #(sa_en - $realtime);
-    word = (^a === 1'bx) ? 'x : mem[a];
+    word = (^a === 1'bx || spoiled) ? 'x : mem[a];
     for (int bit_index = 0; bit_index < BITS; bit_index++) begin
       value[bit_index] = supply_ok ? word[bit_index] : 1'bx;
       if (value[bit_index] === 1'b0 && develop > sa_en)
         value[bit_index] = 1'bx;
       decision = sa_en + ((value[bit_index] === 1'b1) ? t_amp1_ns : t_amp0_ns);
-      if (decision > q_en_close)
+      ready[bit_index] = ((decision > q_en_open) ? decision : q_en_open) + t_capture_ns;
+      if (ready[bit_index] > q_en_close)
         value[bit_index] = 1'bx;
-      ready[bit_index] = (decision > q_en_open) ? decision : q_en_open;
     end
 
-    // Settle the bits in the order of their ready times. Q_EN closes when
-    // CLK falls, if that comes before the end of its pulse, so a bit that is
-    // ready after CLK falls is unknown.
+    // Settle the bits in the order of their capture times. Q_EN closes when
+    // CLK falls, if that comes before the end of its pulse, so a bit that the
+    // output latch has not taken when CLK falls is unknown.
     settled = 0;
     while (settled !== '1) begin
       next = 1e9;
@@ -188,10 +233,14 @@ module nerve_store (
           settled[bit_index] = 1;
           if (fall_at > started)
             value[bit_index] = 1'bx;
-          q[bit_index] <= #(settle_ns(value[bit_index])) value[bit_index];
+          q[bit_index] <= #(after_capture_ns(value[bit_index])) value[bit_index];
         end
     end
   endtask
+
+  function automatic real after_capture_ns(logic level);
+    return (settle_ns(level) > t_capture_ns) ? settle_ns(level) - t_capture_ns : 0.0;
+  endfunction
 
   function automatic real settle_ns(logic level);
     if (level === 1'b1)
@@ -203,10 +252,14 @@ module nerve_store (
 
   // Write access
   // WWL is up from t_wr_ph after the rising edge until CLK falls, and the
-  // cell flips t_write after WWL rises.
-  task automatic write(int number, realtime started, logic [3:0] a, logic [BITS-1:0] d);
+  // cell flips t_write after WWL rises. A write that may not happen leaves
+  // a bit unknown only where D differs from it, and an address with unknown
+  // bits reaches every word that matches its known bits.
+  task automatic write(int number, realtime started, logic [3:0] a, logic [BITS-1:0] d,
+                       logic certain, logic spoiled);
     realtime flip;
     logic supply_ok;
+    logic [3:0] known;
     flip = started + t_wr_ph_ns + t_write_ns;
     supply_ok = supply_good();
     #(flip - $realtime);
@@ -215,13 +268,19 @@ module nerve_store (
                number, started, fall_at - started - t_wr_ph_ns, t_write_ns);
       d = 'x;
     end
-    if (!supply_ok)
+    if (!supply_ok || spoiled)
       d = 'x;
-    if (^a === 1'bx)
-      for (int word_index = 0; word_index < WORDS; word_index++)
-        mem[word_index] = 'x;
-    else
-      mem[a] = d;
+    for (int bit_index = 0; bit_index < 4; bit_index++)
+      known[bit_index] = (a[bit_index] === 1'b0 || a[bit_index] === 1'b1);
+    for (int word_index = 0; word_index < WORDS; word_index++)
+      if (((word_index ^ a) & known) == 0) begin
+        if (certain && known == 4'hf)
+          mem[word_index] = d;
+        else
+          for (int bit_index = 0; bit_index < BITS; bit_index++)
+            if (mem[word_index][bit_index] !== d[bit_index])
+              mem[word_index][bit_index] = 1'bx;
+      end
   endtask
 
 endmodule

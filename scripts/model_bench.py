@@ -24,8 +24,17 @@ VDD_TOLERANCE_V = 0.02
 VREF_OFFSET_V = 0.2
 VREF_WINDOW_V = 0.05
 
+# Each read of the model must stay this close to the same read of the slice.
+# The locked row allows 15%, which a parameter off by a factor of 2 can still
+# meet (t_q_rise halved moves the read of 1 by 8% at tt), so the bench holds
+# the model to the spread that it shows at every corner, with some room.
+READ_TOLERANCE_PCT = 6
+
 WORDS = 16
 BITS = 16
+
+# supplies of the corners, to check that an installed file is the corner named
+CORNER_VDD = {"tt": 1.2, "ss": 1.08, "ff": 1.32, "sf": 1.08, "fs": 1.08}
 
 DECKS = {
     "control": "bench/model_control.sp",
@@ -40,11 +49,12 @@ FIGURES = {
                 "sa_en_to_q_en_ns": 2, "q_en_width_ns": 2, "clk_to_pre_n_ns": 2,
                 "clk_to_rwl_ns": 2, "q_en_to_q_ns": 2, "control_standby_na": 1,
                 "decoder_standby_na": 1, "periphery_standby_na": 1,
-                "q_en_end_before_clk_fall_ns": 2},
+                "q_en_end_before_clk_fall_ns": 2, "q_en_to_latch_ns": 2,
+                "clk_fall_to_pre_n_ns": 1},
     "column": {"rwl_to_rbl_ns": 1, "sa_en_to_sa_out_ns": 2, "sa_margin_mv": 1,
-               "column_standby_na": 1},
+               "column_standby_na": 1, "precharge_ns": 1},
     "bitcell": {"write_ns": 1},
-    "read": {"access_fall_ns": 1, "access_rise_ns": 1},
+    "read": {"access_fall_ns": 1, "access_rise_ns": 1, "sa_en_margin_ns": 1},
     "model": {"model_access_fall_ns": 1, "model_access_rise_ns": 1, "unknown_bits": 1,
               "read_errors": 1},
 }
@@ -52,7 +62,7 @@ FIGURES = {
 PARAMETERS = ["vdd_v", "vdd_tolerance_v", "vref_low_v", "vref_high_v", "setup_ns", "hold_ns",
               "t_rd_ns", "t_sense_ns", "t_decide_ns", "t_pulse_ns", "t_amp0_ns", "t_amp1_ns",
               "t_q_fall_ns", "t_q_rise_ns", "t_rwl_ns", "t_rbl_ns", "t_wr_ph_ns", "t_write_ns",
-              "leak_per_bit_na"]
+              "leak_per_bit_na", "t_clk_low_ns", "t_capture_ns"]
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s+=\s+(.*?)\s*$")
 
@@ -118,6 +128,9 @@ def block_parameters(control, column, bitcell, vdd):
         "t_wr_ph_ns": control["clk_to_wwl_ns"][0],
         "t_write_ns": bitcell["write_ns"][0],
         "leak_per_bit_na": leak_per_bit,
+        "t_clk_low_ns": (control["clk_fall_to_pre_n_ns"][0] + column["precharge_ns"][0]
+                         - min(control["clk_to_pre_n_ns"])),
+        "t_capture_ns": max(control["q_en_to_latch_ns"]),
     }
 
 
@@ -128,12 +141,21 @@ def column_timing(control):
     return {"sa_after_rwl_ns": sa_en - rwl, "pre_before_rwl_ns": rwl - control["clk_to_pre_n_ns"][0]}
 
 
-def write_parameters(path, parameters):
+def parameter_text(parameters, header=()):
     missing = [name for name in PARAMETERS if name not in parameters]
     if missing:
         raise BenchError(f"no value for {', '.join(missing)}")
-    lines = [f"{name} = {parameters[name]:.6g}" for name in PARAMETERS]
-    Path(path).write_text("\n".join(lines) + "\n")
+    lines = [f"# {line}" for line in header]
+    lines += [f"{name} = {parameters[name]:.6g}" for name in PARAMETERS]
+    return "\n".join(lines) + "\n"
+
+
+def write_parameters(path, parameters, header=()):
+    Path(path).write_text(parameter_text(parameters, header))
+
+
+def header_lines(path):
+    return [line[1:].strip() for line in Path(path).read_text().splitlines() if line.startswith("#")]
 
 
 def read_parameters(path):
@@ -144,7 +166,7 @@ def read_parameters(path):
     parameters = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
-        if not words:
+        if not words or line.startswith("#"):
             continue
         if len(words) != 3 or words[1] != "=" or words[0] not in PARAMETERS:
             raise BenchError(f"{path}:{number}: not a parameter line: {line}")
@@ -175,9 +197,48 @@ def error_pct(model_ns, circuit_ns):
     return abs(model_ns - circuit_ns) / circuit_ns * 100
 
 
-def worst_access(figures, fall, rise):
-    """The later of the read of 0 (Q falls) and the read of 1 (Q rises)"""
-    return max(figures[fall][0], figures[rise][0])
+def check_agreement(errors):
+    """Each read's error inside the bench's own bound"""
+    for name, error in zip(("read of 0", "read of 1"), errors):
+        if error > READ_TOLERANCE_PCT:
+            raise BenchError(f"the model's {name} is {error:.2f}% off the circuit's, "
+                             f"more than {READ_TOLERANCE_PCT}%")
+
+
+def read_errors(model, circuit):
+    """Error of the read of 0 (fall against fall) and of the read of 1 (rise against rise)"""
+    return (error_pct(model["model_access_fall_ns"][0], circuit["access_fall_ns"][0]),
+            error_pct(model["model_access_rise_ns"][0], circuit["access_rise_ns"][0]))
+
+
+MEASURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+def measured(text, name, source):
+    """The value of an ngspice meas line ('name = value targ= ...'), the last one"""
+    value = None
+    for line in text.splitlines():
+        match = MEASURE_LINE.match(line)
+        if match and match.group(1) == name:
+            value = match.group(2)
+    if value is None:
+        raise BenchError(f"{source}: no measure {name}")
+    try:
+        number = float(value)
+    except ValueError:
+        raise BenchError(f"{source}: {name} is not a number: {value}") from None
+    if not math.isfinite(number) or number <= 0:
+        raise BenchError(f"{source}: {name} is {value}")
+    return number
+
+
+def circuit_sense_enable_ns(text):
+    """CLK to SA_EN in the read deck's read of 0, from its own measures"""
+    clock = measured(text, "clk_fall", "read deck")
+    sense = measured(text, "sa_en_rise", "read deck")
+    if not sense > clock:
+        raise BenchError(f"read deck: SA_EN at {sense} s is not after CLK at {clock} s")
+    return (sense - clock) * 1e9
 
 
 def deck_text(template, header, netlist, parameters=None):
@@ -212,7 +273,10 @@ def finish_deck(started):
     if code != 0:
         raise BenchError(f"{name} deck exited with {code}; see {run / (name + '.log')}")
     check_log(text, f"{name} deck")
-    return parse_figures(text, FIGURES[name], f"{name} deck")
+    figures = parse_figures(text, FIGURES[name], f"{name} deck")
+    if name == "read":
+        figures["sa_en_ns"] = [circuit_sense_enable_ns(text)]
+    return figures
 
 
 def run_model(folder, parameter_file, vdd):
@@ -255,20 +319,88 @@ def check_equation(parameters, figures, tolerance_ns=0.005):
                              "by the equation")
 
 
+def develop_margin_ns(parameters):
+    """SA_EN after RBL reaches VDD - 0.3 V in the model's read of 0"""
+    return (parameters["t_rd_ns"] + parameters["t_sense_ns"]
+            - parameters["t_rwl_ns"] - parameters["t_rbl_ns"])
+
+
+def print_comparison(parameters, model, circuit):
+    """The model against the slice, read by read, then SA_EN and the bitline"""
+    fall_error, rise_error = read_errors(model, circuit)
+    print(f"model_access_fall_ns = {model['model_access_fall_ns'][0]:.6g}")
+    print(f"circuit_access_fall_ns = {circuit['access_fall_ns'][0]:.6g}")
+    print(f"read0_error_pct = {fall_error:.6g}")
+    print(f"model_access_rise_ns = {model['model_access_rise_ns'][0]:.6g}")
+    print(f"circuit_access_rise_ns = {circuit['access_rise_ns'][0]:.6g}")
+    print(f"read1_error_pct = {rise_error:.6g}")
+    model_sense = parameters["t_rd_ns"] + parameters["t_sense_ns"]
+    print(f"model_sa_en_ns = {model_sense:.6g}")
+    print(f"circuit_sa_en_ns = {circuit['sa_en_ns'][0]:.6g}")
+    print(f"sa_en_error_pct = {error_pct(model_sense, circuit['sa_en_ns'][0]):.6g}")
+    print(f"model_develop_margin_ns = {develop_margin_ns(parameters):.6g}")
+    print(f"circuit_develop_margin_ns = {circuit['sa_en_margin_ns'][0]:.6g}")
+    print(f"read_error_pct = {max(fall_error, rise_error):.6g}")
+    sys.stdout.flush()
+    check_agreement((fall_error, rise_error))
+
+
 def print_parameters(parameters, control, column):
     """The block figures as the bench's own, printed before the model runs"""
     for name in PARAMETERS[6:]:
         print(f"{name} = {parameters[name]:.6g}")
-    develop_margin = (parameters["t_rd_ns"] + parameters["t_sense_ns"]
-                      - parameters["t_rwl_ns"] - parameters["t_rbl_ns"])
-    print(f"develop_margin_ns = {develop_margin:.6g}")
+    print(f"develop_margin_ns = {develop_margin_ns(parameters):.6g}")
     print(f"column_sa_margin_mv = {column['sa_margin_mv'][0]:.6g}")
     print(f"q_en_end_before_clk_fall_ns = {min(control['q_en_end_before_clk_fall_ns']):.6g}")
     sys.stdout.flush()
 
 
+def install(run_folder, corner, output):
+    """Copy the parameter file of a model bench run, with a header that names the run"""
+    found = sorted(Path(run_folder).glob("**/nerve_store.params"))
+    if len(found) != 1:
+        raise BenchError(f"{run_folder}: {len(found)} parameter files, not one")
+    parameters = read_parameters(found[0])
+    if abs(parameters["vdd_v"] - CORNER_VDD[corner]) > 1e-6:
+        raise BenchError(f"{found[0]}: vdd_v {parameters['vdd_v']} is not the {corner} supply")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True, cwd=ROOT).stdout.strip() or "unknown"
+    header = [f"Generated by scripts/model_bench.py (make params) from the model bench at {corner},",
+              f"signoff sim signoff/nerve_store.toml model --corner {corner}, on commit {commit}"]
+    write_parameters(output, parameters, header)
+    read_parameters(output)
+    print(f"wrote {output} from {found[0]}")
+
+
+def check_file(path):
+    """A committed parameter file must be exactly what the bench writes from it"""
+    parameters = read_parameters(path)
+    header = header_lines(path)
+    if not header or not header[0].startswith("Generated by scripts/model_bench.py"):
+        raise BenchError(f"{path}: no header naming the run that wrote it")
+    if Path(path).read_text() != parameter_text(parameters, header):
+        raise BenchError(f"{path}: differs from what scripts/model_bench.py writes")
+    print(f"{path}: {len(parameters)} parameters, as the bench writes them")
+
+
 def main():
-    argparse.ArgumentParser(description=__doc__).parse_args()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--install", metavar="RUN_FOLDER",
+                        help="copy the parameter file of a model bench run to --output")
+    parser.add_argument("--corner", choices=sorted(CORNER_VDD), default="ss")
+    parser.add_argument("--output", type=Path, default=ROOT / "model" / "params" / "ss.params")
+    parser.add_argument("--check", type=Path, metavar="FILE",
+                        help="check a committed parameter file and exit")
+    options = parser.parse_args()
+    if options.install or options.check:
+        try:
+            if options.install:
+                install(options.install, options.corner, options.output)
+            else:
+                check_file(options.check)
+        except BenchError as error:
+            sys.exit(f"model bench: {error}")
+        return
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -304,15 +436,10 @@ def main():
                 process.wait()
             log.close()
 
-    model_ns = worst_access(model, "model_access_fall_ns", "model_access_rise_ns")
-    circuit_ns = worst_access(circuit, "access_fall_ns", "access_rise_ns")
-    print(f"model_access_fall_ns = {model['model_access_fall_ns'][0]:.6g}")
-    print(f"model_access_rise_ns = {model['model_access_rise_ns'][0]:.6g}")
-    print(f"circuit_access_fall_ns = {circuit['access_fall_ns'][0]:.6g}")
-    print(f"circuit_access_rise_ns = {circuit['access_rise_ns'][0]:.6g}")
-    print(f"model_access_ns = {model_ns:.6g}")
-    print(f"circuit_access_ns = {circuit_ns:.6g}")
-    print(f"read_error_pct = {error_pct(model_ns, circuit_ns):.6g}")
+    try:
+        print_comparison(parameters, model, circuit)
+    except BenchError as error:
+        sys.exit(f"model bench: {error}")
     print(f"model bench: {time.monotonic() - begun:.0f} s", file=sys.stderr)
 
 

@@ -19,8 +19,9 @@ BASE = {
     "t_rd_ns": 0.1, "t_sense_ns": 0.3, "t_decide_ns": 0.5, "t_pulse_ns": 0.4,
     "t_amp0_ns": 0.7, "t_amp1_ns": 0.2, "t_q_fall_ns": 0.1, "t_q_rise_ns": 0.15,
     "t_rwl_ns": 0.2, "t_rbl_ns": 0.15, "t_wr_ph_ns": 0.2, "t_write_ns": 0.3,
-    "leak_per_bit_na": 4.0,
+    "leak_per_bit_na": 4.0, "t_clk_low_ns": 0.8, "t_capture_ns": 0.05,
 }
+PRELOAD = {word_index: f"{word_index:08b}" * 2 for word_index in range(16)}
 
 
 @pytest.fixture(scope="module")
@@ -79,6 +80,7 @@ def test_write_then_read_at_the_equations_time(binary, tmp_path):
         assert level == str(value)
         assert at == pytest.approx(equation_ns(value), abs=1e-3)
     assert equation_ns(0) == pytest.approx(1.2) and equation_ns(1) == pytest.approx(1.05)
+    assert lines["neighbour"] == PRELOAD[4] and lines["other"] == PRELOAD[3]
     assert float(lines["leakage"]) == pytest.approx(256 * 4.0e-9)
 
 
@@ -148,11 +150,102 @@ def test_input_inside_setup_spoils_the_access(binary, tmp_path):
     assert set(lines["read"]) == {"x"}
 
 
-def test_input_inside_hold_spoils_the_write(binary, tmp_path):
-    # WE and D change 0.05 ns after the write's edge
+def test_input_inside_hold_spoils_only_the_word_written(binary, tmp_path):
+    # WE and D change 0.05 ns after the write's edge: the write may or may not
+    # happen, so the bits where D differs from the stored word become unknown
     code, _, lines, _ = simulate(binary, tmp_path, plusargs=["+input_delay=0.05"])
     assert code == 0
-    assert set(lines["word"]) == {"x"}
+    # D moves from WORD to 0, so its ones are unknown and its zeros stay
+    data = f"{WORD:016b}".replace("1", "x")
+    expected = "".join(old if old == new else "x" for old, new in zip(PRELOAD[5], data))
+    assert lines["word"] == expected and "0" in expected and "x" in expected
+    assert lines["neighbour"] == PRELOAD[4] and lines["other"] == PRELOAD[3]
+
+
+def test_input_just_after_hold_writes(binary, tmp_path):
+    code, _, lines, _ = simulate(binary, tmp_path, plusargs=["+input_delay=0.15"])
+    assert code == 0
+    assert lines["word"] == f"{WORD:016b}"
+
+
+def test_address_inside_hold_reaches_only_the_matching_words(binary, tmp_path):
+    # A moves from 5 to 4 0.05 ns after the write's edge, so bit 0 is unknown
+    code, _, lines, _ = simulate(binary, tmp_path, plusargs=["+a_after_write=0.05"])
+    assert code == 0
+    for name, word_index in (("word", 5), ("neighbour", 4)):
+        expected = "".join(old if old == new else "x"
+                           for old, new in zip(PRELOAD[word_index], f"{WORD:016b}"))
+        assert lines[name] == expected
+    assert lines["other"] == PRELOAD[3]
+
+
+def test_address_just_after_hold_writes_its_word(binary, tmp_path):
+    code, _, lines, _ = simulate(binary, tmp_path, plusargs=["+a_after_write=0.15"])
+    assert code == 0
+    assert lines["word"] == f"{WORD:016b}"
+    assert lines["neighbour"] == PRELOAD[4]
+
+
+@pytest.mark.parametrize("delay", ["0.05", "0.15"])
+def test_data_moving_after_a_read_leaves_the_read(binary, tmp_path, delay):
+    code, _, lines, _ = simulate(binary, tmp_path, plusargs=[f"+d_after_read={delay}"])
+    assert code == 0
+    assert lines["read"] == f"{WORD:016b}"
+    assert lines["word"] == f"{WORD:016b}" and lines["other"] == PRELOAD[3]
+
+
+def test_select_inside_hold_after_a_deselected_edge_is_unknown(binary, tmp_path):
+    # CS rises 0.05 ns after the edge at 20 ns with WE low: a read may start
+    code, _, lines, _ = simulate(binary, tmp_path, plusargs=["+cs_again=0.05"])
+    assert code == 0
+    assert lines["read"] == f"{WORD:016b}"
+    assert set(lines["held"]) == {"x"}
+
+
+def test_select_just_after_hold_is_ignored(binary, tmp_path):
+    code, _, lines, _ = simulate(binary, tmp_path, plusargs=["+cs_again=0.15"])
+    assert code == 0
+    assert lines["held"] == f"{WORD:016b}"
+
+
+def test_clk_low_shorter_than_its_minimum_is_unknown(binary, tmp_path):
+    # CLK low for 0.75 ns before every edge, against 0.8 ns
+    code, _, lines, _ = simulate(binary, tmp_path, plusargs=["+high=4.25"])
+    assert code == 0
+    assert set(lines["read"]) == {"x"}
+
+
+def test_clk_low_just_above_its_minimum_reads(binary, tmp_path):
+    code, _, lines, _ = simulate(binary, tmp_path, plusargs=["+high=4.15"])
+    assert code == 0
+    assert lines["read"] == f"{WORD:016b}"
+    assert lines["word"] == f"{WORD:016b}"
+
+
+def test_clk_falling_inside_the_capture_time_is_unknown(binary, tmp_path):
+    # zeros decide at 1.1 ns and need 0.05 ns more; ones are taken at 0.95 ns
+    code, _, lines, _ = simulate(binary, tmp_path, plusargs=["+high=1.14"])
+    assert code == 0
+    read = bits(lines["read"])
+    for bit_index in range(16):
+        expected = "1" if (WORD >> bit_index) & 1 else "x"
+        assert read[bit_index] == expected
+
+
+def test_clk_falling_after_the_capture_time_reads(binary, tmp_path):
+    code, _, lines, _ = simulate(binary, tmp_path, plusargs=["+high=1.16"])
+    assert code == 0
+    assert lines["read"] == f"{WORD:016b}"
+
+
+def test_pulse_ending_inside_the_capture_time_is_unknown(binary, tmp_path):
+    # Q_EN is open from 0.9 to 1.3 ns; zeros are taken at 1.25 + 0.05 ns
+    code, _, lines, _ = simulate(binary, tmp_path, {"t_amp0_ns": 0.86})
+    assert code == 0
+    assert set(bits(lines["read"])[bit_index] for bit_index in range(16)
+               if not (WORD >> bit_index) & 1) == {"x"}
+    code, _, lines, _ = simulate(binary, tmp_path, {"t_amp0_ns": 0.84})
+    assert lines["read"] == f"{WORD:016b}"
 
 
 @pytest.mark.parametrize("plusarg", ["+vdd=1.1", "+vdd=1.3", "+vref=0.9", "+vref=1.1"])
@@ -179,7 +272,25 @@ def test_missing_parameter_is_fatal(binary, tmp_path):
     del parameters["t_amp1_ns"]
     code, output, _, _ = simulate(binary, tmp_path, parameters=parameters)
     assert code != 0
-    assert "18 of the 19 parameters" in output
+    assert "no value for t_amp1_ns" in output
+
+
+def test_repeated_parameter_is_fatal(binary, tmp_path):
+    # t_q_fall_ns twice and t_q_rise_ns missing: the count of lines is right
+    path = write_file(tmp_path, BASE)
+    path.write_text(path.read_text().replace("t_q_rise_ns = 0.15", "t_q_fall_ns = 0.1"))
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={path}"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "t_q_fall_ns is given twice" in result.stdout + result.stderr
+
+
+def test_comment_lines_are_skipped(binary, tmp_path):
+    path = write_file(tmp_path, BASE)
+    path.write_text("# Generated by a run\n" + path.read_text())
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={path}"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
 
 
 def test_garbled_parameter_is_fatal(binary, tmp_path):

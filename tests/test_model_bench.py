@@ -46,6 +46,9 @@ def test_block_parameters_known():
     assert values["vref_low_v"] == pytest.approx(0.95)
     assert values["vref_high_v"] == pytest.approx(1.05)
     assert values["setup_ns"] == 0.2 and values["hold_ns"] == 0.1
+    # CLK falling to PRE_N, plus the precharge, less CLK rising to PRE_N
+    assert values["t_clk_low_ns"] == pytest.approx(0.6012 + 0.4123 - 0.15531)
+    assert values["t_capture_ns"] == pytest.approx(0.0934)
 
 
 def test_block_parameters_take_the_worst_read_in_both_orders():
@@ -55,6 +58,7 @@ def test_block_parameters_take_the_worst_read_in_both_orders():
     # the Q edges belong to their own read, so they follow the order
     assert swapped["t_q_fall_ns"] == pytest.approx(0.22356)
     assert swapped["t_q_rise_ns"] == pytest.approx(0.23139)
+    assert plain["t_capture_ns"] == swapped["t_capture_ns"] == pytest.approx(0.0934)
 
 
 def test_column_timing_known():
@@ -86,14 +90,59 @@ def test_model_run_off_its_equation_fails():
         model_bench.check_equation(values, model)
 
 
-def test_error_known():
+def test_errors_compare_fall_with_fall_and_rise_with_rise():
     model = model_bench.model_figures((CASES / "model_run.log").read_text())
     circuit = figures("read", "model_read.log")
-    model_ns = model_bench.worst_access(model, "model_access_fall_ns", "model_access_rise_ns")
-    circuit_ns = model_bench.worst_access(circuit, "access_fall_ns", "access_rise_ns")
-    assert model_ns == pytest.approx(1.339)
-    assert circuit_ns == pytest.approx(1.37068)
-    assert model_bench.error_pct(model_ns, circuit_ns) == pytest.approx(2.3113, abs=1e-3)
+    fall, rise = model_bench.read_errors(model, circuit)
+    assert fall == pytest.approx(abs(1.339 - 1.35551) / 1.35551 * 100)
+    assert rise == pytest.approx(abs(1.332 - 1.37068) / 1.37068 * 100)
+
+
+def test_swapped_reads_do_not_pass():
+    # the model's read of 0 as slow as the circuit's read of 1, and the reverse
+    circuit = {"access_fall_ns": [1.0], "access_rise_ns": [1.5]}
+    model = {"model_access_fall_ns": [1.5], "model_access_rise_ns": [1.0]}
+    assert min(model_bench.read_errors(model, circuit)) > 30
+
+
+@pytest.mark.parametrize("name, factor", [("t_q_rise_ns", 0.5), ("t_q_rise_ns", 2.0),
+                                          ("t_amp0_ns", 2.0)])
+def test_scaled_parameter_fails_the_agreement(name, factor):
+    # the tt run: parameters of the blocks, the circuit's two reads
+    values = parameters()
+    values[name] *= factor
+    model = {"model_access_fall_ns": [model_bench.model_access(values, values["t_amp0_ns"],
+                                                               values["t_q_fall_ns"])],
+             "model_access_rise_ns": [model_bench.model_access(values, values["t_amp1_ns"],
+                                                               values["t_q_rise_ns"])]}
+    circuit = figures("read", "model_read.log")
+    errors = model_bench.read_errors(model, circuit)
+    print(f"{name} times {factor}: read errors {errors[0]:.2f}% and {errors[1]:.2f}%")
+    assert max(errors) > model_bench.READ_TOLERANCE_PCT
+    with pytest.raises(BenchError, match="off the circuit"):
+        model_bench.check_agreement(errors)
+
+
+def test_unscaled_parameters_pass_the_agreement():
+    values = parameters()
+    model = {"model_access_fall_ns": [model_bench.model_access(values, values["t_amp0_ns"],
+                                                               values["t_q_fall_ns"])],
+             "model_access_rise_ns": [model_bench.model_access(values, values["t_amp1_ns"],
+                                                               values["t_q_rise_ns"])]}
+    errors = model_bench.read_errors(model, figures("read", "model_read.log"))
+    assert max(errors) < 3
+    model_bench.check_agreement(errors)
+
+
+def test_circuit_sense_enable_from_the_read_deck():
+    text = (CASES / "model_read.log").read_text()
+    assert model_bench.circuit_sense_enable_ns(text) == pytest.approx((2.575118 - 2.514883) * 10)
+
+
+def test_circuit_sense_enable_missing_fails():
+    text = (CASES / "model_read.log").read_text()
+    with pytest.raises(BenchError, match="sa_en_rise"):
+        model_bench.circuit_sense_enable_ns(text.replace("sa_en_rise", "sa_en_gone"))
 
 
 def test_error_is_a_magnitude_over_the_circuit():
@@ -107,9 +156,13 @@ def test_error_needs_a_positive_circuit_figure():
         model_bench.error_pct(1.0, 0.0)
 
 
-def test_worst_access_in_both_orders():
-    assert model_bench.worst_access({"fall": [1.4], "rise": [1.3]}, "fall", "rise") == 1.4
-    assert model_bench.worst_access({"fall": [1.3], "rise": [1.4]}, "fall", "rise") == 1.4
+def test_worse_read_error_in_both_orders():
+    circuit = {"access_fall_ns": [1.0], "access_rise_ns": [1.0]}
+    first = model_bench.read_errors({"model_access_fall_ns": [1.1], "model_access_rise_ns": [1.05]},
+                                    circuit)
+    second = model_bench.read_errors({"model_access_fall_ns": [1.05], "model_access_rise_ns": [1.1]},
+                                     circuit)
+    assert max(first) == pytest.approx(10.0) and max(second) == pytest.approx(10.0)
 
 
 @pytest.mark.parametrize("deck, case", [
