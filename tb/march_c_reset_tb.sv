@@ -63,8 +63,22 @@ module march_c_reset_tb;
         #1;
         $display("under reset, before any clock edge: %0d output bits unknown", $countones(unknown));
 
-        // release reset and run one March C- pass
+        // start a pass and reset it in the middle, between clock edges
         clock_on = 1'b1;
+        repeat (2) @(posedge clk);
+        @(negedge clk) rst_n = 1'b1;
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        repeat (150) @(posedge clk);
+        #1 rst_n = 1'b0;
+        #1;
+        if ({cs, we, busy, done, fail} !== 5'b0 || addr !== 4'd0 || data !== 16'h0000)
+            $display("ERROR: outputs not at their reset values after a reset in the pass: cs %b we %b busy %b done %b fail %b addr %h data %h",
+                     cs, we, busy, done, fail, addr, data);
+        else
+            $display("reset in the pass: outputs at their reset values");
+
+        // release reset and run one whole March C- pass
         repeat (2) @(posedge clk);
         @(negedge clk) rst_n = 1'b1;
         @(negedge clk) start = 1'b1;

@@ -25,6 +25,11 @@ module march_c_tb;
     localparam real PERIOD = 5.0;
     localparam int RUN_CYCLES = 400;
 
+    // Done rises on the clock edge after the last read is compared: 320 steps
+    // (two backgrounds of 160), one edge to register q, one to compare it and
+    // one to raise done.
+    localparam int DONE_CYCLES = 323;
+
     typedef enum {NO_FAULT, STUCK_AT, TRANSITION, COUPLING, ADDRESS_ALIAS, ADDRESS_LOST} fault_kind;
 
     logic        clk = 1'b0;
@@ -120,9 +125,9 @@ module march_c_tb;
         #1;
 
         if (fault == NO_FAULT)
-            pass = done === 1'b1 && fail === 1'b0;
+            pass = done === 1'b1 && cycles == DONE_CYCLES && fail === 1'b0;
         else
-            pass = done === 1'b1 && fail === 1'b1 && fail_addr === 4'(expect_addr)
+            pass = done === 1'b1 && cycles == DONE_CYCLES && fail === 1'b1 && fail_addr === 4'(expect_addr)
                 && fail_element === 3'(expect_element) && fail_background === 1'(expect_background)
                 && fail_bits === expect_bits;
         cases++;
@@ -137,8 +142,8 @@ module march_c_tb;
         if (fault == NO_FAULT)
             $display("case %s: done %b fail %b after %0d cycles: %s", name, done, fail, cycles, verdict);
         else
-            $display("case %s: done %b fail %b address %0d element %0d background %b bits %h, expected address %0d element %0d background %0d bits %h: %s",
-                     name, done, fail, fail_addr, fail_element, fail_background, fail_bits,
+            $display("case %s: done %b after %0d cycles fail %b address %0d element %0d background %b bits %h, expected address %0d element %0d background %0d bits %h: %s",
+                     name, done, cycles, fail, fail_addr, fail_element, fail_background, fail_bits,
                      expect_addr, expect_element, expect_background, expect_bits, verdict);
     endtask
 
@@ -149,6 +154,13 @@ module march_c_tb;
         vref = vdd - 0.2;
 
         run_case("fault_free", NO_FAULT, 0, 0, 0, 16'h0000);
+
+        // the routed netlist runs the fault-free pass alone
+        if ($test$plusargs("fault_free_only")) begin
+            $display("cases = %0d", cases);
+            $display("misses = %0d", misses);
+            $finish;
+        end
 
         // word 6 bit 3 stuck at 0, first read as 1 by up r1,w0
         victim_word = 6; victim_bit = 3; victim_value = 1'b0;
@@ -175,6 +187,14 @@ module march_c_tb;
         aggressor_word = 13; aggressor_bit = 1; aggressor_rise = 1'b0;
         victim_word = 4; victim_bit = 9; victim_value = 1'b1;
         run_case("coupling_fall_1", COUPLING, 4, 3, 0, 16'h0200);
+
+        // A fall of word 4 bit 2 forces word 13 bit 2 to 1. Word 4 first falls
+        // in up r1,w0, and word 13's own r1,w0 later writes the 1 away. In
+        // down r1,w0 word 13 is written 0 before word 4 falls, so only the
+        // last element, down r0, reads the fault.
+        aggressor_word = 4; aggressor_bit = 2; aggressor_rise = 1'b0;
+        victim_word = 13; victim_bit = 2; victim_value = 1'b1;
+        run_case("coupling_fall_last", COUPLING, 13, 5, 0, 16'h0004);
 
         // address 5 reaches word 4, so word 5 is never reached
         alias_from = 4'd5; alias_to = 4'd4;
