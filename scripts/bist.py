@@ -67,6 +67,14 @@ def parse_faults(text, source="fault bench"):
     return verdicts
 
 
+def routed_failures(text, source="routed netlist"):
+    """Failures of the routed netlist's fault-free pass, the one case that it runs"""
+    verdicts = parse_faults(text, source)
+    if [name for name, _ in verdicts] != ["fault_free"]:
+        raise BenchError(f"{source}: ran {', '.join(name for name, _ in verdicts)}, not fault_free alone")
+    return count_failures(verdicts)
+
+
 def count_failures(verdicts):
     return sum(verdict not in GOOD for _, verdict in verdicts)
 
@@ -152,7 +160,20 @@ def main():
     parser.add_argument("--params", default=PARAMS)
     parser.add_argument("--vdd", type=float, default=VDD)
     parser.add_argument("--logs", help="judge the logs in this folder, simulating nothing")
+    parser.add_argument("--routed", metavar="LOG",
+                        help="judge the routed netlist's fault-free pass and print its failures")
     arguments = parser.parse_args()
+
+    if arguments.routed:
+        try:
+            path = Path(arguments.routed)
+            if not path.is_file():
+                raise BenchError(f"{path}: no log")
+            failures = routed_failures(path.read_text())
+        except BenchError as error:
+            sys.exit(f"bist.py: {error}")
+        print(f"routed_failures = {failures}")
+        return
 
     try:
         if arguments.logs:

@@ -85,3 +85,36 @@ def test_missing_source_fails(tmp_path):
                             env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0
     assert "model/nokit.sv: missing" in result.stderr
+
+
+# the routed netlist's fault-free pass, from flow/run.sh
+
+def routed(case):
+    print(f"judging the routed pass of {case}")
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "bist.py"), "--routed",
+                           str(CASES / case / "routed.log")], capture_output=True, text=True, cwd=ROOT)
+
+
+def test_routed_pass_known():
+    result = routed("bist_routed_pass")
+    assert result.returncode == 0, result.stderr
+    assert figure(result, "routed_failures") == 0
+
+
+def test_routed_done_a_cycle_early_counts():
+    result = routed("bist_routed_fail")
+    assert result.returncode == 0, result.stderr
+    assert figure(result, "routed_failures") == 1
+
+
+@pytest.mark.parametrize("case", ["bist_routed_garbled", "bist_routed_missing"])
+def test_routed_log_cut_or_missing_fails(case):
+    result = routed(case)
+    assert result.returncode != 0
+    assert "routed_failures" not in result.stdout
+
+
+def test_routed_log_of_every_case_fails():
+    text = (CASES / "bist_pass" / "faults_rtl.log").read_text()
+    with pytest.raises(bist.BenchError, match="not fault_free alone"):
+        bist.routed_failures(text)
