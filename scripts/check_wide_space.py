@@ -38,18 +38,49 @@ def shapes(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def pair_key(pair):
-    """The same two edges in either order and direction give one key"""
-    edges = []
-    for edge in (pair.first, pair.second):
-        ends = sorted([(edge.p1.x, edge.p1.y), (edge.p2.x, edge.p2.y)])
-        edges.append(tuple(ends))
-    return tuple(sorted(edges))
+def edge_line(edge):
+    """The line that an edge lies on, so that collinear pieces share one key"""
+    if edge.p1.y == edge.p2.y:
+        return ("horizontal", edge.p1.y)
+    if edge.p1.x == edge.p2.x:
+        return ("vertical", edge.p1.x)
+    return ("slanted", edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y)
+
+
+def edge_span(edge):
+    """The interval that an edge covers along its own line"""
+    if edge.p1.y == edge.p2.y:
+        return tuple(sorted((edge.p1.x, edge.p2.x)))
+    return tuple(sorted((edge.p1.y, edge.p2.y)))
+
+
+def union_length(spans):
+    """Length covered by a set of intervals, overlaps counted once"""
+    total = 0
+    end = None
+    for low, high in sorted(spans):
+        if end is None or low > end:
+            total += high - low
+            end = high
+        elif high > end:
+            total += high - end
+            end = high
+    return total
+
+
+def owner(polygons, edge):
+    """Index of the merged polygon that holds the edge"""
+    middle = db.Point((edge.p1.x + edge.p2.x) // 2, (edge.p1.y + edge.p2.y) // 2)
+    for index, polygon in enumerate(polygons):
+        if polygon.bbox().contains(middle) and polygon.inside(middle):
+            return index
+    raise CheckError(f"no polygon holds the edge {edge}")
 
 
 def check_layer(metal, rules, dbu):
     """Return violations as (rule, space um, run um, box um, least space um)"""
     violations = []
+    polygons = list(metal.each())
     for rule, width, run, space in rules:
         # Keep only the parts wider than the width, as the kit's deck does. A
         # part exactly at the width shrinks to nothing and drops out.
@@ -64,18 +95,30 @@ def check_layer(metal, rules, dbu):
         wide_edges = wide.edges() & boundary
 
         # Measure facing edges square to each other, so that only the parallel
-        # run counts, and keep runs above the limit by one database unit.
+        # run counts. A run split into short pieces (a notch, a jog) still
+        # faces its neighbour, so the collinear pieces beside each neighbour
+        # are added up before the run is compared with its limit.
         pairs = boundary.separation_check(wide_edges, round(space / dbu), False,
-                                          db.Metrics.Projection, None, round(run / dbu) + 1, None)
-        seen = set()
+                                          db.Metrics.Projection, None, None, None)
+        groups = {}
         for pair in pairs.each():
-            key = pair_key(pair)
-            if key in seen:
-                continue
-            seen.add(key)
-            overlap = min(pair.first.length(), pair.second.length())
-            violations.append((rule, pair.distance() * dbu, overlap * dbu,
-                               pair.bbox().to_dtype(dbu), space))
+            first, second = pair.first, pair.second
+            neighbour = owner(polygons, first)
+            lines = sorted([edge_line(first), edge_line(second)])
+            key = (min(neighbour, owner(polygons, second)), max(neighbour, owner(polygons, second)),
+                   *lines)
+            group = groups.setdefault(key, {"spans": set(), "distance": None, "box": db.Box()})
+            group["spans"].add(edge_span(first if edge_line(first) == lines[0] else second))
+            distance = pair.distance()
+            if group["distance"] is None or distance < group["distance"]:
+                group["distance"] = distance
+            group["box"] += pair.bbox()
+        for key in sorted(groups):
+            group = groups[key]
+            length = union_length(group["spans"])
+            if length > round(run / dbu):
+                violations.append((rule, group["distance"] * dbu, length * dbu,
+                                   group["box"].to_dtype(dbu), space))
     return violations
 
 

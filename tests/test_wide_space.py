@@ -69,6 +69,21 @@ CASES = [
     ("Metal3", "M3.e", 0.395, 2.0, 0.22, 0.2, True),
     ("Metal3", "M3.e", 0.5, 0.995, 0.22, 0.2, False),
     ("Metal3", "M3.e", 0.5, 1.005, 0.22, 0.2, True),
+    # exactly at each limit: a line of exactly the width is not wide, a gap of
+    # exactly the space passes
+    ("Metal1", "M1.e", 0.3, 2.0, 0.2, 0.2, False),
+    ("Metal3", "M3.e", 0.39, 2.0, 0.22, 0.2, False),
+    # the 0.24 um rule of Metal2, Metal4 and Metal5
+    ("Metal2", "M2.e", 0.5, 2.0, 0.235, 0.2, True),
+    ("Metal2", "M2.e", 0.5, 2.0, 0.24, 0.2, False),
+    ("Metal2", "M2.e", 0.39, 2.0, 0.22, 0.2, False),
+    ("Metal2", "M2.e", 0.395, 2.0, 0.22, 0.2, True),
+    ("Metal4", "M4.e", 0.5, 2.0, 0.235, 0.2, True),
+    ("Metal4", "M4.e", 0.5, 2.0, 0.24, 0.2, False),
+    ("Metal5", "M5.e", 0.5, 2.0, 0.235, 0.2, True),
+    ("Metal5", "M5.e", 0.5, 2.0, 0.24, 0.2, False),
+    ("Metal5", "M5.e", 0.5, 1.0, 0.22, 0.2, False),
+    ("Metal5", "M5.e", 0.5, 1.005, 0.22, 0.2, True),
     # the 10 um tier, space 0.6 um, with gaps the lower tier allows
     ("Metal1", "M1.f", 12.0, 12.0, 0.595, 0.2, True),
     ("Metal1", "M1.f", 12.0, 12.0, 0.605, 0.2, False),
@@ -163,6 +178,45 @@ def test_notch_in_one_shape_counts(tmp_path, capsys):
     status, lines, _ = run_check([write_gds(tmp_path, shapes)], capsys)
     assert status == 1
     assert lines[0].startswith("M1.e: Metal1 space 0.200 um")
+
+
+def notched_neighbour(layer, gap, notches):
+    """A wide line and a neighbour whose facing edge NOTCHES cut into short pieces"""
+    shapes = [(layer, (0, 0, 6, 0.5))]
+    bottom = 0.5 + gap
+    shapes.append((layer, (2, bottom + 0.02, 4.9, bottom + 0.2)))
+    edges = [2] + [x for notch in notches for x in (notch - 0.025, notch + 0.025)] + [4.9]
+    for left, right in zip(edges[::2], edges[1::2]):
+        shapes.append((layer, (left, bottom, right, bottom + 0.02)))
+    return shapes
+
+
+def test_run_split_by_notches_is_added_up(tmp_path, capsys):
+    # pieces of 0.975, 0.95 and 0.875 um beside one neighbour, 2.8 um in all
+    path = write_gds(tmp_path, notched_neighbour("Metal1", 0.2, [3.0, 4.0]))
+    status, lines, _ = run_check([path], capsys)
+    assert status == 1
+    flagged = [line for line in lines if line.startswith("M1.e:")]
+    assert any("space 0.200 um" in line and "over a 2.800 um run" in line for line in flagged)
+
+
+def test_run_split_on_the_wide_line_is_added_up(tmp_path, capsys):
+    # the wide line steps back by 0.01 um twice, in pieces of 0.9 um
+    shapes = [("Metal3", (0, 0, 2.9, 0.5)), ("Metal3", (2.9, 0, 3.0, 0.49)),
+              ("Metal3", (3.0, 0, 3.9, 0.5)), ("Metal3", (3.9, 0, 4.0, 0.49)),
+              ("Metal3", (4.0, 0, 6.0, 0.5)), ("Metal3", (2.1, 0.72, 4.8, 0.92))]
+    status, lines, _ = run_check([write_gds(tmp_path, shapes)], capsys)
+    assert status == 1
+    assert any(line.startswith("M3.e: Metal3 space 0.220 um") and "2.500 um run" in line
+               for line in lines)
+
+
+def test_short_runs_beside_separate_neighbours_pass(tmp_path, capsys):
+    # three neighbours of 0.8 um each, 0.2 um apart, are three runs
+    shapes = [("Metal1", (0, 0, 6, 0.5))] + [("Metal1", (left, 0.7, left + 0.8, 0.9))
+                                              for left in (1.0, 2.0, 3.0)]
+    status, _, _ = run_check([write_gds(tmp_path, shapes)], capsys)
+    assert status == 0
 
 
 # inputs that must fail
