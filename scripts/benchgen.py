@@ -385,18 +385,20 @@ def energy_cycles():
     """Write 0 to the critical row and 1 to row 0, then read so that every Q moves both ways
 
     In the slice only the critical column has a cell on row 0, so the other
-    fifteen bitlines stay high and read 1 there, as a stored 1 would.
+    fifteen bitlines stay high and read 1 there, as a stored 1 would. The last
+    two reads change row as well as every Q, and the address moves again
+    inside each of them, as it does when the next access is to another row.
     """
     ones, zeros = (1 << BITS) - 1, 0
     cycles = [idle(), Cycle(1, 1, CRITICAL_ROW, zeros), Cycle(1, 1, 0, ones)]
-    for address in (0, CRITICAL_ROW, CRITICAL_ROW, 0, 0):
+    for address in (0, CRITICAL_ROW, CRITICAL_ROW, 0, 0, CRITICAL_ROW, 0):
         cycles.append(Cycle(1, 0, address, cycles[-1].data))
-    cycles.append(idle(cycles[-1]))
+    cycles.append(Cycle(0, 0, CRITICAL_ROW, cycles[-1].data))
     return cycles
 
 
 # Reads whose energy is printed, by cycle of energy_cycles()
-ENERGY_READS = {"fall": 4, "zero": 5, "rise": 6, "one": 7}
+ENERGY_READS = {"fall": 4, "zero": 5, "rise": 6, "one": 7, "fall_row": 8, "rise_row": 9}
 
 
 def energy_deck(period_ns=5.0):

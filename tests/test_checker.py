@@ -168,7 +168,8 @@ def read_words(cycles):
 def test_energy_reads_move_every_q_both_ways():
     words = read_words(benchgen.energy_cycles())
     ones = (1 << BITS) - 1
-    expected = {"fall": (ones, 0), "zero": (0, 0), "rise": (0, ones), "one": (ones, ones)}
+    expected = {"fall": (ones, 0), "zero": (0, 0), "rise": (0, ones), "one": (ones, ones),
+                "fall_row": (ones, 0), "rise_row": (0, ones)}
     for name, index in benchgen.ENERGY_READS.items():
         print(f"checking the {name} read in cycle {index}")
         assert (words[index - 1], words[index]) == expected[name]
@@ -178,6 +179,16 @@ def test_energy_reads_of_zero_are_on_the_critical_row():
     cycles = benchgen.energy_cycles()
     for name in ("fall", "zero"):
         assert cycles[benchgen.ENERGY_READS[name]].address == benchgen.CRITICAL_ROW
+
+
+def test_energy_reads_that_change_row_see_the_address_move():
+    cycles = benchgen.energy_cycles()
+    for name in ("fall_row", "rise_row"):
+        index = benchgen.ENERGY_READS[name]
+        print(f"checking the rows around the {name} read in cycle {index}")
+        assert cycles[index - 1].address != cycles[index].address
+        assert cycles[index + 1].address != cycles[index].address
+    assert cycles[benchgen.ENERGY_READS["fall_row"]].address == benchgen.CRITICAL_ROW
 
 
 def test_late_read_is_zero_after_zero_on_the_critical_cell():
