@@ -4,11 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: checker netlist layout rules benches unit model generated signoff pending test \
-	bist flow crossings mismatch duty clk-low setup-hold vref plots coupling redraw-compare clean
+.PHONY: checker netlist layout rules benches unit model params generated default signoff \
+	pending test bist flow crossings mismatch duty clk-low setup-hold vref plots coupling clean
 
-# checkerboard at the typical corner
-checker: netlist
+# checkerboard at the typical corner, on the netlists and the drawn column
+checker: netlist layout
 	$(SIGNOFF) sim signoff/nerve_store.toml checker --corner tt
 
 netlist:
@@ -35,9 +35,22 @@ unit:
 model:
 	$(PYTHON) -m pytest -q tests/test_model.py
 
-# committed decks must equal what their generators write
+# the slow corner's model parameters for the self-test, from the model bench
+params: netlist layout
+	$(SIGNOFF) sim signoff/nerve_store.toml model --corner ss -j 2 --out build/signoff/params_ss
+	$(PYTHON) scripts/model_bench.py --install build/signoff/params_ss --corner ss \
+	  --output model/params/ss.params
+
+# committed decks and parameters must equal what their generators write
 generated: benches
 	git diff --exit-code -- bench
+	$(PYTHON) scripts/model_bench.py --check model/params/ss.params
+
+# the default target must build the layout that its deck simulates
+default:
+	@$(MAKE) -n checker | grep -q "layout/column.py" \
+	  || { echo "make: the default target does not draw the column"; exit 1; }
+	@echo "make: the default target netlists and draws the column before it simulates"
 
 signoff: netlist layout
 	@for config in $(CONFIGS); do \
@@ -49,7 +62,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: generated netlist layout unit rules signoff pending
+test: generated default netlist layout unit rules signoff pending
 
 # the March C- controller against the model in Icarus, and through the OpenROAD flow
 bist:
@@ -125,10 +138,6 @@ coupling: layout
 	cd build/coupling && echo "$(PAIR_EXTRACTION)" \
 	  | magic -dnull -noconsole -rcfile $(KIT_TECH)/magic/ihp-sg13g2.magicrc > magic.log 2>&1
 	$(PYTHON) scripts/coupling.py build/coupling/column_pair.spice
-
-# the hand-drawn schematics against the writer's netlists kept in build/old_netlist
-redraw-compare: netlist
-	$(PYTHON) scripts/redraw_compare.py
 
 clean:
 	rm -rf build

@@ -395,18 +395,16 @@ the renaming and the spreading, netgen matched the control's netlist
 uniquely against the one before (``netgen -batch lvs`` on control with its
 leaves, the kit's setup file), so the circuit did not change.
 
-You can repeat the comparison with ``make redraw-compare`` while
-``build/old_netlist`` holds the writer's netlists (``make clean`` removes
-them). It runs ``scripts/redraw_compare.py``, which concatenates the old and
-the new block netlists and runs, for each block,
-``netgen -batch source <block>.tcl`` in ``build/redraw`` with
+The comparison needed the writer's netlists, which a clone does not hold,
+so it was a one-time check. It concatenated the old and the new block
+netlists and ran, for each block, ``netgen -batch source <block>.tcl`` with
 ``lvs "$old <block>" "$new <block>" ihp-sg13g2_setup.tcl``. For slice and
-nerve_store the script first runs ``flatten`` on both cells, so they are
-compared as devices. The blocks are compared as cells, and netgen flattens
-the leaves, which have no counterpart in the old netlists. The script also
-flattens both netlists itself and compares the device lines (model, w, l, ng
-and m) as text, because netgen does not compare ng. Every comparison passed
-after the last change:
+nerve_store it first ran ``flatten`` on both cells, so they were compared as
+devices. The blocks were compared as cells, and netgen flattened the leaves,
+which have no counterpart in the old netlists. Both netlists were also
+flattened and their device lines (model, w, l, ng and m) compared as text,
+because netgen does not compare ng. Every comparison passed after the last
+change:
 
 .. list-table::
    :header-rows: 1

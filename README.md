@@ -111,12 +111,11 @@ that every failing item is on the pending list.
 | `make setup-hold` | Moves each input group toward the rising edge at ss and ff and prints the errors of a write and read-back |
 | `make vref` | Runs the read bench at ss and ff with VREF moved from VDD - 0.20 V |
 | `make plots` | Runs the extracted read at tt, the butterflies at ff and the offsets at ss under mismatch, and draws the datasheet's plots (needs matplotlib) |
-| `make redraw-compare` | Compares the hand-drawn schematics with the writer's netlists kept in `build/old_netlist` with netgen (a one-time check) |
 | `make coupling` | Extracts two abutted columns and prints the coupling between their read bitlines |
 | `make bist` | Runs the March C- controller against the model in Icarus, with injected faults and the reset test, and prints failures and unknown outputs |
 | `make flow` | Runs the kit's OpenROAD flow on the controller in `build/flow` and prints routing violations and the worst setup and hold slack |
 
-Crossings, mismatch, duty, CLK low, setup and hold, VREF, plots, the redraw comparison and coupling are kept out of CI, and their results are in `doc/design_notes.rst`. The benches of `make bist` and `make flow` also run in CI as part of `signoff run`.
+Crossings, mismatch, duty, CLK low, setup and hold, VREF, plots and coupling are kept out of CI, and their results are in `doc/design_notes.rst`. The benches of `make bist` and `make flow` also run in CI as part of `signoff run`.
 
 `.ci/run` installs what the tests use and calls `make test`.
 
