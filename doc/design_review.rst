@@ -1,10 +1,11 @@
 Design review
 =============
 
-The findings below come from two readings of the plan against the
-specification, one before design work began and one later. Each finding
-came with a failing case, and the plan was fixed. The last column names the
-bench or run that covers the finding today, or says that it is still to come.
+The findings below come from readings of the plan and of the macro against
+the specification, from before design work began to after sign-off. Each
+finding came with a failing case, and the plan or the design was fixed. The
+last column names the bench or run that covers the finding, or says that it
+is still to come.
 
 Findings before design
 ----------------------
@@ -324,3 +325,206 @@ met.
      - ``.ci/run`` at commit 17c82b8: 35 minutes on 8 cores, with the
        checker_250 and checker runs (12.9 and 12.3 minutes at most) the
        longest and the leakage deck third (9.0 minutes).
+
+Third review: the signed-off macro
+----------------------------------
+
+The signed-off macro (every row met, the column drawn and extracted, the
+model, the self-test and the datasheet) was read by four readers, who each
+took one part: the circuits and benches, the layout, the model and logic, and
+the documents. Their failing cases were rerun where a run could show them.
+No requirement was eased, and every fix is a design change or a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - serious
+     - At fs (1.08 V, -20 C) the read of 1 fails with the reference raised by
+       55 mV (30 of 32 read-1 bits wrong, all at 75 mV). The amplifier never
+       regenerates: OUTA and OUTB sit at 0.33 and 0.45 V, and INV1 reads OUTB
+       as low. The fs offset is 24.5 mV sigma around +25 mV, so about
+       2 sigma of mismatch breaks a column.
+     - An amplifier that regenerates at every corner with the reference
+       moved by 3 sigma of that corner's offset.
+     - A row on each read (1 and 0) with VREF moved against it by 3 sigma of
+       that corner's offset about the nominal run, every corner, extracted
+       column; the read under mismatch at fs with at least 100 samples,
+       outside CI.
+   * - E2
+     - serious
+     - The offset bench drives RBL from a DC source through about 13 kOhm,
+       so the kick at SA_EN recovers in 0.33 ns and the restore lifts RBL by
+       up to 38 mV, and it judges SA_OUT 1.6 ns after SA_EN, where a read
+       closes the latch after about 0.9 ns.
+     - The offset is measured on a floating, precharged RBL of the column's
+       capacitance, with the decision taken where Q_EN closes.
+     - offset (the locked row stays and its bench reads as a read does).
+   * - E3
+     - serious
+     - The drawn amplifier's trip point is 23 mV above VREF at tt and 38 mV
+       at ss, against -7 and -2 mV on the schematic, from TAIL beside RBL,
+       unequal OUTA and OUTB wiring, SA_OUT beside OUTB and MN_KICK far from
+       MN_RBL.
+     - OUTA and OUTB mirrored, TAIL shielded from RBL, SA_OUT moved,
+       MN_KICK beside MN_RBL and sized on the extraction, dummies in their
+       pair's diffusion.
+     - An offset row in read conditions on the extracted column.
+   * - E4
+     - serious
+     - Two abutted columns break every wordline: RWL and WWL stop 0.105 um
+       inside each edge, and the coupling extraction renames every label per
+       side, which hides it.
+     - Wordlines edge to edge on Metal3.
+     - LVS of a two-column array against a schematic with shared wordlines.
+   * - E5
+     - serious
+     - The model agreement took the slower read of each side, so at tt it
+       set the model's read of 0 against the circuit's read of 1. Halving or
+       doubling t_q_rise, or doubling t_amp0, still passed.
+     - The model bench compares the read of 0 with the read of 0 and the
+       read of 1 with the read of 1, and read_error_pct is the worse. It
+       prints the model's SA_EN time and bitline development beside the
+       slice's, and stops when either read is more than 6% off the slice,
+       which a parameter off by a factor of 2 exceeds.
+     - model (model_agreement) at every corner; tests/test_model_bench.py
+       halves and doubles t_q_rise and doubles t_amp0 on the tt figures,
+       and each fails.
+   * - E6
+     - serious
+     - A CLK low of 0.3 ns, or a CLK high of 1.8 ns at ss, read clean in the
+       model while the circuit failed. CS rising inside hold after a
+       deselected edge was ignored. D moving 0.05 ns after a read's edge
+       turned all 256 bits unknown, and a write to an unknown address
+       cleared every word.
+     - A shortest CLK low (t_clk_low_ns, from CLK falling to PRE_N and the
+       precharge of RBL) and a capture time of the output latch
+       (t_capture_ns, from Q_EN to the latch node), both measured by the
+       model bench's block decks at each corner. A hold flag for CS and WE
+       and one for each bit of A and D, and only the words and bits that a
+       late input reaches become unknown.
+     - The model's Icarus tests (tests/test_model.py), each case just inside
+       and just outside its limit.
+   * - E7
+     - serious
+     - The parameter loader counted lines, so a file with t_q_fall_ns twice
+       and t_q_rise_ns missing loaded with no error.
+     - A flag per name; a repeated, missing or unknown name stops the run.
+     - The model's Icarus tests (repeated, missing and unknown names) and
+       tests/test_model_bench.py for the bench's own reader.
+   * - E8
+     - serious
+     - The self-test bench passed a controller that never compares the last
+       element, or that raises done one cycle early.
+     - A coupling fault that only the last element reads (a fall of word 4
+       bit 2 forces word 13 bit 2 high), done checked at exactly 323 cycles
+       in every case, and a reset in the middle of a pass. The routed
+       netlist runs the fault-free pass with the kit's cell models in the
+       flow bench.
+     - bist (bist_bench, bist_reset); bist_flow prints routed_failures. A
+       controller that never compares the last element misses the new
+       fault, and one that raises done a cycle early fails every case.
+   * - E9
+     - serious
+     - The decide-chain fault was said to move the model's t_decide, but the
+       figures came from an older patch, and at tt the model read the faulty
+       macro as good.
+     - The model bench was run on a copy with the present patch, and the
+       figures that move are recorded.
+     - The design notes, "Planted fault in the decide chain".
+   * - E10
+     - minor
+     - The datasheet put the macro at about 8,100 um2, where the column's
+       7.5 um2 a device gives 12,500 to 16,600 um2.
+     - The datasheet gives the floorplan's estimate of about 16,000 um2, as
+       an estimate, until the macro is drawn.
+     - The macro's area from its LVS run once drawn.
+   * - E11
+     - minor
+     - The energy bench's worst case was not the worst read: a read that
+       changes row as well as every Q took 3.00 pJ at tt, against the
+       2.94 pJ printed.
+     - Two more reads change row as well as every Q, with the address moving
+       again inside each.
+     - energy (read_energy_pj) at tt.
+
+Review of the plan for the work after sign-off
+----------------------------------------------
+
+One reviewer read the specification, the plan for the work after sign-off
+(the amplifier at every corner, the column as tiles, the hard macro) and the
+findings above, and worked cases through it. The plan was fixed as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - Only the wordlines would join when tiles abut. PRE_N, SA_EN and VREF
+       stop inside the tile, SA_OUT reaches no edge and WBL and WBLB stop
+       0.2 um below the top edge, so sixteen tiles would give sixteen PRE_N,
+       SA_EN and VREF nets, and a check that shares only wordlines passes.
+     - Every shared net runs edge to edge on a set track, SA_OUT reaches the
+       bottom edge and the bitlines the top edge.
+     - LVS of the two-column array sharing RWL, WWL, PRE_N, SA_EN, VREF, VDD
+       and VSS; LVS of the whole macro.
+   * - P2
+     - serious
+     - A control placed from the kit's standard cells by the OpenROAD flow
+       cannot match the transistor-level control in LVS (202 MOS, 24 at
+       L = 0.18 um, latches of 8 MOS against the kit latch's 18).
+     - The control is drawn at transistor level by a short script. The
+       standard-cell path needs a redrawn schematic and the flow's resizing
+       turned off.
+     - LVS of control.
+   * - P3
+     - serious
+     - Five more configurations in series would take CI from 35 to about 47
+       to 54 minutes.
+     - The configurations share the cores, and CI is timed after the first
+       drawn leaf lands.
+     - The CI time given with each run of ``.ci/run``.
+   * - P4
+     - serious
+     - Moving VREF by the mean plus 3 sigma on a nominal run counts the
+       systematic offset twice (123.5 mV at fs instead of 98.5), and with
+       VREF at VDD - 0.20 V and a read-1 dip of about 0.1 V the fs read of 1
+       fails whatever the amplifier's loads.
+     - The shift is 3 sigma about the nominal run. The nominal VREF is
+       chosen again from the fs figures, the dip is a budget line, and
+       t_sense and the SA_EN margin are budgeted again at sf.
+     - The two read rows of E1.
+   * - P5
+     - moderate
+     - The area budget of 13,000 um2 was below the plan's own device count
+       at the column's density (13,182 um2 for devices alone).
+     - The budget is about 16,000 um2, from the floorplan's pitches.
+     - The macro's area from its LVS run.
+   * - P6
+     - moderate
+     - A footer for retention would raise the substrate, since each array
+       rail carries a ptap and cells, and four stacked column tiles cannot
+       share one RBL, since each ends in its own amplifier.
+     - The column becomes an array tile and a sense tile, and the cells'
+       rails are nets of their own, joined at the macro's pins for now.
+     - LVS of the tiles and of the macro.
+   * - P7
+     - minor
+     - nerve_store.sch and row_decoder.sch hold estimated wire capacitors,
+       which LVS of the drawn blocks would find in the schematic and not in
+       the layout.
+     - A drawn block's schematic holds no wire capacitors. Estimates stay
+       only between undrawn blocks.
+     - LVS of row_decoder and of the macro.
