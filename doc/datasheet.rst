@@ -13,8 +13,7 @@ bitline at full swing, so every read returns a full-swing Q.
 Every figure below names its source: *extracted* where the drawn column is
 simulated from its Magic extraction (capacitance only) with the other blocks
 from their schematics, *schematic* where every block is a schematic, and
-*model* where it comes from the real-number model. The run that made each
-figure is named under `Sources of the figures`_.
+*model* where it comes from the real-number model.
 
 Block diagram
 -------------
@@ -99,6 +98,138 @@ When CLK falls, whatever is still on ends in a fixed order: Q_EN, then
 SA_EN, then the wordlines, and only then does precharge start and do the
 latches open. Nothing of one access reaches the next. With CS low, no
 wordline rises and Q holds.
+
+Requirements and results
+------------------------
+
+Each requirement of the specification is judged by one testbench at the
+corners given, and the result is the worst over those corners. Corners are
+named as in the specification: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ff
+(1.32 V, 85 C), sf and fs (1.08 V, -20 C). Targets are the specification's
+stretch goals, and the project's own requirements are marked as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 11 19 14 17 15
+
+   * - Requirement
+     - Limit
+     - Conditions
+     - Testbench
+     - Result
+     - Source
+   * - Checkerboard and inverse, 200 MHz
+     - 0 bit errors
+     - every corner
+     - checker
+     - 0
+     - extracted
+   * - Checkerboard and inverse, 250 MHz (target)
+     - 0 bit errors
+     - every corner
+     - checker_250
+     - 0
+     - extracted
+   * - Read access, CLK to Q at 90% of swing
+     - 3.5 ns
+     - every corner
+     - read
+     - 2.24 ns (ss)
+     - extracted
+   * - Read access at tt (target)
+     - 2.0 ns
+     - tt
+     - read
+     - 1.37 ns
+     - extracted
+   * - Write time, WWL rising to the cell flipping
+     - 2.0 ns
+     - every corner
+     - write
+     - 0.32 ns (ss)
+     - extracted
+   * - Hold SNM, mean minus 3 sigma
+     - 100 mV or more
+     - 1.08 V, every corner, 30 mismatch samples
+     - snm
+     - 371 mV (ff)
+     - schematic
+   * - Amplifier input offset sigma
+     - 15 mV
+     - ss, 1.08 V, 30 mismatch samples
+     - offset
+     - 10.6 mV
+     - schematic
+   * - Standby leakage per bit
+     - 12 nA
+     - ff, 1.32 V, 85 C, worst of all 0, all 1 and checkerboard
+     - leakage
+     - 4.79 nA
+     - extracted
+   * - Energy per 16-bit read
+     - 5 pJ
+     - tt, worst of six data and row cases
+     - energy
+     - 2.94 pJ
+     - extracted
+   * - Energy per 16-bit read (target)
+     - 3.5 pJ
+     - tt
+     - energy
+     - 2.94 pJ
+     - extracted
+   * - Model read access against the circuit
+     - 15%
+     - every corner, read of 0 and read of 1 each
+     - model
+     - 3.8% (ss)
+     - model and extracted
+   * - Self-test against the model
+     - 0 failures
+     - 200 MHz, fault-free pass and nine injected faults
+     - bist
+     - 0
+     - model
+   * - Self-test outputs unknown under reset
+     - 0 outputs
+     - reset before any edge and in a pass
+     - bist
+     - 0
+     - model
+   * - Self-test through the OpenROAD flow
+     - 0 violations, slack 0 or more
+     - slow and fast corners, 5% derate
+     - bist_flow
+     - 0 violations, 0.47 ns setup and 0.045 ns hold slack
+     - routed controller
+   * - Four distinct words on the top level (project requirement)
+     - 0 bit errors
+     - tt
+     - words
+     - 0
+     - extracted
+   * - Write and read back 1, 0, 1 on the critical row (project requirement)
+     - 0 bit errors
+     - every corner
+     - read
+     - 0
+     - extracted
+   * - SA_EN margin, VREF minus RBL when SA_EN rises (project requirement)
+     - 60 mV or more
+     - every corner
+     - read
+     - 187 mV (sf)
+     - extracted
+   * - Q in a late read of 0 with VREF moved 30 mV (project requirement)
+     - 10% of VDD
+     - every corner
+     - read_late
+     - 0.09% (ff)
+     - extracted
+
+*Extracted* means that the drawn column is simulated from its Magic
+extraction (capacitance only) with the other blocks from their schematics.
+The results come from the runs named under `Sources of the figures`_.
 
 Timing
 ------
@@ -216,7 +347,7 @@ Supplies and reference
    * - Read energy, worst data, tt, 1.2 V, 27 C
      - 2.94 pJ per 16-bit read
      - extracted; a read of 0 after a read of 0. A read of 1 after 1 takes
-       2.44 pJ. Limit 5 pJ.
+       2.44 pJ.
    * - Hold SNM, mean minus 3 sigma, 1.08 V
      - 371 mV (worst corner ff)
      - schematic, 30 mismatch samples a corner. Limit 100 mV.
@@ -229,10 +360,11 @@ Area
 
 The drawn column is 4.10 um by 83.64 um, 342.92 um2, so the sixteen columns
 take 5,487 um2. The row decoder, control, write drivers and output latches
-are not drawn. At the density of the column's periphery they are estimated
-at a 12 um strip beside the array and a 20 um strip below it, which puts the
-whole macro at about 78 um by 104 um, some 8,100 um2. This is an estimate,
-not a layout.
+are not drawn yet. The floorplan's pitches give the macro about 111 um
+across (sixteen tiles of 4.10 um and a decoder of about 45 um) and about
+143 um high (write drivers, array, sense tiles and output latches), so
+about 16,000 um2 with the power straps. This is an estimate from the
+floorplan, not a layout, and the drawn macro's area will replace it.
 
 .. figure:: column_layout.png
    :width: 30%
@@ -244,14 +376,27 @@ Real-number model
 
 ``model/nerve_store.sv`` is a real-number SystemVerilog model of the macro
 with the same ports. Its read access is t_rd + t_sense + max(t_amp,
-t_decide) + t_q, from the block figures of each corner. A read whose
-bitline develops after SA_EN rises, or whose decision comes after the Q_EN
-pulse closes, drives Q unknown, as the macro would misread. A write whose
-wordline is shorter than the write time leaves the word unknown with a
-warning. The model also gives the standby current of the macro as a real
-value. You run it in Icarus (``iverilog -g2012``) with the plusarg
-``+params=FILE``, a parameter file that the model bench writes for each
-corner; ``model/params/ss.params`` is the slow corner's.
+t_decide) + t_q, from the block figures of each corner. The model drives Q
+unknown where the macro would misread:
+
+- the bitline develops after SA_EN rises,
+- the output latch has not taken the decision (t_capture_ns after the
+  later of the decision and Q_EN opening) when the Q_EN pulse ends or CLK
+  falls, which sets the shortest CLK high time,
+- CLK was low for less than t_clk_low_ns before the edge, which leaves RBL
+  short of precharge,
+- an input changes inside setup or hold. Only the words and bits that a
+  late A or D reaches become unknown, and a late CS or WE makes the access
+  one that may or may not happen,
+- VDD or VREF is outside its range.
+
+A write whose wordline is shorter than the write time leaves the word
+unknown with a warning. The model also gives the standby current of the
+macro as a real value. You run it in Icarus (``iverilog -g2012``) with the
+plusarg ``+params=FILE``, a parameter file that the model bench writes for
+each corner. ``model/params/ss.params`` is the slow corner's, written by
+``make params``. A missing, repeated or unknown parameter stops the
+simulation.
 
 .. list-table:: Model against the extracted column, read access
    :header-rows: 1
@@ -281,9 +426,19 @@ corner; ``model/params/ss.params`` is the slow corner's.
      - 1.786
      - 3.6%
 
-The limit is 15% at every corner. The model's standby leakage is 35% above
-the leakage bench's at ff, because it adds block standby currents taken at
-one data state each, so take the leakage figure from the table above.
+The model is compared read by read: its read of 0 with the circuit's read
+of 0 and its read of 1 with the circuit's read of 1, and the worse is given.
+The limit is 15% at every corner, and the model bench itself stops above
+6%.
+
+The model's standby leakage at ff (6.47 nA a bit) is 35% above the leakage
+bench's 4.79 nA. The model adds the standby currents of its block decks,
+each taken at one data state (the column deck's other rows all at 0, the
+output latches and write drivers as the control deck leaves them), while the
+leakage bench sets every storage node of the macro and takes the worst of
+three patterns. Bringing the model within 15% would need a leakage deck of
+its own in the model bench, which CI has no time for, so take the leakage
+figure from the requirements table.
 
 Self-test
 ---------
@@ -292,16 +447,20 @@ Self-test
 runs up w0; up r0,w1; up r1,w0; down r0,w1; down r1,w0; down r0 over the
 sixteen words, first with the solid background (0x0000 and 0xFFFF) and then
 with the checkerboard. You start it with ``start`` after releasing the
-asynchronous active-low reset ``rst_n``. ``done`` rises 322 cycles later,
-and ``fail`` with ``fail_addr``, ``fail_element``, ``fail_background`` and
+asynchronous active-low reset ``rst_n``. ``done`` rises on the 323rd
+rising edge after the edge that samples ``start``, and ``fail`` with ``fail_addr``, ``fail_element``, ``fail_background`` and
 ``fail_bits`` give the first read that differed. The controller launches
 CS, WE, A and D on the falling edge of CLK, so the macro sees 2.5 ns of
 setup and hold at 200 MHz, and it registers Q at the next rising edge.
 
 Against the model at 200 MHz it passes the fault-free macro and finds each
 injected fault: stuck-at 0 and 1, a rising and a falling transition fault,
-two idempotent coupling faults and two address faults. No output is
-unknown under reset or through a pass. Through the kit's OpenROAD flow at
+three idempotent coupling faults (one of them read only by the last
+element) and two address faults, with ``done`` at exactly its cycle count.
+No output is unknown under reset or through a pass, and a reset in the
+middle of a pass returns every output to its reset value. The routed
+netlist, simulated with the kit's cell models, passes the fault-free
+run. Through the kit's OpenROAD flow at
 200 MHz, with the slow and fast corners and a 5% derate, it routes with no
 violation, with 0.47 ns of setup slack and 0.045 ns of hold slack.
 
