@@ -45,32 +45,32 @@ drawn column as extracted by Magic (capacitance only) in the critical
 column, with every other block and the fifteen other columns from their
 schematics; signoff prints these figures "on the schematic" because those
 blocks have no layout. "Extracted column" in the source column means this.
-The bench column names the testbench, and "worst" is over the corners that
-the row lists. Corners are those of the specification's limits file: tt
+The testbench column names the bench, and "worst" is over the corners at
+which the requirement is judged. Corners are the specification's: tt
 (1.2 V, 27 C), ss (1.08 V, 85 C), ff (1.32 V, 85 C), sf and fs (1.08 V,
 -20 C).
 
-| Row | Limit | Result | Bench and corners | Source |
+| Requirement | Limit | Result | Testbench | Source |
 |---|---|---|---|---|
 | Checkerboard and inverse, 200 MHz | 0 bit errors | 0 at tt, ss, ff, sf and fs | checker, slice | extracted column |
-| Checkerboard and inverse, 250 MHz (stretch) | 0 bit errors | 0 at tt, ss, ff, sf and fs | checker_250, slice | extracted column |
+| Checkerboard and inverse, 250 MHz (target) | 0 bit errors | 0 at tt, ss, ff, sf and fs | checker_250, slice | extracted column |
 | Read access, CLK to Q at 90% of swing | 3.5 ns or less, extracted column | 2.24 ns worst (ss); 1.37 tt, 0.95 ff, 1.71 sf, 1.79 fs | read, slice | extracted column |
-| Read access at tt (stretch) | 2.0 ns or less, extracted column | 1.37 ns | read, slice, tt | extracted column |
+| Read access at tt (target) | 2.0 ns or less, extracted column | 1.37 ns | read, slice, tt | extracted column |
 | Write time, WWL to cell flip | 2.0 ns or less, extracted column | 0.32 ns worst (ss); 0.19 tt, 0.12 ff, 0.26 sf, 0.23 fs | write, slice | extracted column |
 | Hold SNM, mean minus 3 sigma, 1.08 V | 100 mV or more | 371 mV worst (ff), 30 mismatch samples a corner | snm, bitcell | schematic |
 | PFOS input offset sigma, ss, 1.08 V | 15 mV or less | 10.6 mV over 30 mismatch samples | offset, pfos_sense_amp | schematic |
 | Standby leakage per bit, ff, 1.32 V, 85 C | 12 nA or less | 4.79 nA, worst of all 0, all 1 and checkerboard | leakage, nerve_store | extracted column |
 | Energy per 16-bit read, tt | 5 pJ or less | 2.94 pJ, worst of four data cases (a read of 0 after a read of 0; 2.94 pJ also after a read of 1, 2.86 pJ for a 1 after a 0, 2.44 pJ for a 1 after a 1) | energy, slice | extracted column |
-| Read energy for the worst data, tt (the project's stretch row) | 3.5 pJ or less | 2.94 pJ | energy, slice | extracted column |
+| Read energy for the worst data, tt (target) | 3.5 pJ or less | 2.94 pJ | energy, slice | extracted column |
 | Model read access against the extracted column | 15% or less at every corner | 3.84% worst (ss, model 2.158 ns against 2.244 ns); 2.27 tt, 0.79 ff, 2.77 sf, 3.63 fs | model, blocks and slice | model against extracted column |
 | March C- controller against the model, 200 MHz | 0 failures | 0 (fault-free pass and eight injected faults, on the RTL and the netlist from synthesis) | bist | model |
 | March C- reset test | 0 unknown outputs | 0 | bist | model |
 | March C- controller through the kit's OpenROAD flow, 200 MHz | 0 violations, slack 0 or more | 0 violations, setup slack 0.47 ns, hold slack 0.045 ns (slow and fast corners, 5% derate) | bist_flow | routed controller |
-| Four distinct words on the top level, 200 MHz (the project's own row) | 0 bit errors | 0 at tt | words, nerve_store | extracted column |
-| Write 1, read, write 0, read, write 1, read on the critical row (the project's own row) | 0 bit errors | 0 at tt, ss, ff, sf and fs | read, slice | extracted column |
-| SA_EN margin, VREF minus RBL when SA_EN rises (the project's own row) | 60 mV or more | 187 mV worst (sf); 308 tt, 206 ss, 373 ff, 316 fs | read, slice | extracted column |
-| Q in a read of 0 after a read of 0, VREF moved by 3 sigma of offset (the project's own row) | 10% of VDD or less | 0.09% worst (ff) | read_late, slice | extracted column |
-| Column read, RWL at 50% to SA_OUT at 50%, read of 0 (the project's own row) | 1.2 ns or less | 1.18 ns worst (ss); 0.93 tt, 0.86 ff, 1.03 sf, 0.99 fs | column_read, column | extracted column |
+| Four distinct words on the top level, 200 MHz (project requirement) | 0 bit errors | 0 at tt | words, nerve_store | extracted column |
+| Write 1, read, write 0, read, write 1, read on the critical row (project requirement) | 0 bit errors | 0 at tt, ss, ff, sf and fs | read, slice | extracted column |
+| SA_EN margin, VREF minus RBL when SA_EN rises (project requirement) | 60 mV or more | 187 mV worst (sf); 308 tt, 206 ss, 373 ff, 316 fs | read, slice | extracted column |
+| Q in a read of 0 after a read of 0, VREF moved by 3 sigma of offset (project requirement) | 10% of VDD or less | 0.09% worst (ff) | read_late, slice | extracted column |
+| Column read, RWL at 50% to SA_OUT at 50%, read of 0 (project requirement) | 1.2 ns or less | 1.18 ns worst (ss); 0.93 tt, 0.86 ff, 1.03 sf, 0.99 fs | column_read, column | extracted column |
 | Column DRC, LVS and extraction | zero errors, a match | 0 errors, LVS match | signoff/column.toml | layout |
 
 The four planted faults were caught in the same run: the swapped amplifier
@@ -100,10 +100,11 @@ that every failing item is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the schematics and writes and reads the checkerboard and its inverse at 200 MHz at the typical corner, printing the bit errors |
+| `make` | Netlists the schematics, draws the column, and writes and reads the checkerboard and its inverse at 200 MHz at the typical corner, printing the bit errors |
 | `make test` | Builds everything from source (netlists and the column's GDS), checks the committed generated files, runs the unit tests and the project's LU.b and wide-metal checks on the column, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make layout` | Draws the column into `build/gds/column.gds` and `doc/column_layout.png` |
 | `make model` | Runs the Icarus tests of the real-number model alone |
+| `make params` | Runs the model bench at ss and writes its parameters, with a header naming the run, to `model/params/ss.params` |
 | `make crossings` | Runs each block's shortest bench at slow and cold, at fast and hot with low supply, and with the passives opposite the MOS corner |
 | `make mismatch` | Runs the read bench with ten mismatch samples at sf, ss and fs, and the offset bench with thirty at every corner |
 | `make duty` | Runs the read bench and then the checkerboard at 200 MHz at ss and ff with shortened CLK high times |
