@@ -149,7 +149,7 @@ xq14_wire q14 0 cparasitic c=10f
 + v(xload11.xcell15.qb)={vdd} v(xload12.xcell15.q)=0 v(xload12.xcell15.qb)={vdd} v(xload13.xcell15.q)=0 v(xload13.xcell15.qb)={vdd} 
 + v(xload14.xcell15.q)=0 v(xload14.xcell15.qb)={vdd} v(xload15.xcell15.q)=0 v(xload15.xcell15.qb)={vdd}
 
-.save v(vdd) v(clk) v(rd_ph) v(sa_en) v(q_en) v(pre_n) v(rwl15) v(wwl15) v(q15) v(xdout15.latch_n)
+.save v(vdd) v(clk) v(rd_ph) v(sa_en) v(q_en) v(pre_n) v(rwl15) v(wwl15) v(q15) v(xdout15.latch_n) v(xcontrol.pulse_end_n)
 + i(vcontrol) i(vdecoder) i(vperiphery)
 
 .control
@@ -165,7 +165,7 @@ let low = 0.1 * supply
 let high = 0.9 * supply
 set measures = ( clk_rise_w wwl_rise_w clk_rise0 rd_rise0 sa_rise0 q_en_rise0 q_en_fall0
 + pre_rise0 rwl_rise0 q_fall0 clk_fall0 clk_rise1 rd_rise1 sa_rise1 q_en_rise1 q_en_fall1
-+ pre_rise1 rwl_rise1 q_rise1 clk_fall1 sa_slew_10 sa_slew_90 latch_rise0 latch_fall1 pre_fall0 )
++ pre_rise1 rwl_rise1 q_rise1 clk_fall1 sa_slew_10 sa_slew_90 latch_rise0 latch_fall1 pre_fall0 pulse_end0 )
 foreach name $measures
   let $name = -1
 end
@@ -186,6 +186,7 @@ meas tran q_fall0 when v(q15)=$&low fall=1 from=19n to=24n
 meas tran clk_fall0 when v(clk)=$&half fall=1 from=21n to=24n
 meas tran latch_rise0 when v(xdout15.latch_n)=$&half rise=1 from=19n to=24n
 meas tran pre_fall0 when v(pre_n)=$&half fall=1 from=22n to=25n
+meas tran pulse_end0 when v(xcontrol.pulse_end_n)=$&half fall=1 from=19n to=24n
 
 * read at 25 ns, Q rises
 meas tran clk_rise1 when v(clk)=$&half rise=1 from=24n to=27n
@@ -242,6 +243,7 @@ let sa_en_edge_ns = ( sa_slew_90 - sa_slew_10 ) * 1e9
 let q_en_to_latch_ns = ( latch_rise0 - q_en_rise0 ) * 1e9
 let q_en_to_latch_ns_1 = ( latch_fall1 - q_en_rise1 ) * 1e9
 let clk_fall_to_pre_n_ns = ( pre_fall0 - clk_fall0 ) * 1e9
+let q_en_close_ns = ( q_en_fall0 - pulse_end0 ) * 1e9
 let control_standby_na = -standby_control * 1e9
 let decoder_standby_na = -standby_decoder * 1e9
 let periphery_standby_na = -standby_periphery * 1e9
@@ -257,6 +259,7 @@ echo "q_en_to_q_ns = $&q_en_to_q_ns $&q_en_to_q_ns_1"
 echo "sa_en_edge_ns = $&sa_en_edge_ns"
 echo "q_en_to_latch_ns = $&q_en_to_latch_ns $&q_en_to_latch_ns_1"
 echo "clk_fall_to_pre_n_ns = $&clk_fall_to_pre_n_ns"
+echo "q_en_close_ns = $&q_en_close_ns"
 echo "control_standby_na = $&control_standby_na"
 echo "decoder_standby_na = $&decoder_standby_na"
 echo "periphery_standby_na = $&periphery_standby_na"

@@ -25,14 +25,14 @@ module nerve_store (
   real t_rd_ns, t_sense_ns, t_decide_ns, t_pulse_ns;
   real t_amp0_ns, t_amp1_ns, t_q_fall_ns, t_q_rise_ns;
   real t_rwl_ns, t_rbl_ns, t_wr_ph_ns, t_write_ns, leak_per_bit_na;
-  real t_clk_low_ns, t_capture_ns;
+  real t_clk_low_ns, t_capture_ns, t_close_ns;
 
-  localparam int PARAMETERS = 21;
+  localparam int PARAMETERS = 22;
   string names [PARAMETERS] = '{
     "vdd_v", "vdd_tolerance_v", "vref_low_v", "vref_high_v", "setup_ns", "hold_ns",
     "t_rd_ns", "t_sense_ns", "t_decide_ns", "t_pulse_ns", "t_amp0_ns", "t_amp1_ns",
     "t_q_fall_ns", "t_q_rise_ns", "t_rwl_ns", "t_rbl_ns", "t_wr_ph_ns", "t_write_ns",
-    "leak_per_bit_na", "t_clk_low_ns", "t_capture_ns"};
+    "leak_per_bit_na", "t_clk_low_ns", "t_capture_ns", "t_close_ns"};
 
   function automatic int parameter_index(string name);
     for (int index = 0; index < PARAMETERS; index++)
@@ -64,6 +64,7 @@ module nerve_store (
       18: leak_per_bit_na = value;
       19: t_clk_low_ns = value;
       20: t_capture_ns = value;
+      21: t_close_ns = value;
     endcase
   endtask
 
@@ -218,9 +219,9 @@ module nerve_store (
         value[bit_index] = 1'bx;
     end
 
-    // Settle the bits in the order of their capture times. Q_EN closes when
-    // CLK falls, if that comes before the end of its pulse, so a bit that the
-    // output latch has not taken when CLK falls is unknown.
+    // Settle the bits in the order of their capture times. Q_EN closes
+    // t_close after CLK falls, if that comes before the end of its pulse, so
+    // a bit that the output latch has not taken by then is unknown.
     settled = 0;
     while (settled !== '1) begin
       next = 1e9;
@@ -231,7 +232,7 @@ module nerve_store (
       for (int bit_index = 0; bit_index < BITS; bit_index++)
         if (!settled[bit_index] && ready[bit_index] == next) begin
           settled[bit_index] = 1;
-          if (fall_at > started)
+          if (fall_at > started && fall_at + t_close_ns < next)
             value[bit_index] = 1'bx;
           q[bit_index] <= #(after_capture_ns(value[bit_index])) value[bit_index];
         end

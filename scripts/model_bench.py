@@ -50,7 +50,7 @@ FIGURES = {
                 "clk_to_rwl_ns": 2, "q_en_to_q_ns": 2, "control_standby_na": 1,
                 "decoder_standby_na": 1, "periphery_standby_na": 1,
                 "q_en_end_before_clk_fall_ns": 2, "q_en_to_latch_ns": 2,
-                "clk_fall_to_pre_n_ns": 1},
+                "clk_fall_to_pre_n_ns": 1, "q_en_close_ns": 1},
     "column": {"rwl_to_rbl_ns": 1, "sa_en_to_sa_out_ns": 2, "sa_margin_mv": 1,
                "column_standby_na": 1, "precharge_ns": 1},
     "bitcell": {"write_ns": 1},
@@ -62,7 +62,7 @@ FIGURES = {
 PARAMETERS = ["vdd_v", "vdd_tolerance_v", "vref_low_v", "vref_high_v", "setup_ns", "hold_ns",
               "t_rd_ns", "t_sense_ns", "t_decide_ns", "t_pulse_ns", "t_amp0_ns", "t_amp1_ns",
               "t_q_fall_ns", "t_q_rise_ns", "t_rwl_ns", "t_rbl_ns", "t_wr_ph_ns", "t_write_ns",
-              "leak_per_bit_na", "t_clk_low_ns", "t_capture_ns"]
+              "leak_per_bit_na", "t_clk_low_ns", "t_capture_ns", "t_close_ns"]
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s+=\s+(.*?)\s*$")
 
@@ -131,6 +131,7 @@ def block_parameters(control, column, bitcell, vdd):
         "t_clk_low_ns": (control["clk_fall_to_pre_n_ns"][0] + column["precharge_ns"][0]
                          - min(control["clk_to_pre_n_ns"])),
         "t_capture_ns": max(control["q_en_to_latch_ns"]),
+        "t_close_ns": control["q_en_close_ns"][0],
     }
 
 

@@ -20,6 +20,7 @@ BASE = {
     "t_amp0_ns": 0.7, "t_amp1_ns": 0.2, "t_q_fall_ns": 0.1, "t_q_rise_ns": 0.15,
     "t_rwl_ns": 0.2, "t_rbl_ns": 0.15, "t_wr_ph_ns": 0.2, "t_write_ns": 0.3,
     "leak_per_bit_na": 4.0, "t_clk_low_ns": 0.8, "t_capture_ns": 0.05,
+    "t_close_ns": 0.03,
 }
 PRELOAD = {word_index: f"{word_index:08b}" * 2 for word_index in range(16)}
 
@@ -223,8 +224,9 @@ def test_clk_low_just_above_its_minimum_reads(binary, tmp_path):
 
 
 def test_clk_falling_inside_the_capture_time_is_unknown(binary, tmp_path):
-    # zeros decide at 1.1 ns and need 0.05 ns more; ones are taken at 0.95 ns
-    code, _, lines, _ = simulate(binary, tmp_path, plusargs=["+high=1.14"])
+    # zeros decide at 1.1 ns and need 0.05 ns more, and Q_EN closes 0.03 ns
+    # after CLK falls; ones are taken at 0.95 ns
+    code, _, lines, _ = simulate(binary, tmp_path, plusargs=["+high=1.11"])
     assert code == 0
     read = bits(lines["read"])
     for bit_index in range(16):
@@ -233,7 +235,7 @@ def test_clk_falling_inside_the_capture_time_is_unknown(binary, tmp_path):
 
 
 def test_clk_falling_after_the_capture_time_reads(binary, tmp_path):
-    code, _, lines, _ = simulate(binary, tmp_path, plusargs=["+high=1.16"])
+    code, _, lines, _ = simulate(binary, tmp_path, plusargs=["+high=1.13"])
     assert code == 0
     assert lines["read"] == f"{WORD:016b}"
 

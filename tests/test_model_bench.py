@@ -49,6 +49,7 @@ def test_block_parameters_known():
     # CLK falling to PRE_N, plus the precharge, less CLK rising to PRE_N
     assert values["t_clk_low_ns"] == pytest.approx(0.6012 + 0.4123 - 0.15531)
     assert values["t_capture_ns"] == pytest.approx(0.0934)
+    assert values["t_close_ns"] == pytest.approx(0.0512)
 
 
 def test_block_parameters_take_the_worst_read_in_both_orders():
