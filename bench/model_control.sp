@@ -150,6 +150,7 @@ xq14_wire q14 0 cparasitic c=10f
 + v(xload14.xcell15.q)=0 v(xload14.xcell15.qb)={vdd} v(xload15.xcell15.q)=0 v(xload15.xcell15.qb)={vdd}
 
 .save v(vdd) v(clk) v(rd_ph) v(sa_en) v(q_en) v(pre_n) v(rwl15) v(wwl15) v(q15) v(xdout15.latch_n) v(xcontrol.pulse_end_n)
++ v(clkb) v(xcontrol.we_latched)
 + i(vcontrol) i(vdecoder) i(vperiphery)
 
 .control
@@ -165,7 +166,8 @@ let low = 0.1 * supply
 let high = 0.9 * supply
 set measures = ( clk_rise_w wwl_rise_w clk_rise0 rd_rise0 sa_rise0 q_en_rise0 q_en_fall0
 + pre_rise0 rwl_rise0 q_fall0 clk_fall0 clk_rise1 rd_rise1 sa_rise1 q_en_rise1 q_en_fall1
-+ pre_rise1 rwl_rise1 q_rise1 clk_fall1 sa_slew_10 sa_slew_90 latch_rise0 latch_fall1 pre_fall0 pulse_end0 )
++ pre_rise1 rwl_rise1 q_rise1 clk_fall1 sa_slew_10 sa_slew_90 latch_rise0 latch_fall1 pre_fall0 pulse_end0
++ clk_fall_w clkb_open we_latched_fall clk_rise_r clkb_close )
 foreach name $measures
   let $name = -1
 end
@@ -173,6 +175,14 @@ end
 * write at 10 ns: CLK to WWL15
 meas tran clk_rise_w when v(clk)=$&half rise=1 from=9n to=12n
 meas tran wwl_rise_w when v(wwl15)=$&half rise=1 from=9n to=12.5n
+
+* after the write at 10 ns: the input latches open when CLK falls and take
+* WE low, and they close at the read's edge at 15 ns
+meas tran clk_fall_w when v(clk)=$&half fall=1 from=11n to=14n
+meas tran clkb_open when v(clkb)=$&half rise=1 from=12n to=15n
+meas tran we_latched_fall when v(xcontrol.we_latched)=$&half fall=1 from=12n to=15n
+meas tran clk_rise_r when v(clk)=$&half rise=1 from=14n to=16n
+meas tran clkb_close when v(clkb)=$&half fall=1 from=14n to=16n
 
 * read at 20 ns, Q falls
 meas tran clk_rise0 when v(clk)=$&half rise=1 from=19n to=22n
@@ -244,6 +254,9 @@ let q_en_to_latch_ns = ( latch_rise0 - q_en_rise0 ) * 1e9
 let q_en_to_latch_ns_1 = ( latch_fall1 - q_en_rise1 ) * 1e9
 let clk_fall_to_pre_n_ns = ( pre_fall0 - clk_fall0 ) * 1e9
 let q_en_close_ns = ( q_en_fall0 - pulse_end0 ) * 1e9
+let clk_fall_to_clkb_ns = ( clkb_open - clk_fall_w ) * 1e9
+let clkb_to_latched_ns = ( we_latched_fall - clkb_open ) * 1e9
+let clk_rise_to_clkb_ns = ( clkb_close - clk_rise_r ) * 1e9
 let control_standby_na = -standby_control * 1e9
 let decoder_standby_na = -standby_decoder * 1e9
 let periphery_standby_na = -standby_periphery * 1e9
@@ -260,6 +273,9 @@ echo "sa_en_edge_ns = $&sa_en_edge_ns"
 echo "q_en_to_latch_ns = $&q_en_to_latch_ns $&q_en_to_latch_ns_1"
 echo "clk_fall_to_pre_n_ns = $&clk_fall_to_pre_n_ns"
 echo "q_en_close_ns = $&q_en_close_ns"
+echo "clk_fall_to_clkb_ns = $&clk_fall_to_clkb_ns"
+echo "clkb_to_latched_ns = $&clkb_to_latched_ns"
+echo "clk_rise_to_clkb_ns = $&clk_rise_to_clkb_ns"
 echo "control_standby_na = $&control_standby_na"
 echo "decoder_standby_na = $&decoder_standby_na"
 echo "periphery_standby_na = $&periphery_standby_na"

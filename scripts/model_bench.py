@@ -50,7 +50,8 @@ FIGURES = {
                 "clk_to_rwl_ns": 2, "q_en_to_q_ns": 2, "control_standby_na": 1,
                 "decoder_standby_na": 1, "periphery_standby_na": 1,
                 "q_en_end_before_clk_fall_ns": 2, "q_en_to_latch_ns": 2,
-                "clk_fall_to_pre_n_ns": 1, "q_en_close_ns": 1},
+                "clk_fall_to_pre_n_ns": 1, "q_en_close_ns": 1, "clk_fall_to_clkb_ns": 1,
+                "clkb_to_latched_ns": 1, "clk_rise_to_clkb_ns": 1},
     "column": {"rwl_to_rbl_ns": 1, "sa_en_to_sa_out_ns": 2, "sa_margin_mv": 1,
                "column_standby_na": 1, "precharge_ns": 1},
     "bitcell": {"write_ns": 1},
@@ -128,11 +129,25 @@ def block_parameters(control, column, bitcell, vdd):
         "t_wr_ph_ns": control["clk_to_wwl_ns"][0],
         "t_write_ns": bitcell["write_ns"][0],
         "leak_per_bit_na": leak_per_bit,
-        "t_clk_low_ns": (control["clk_fall_to_pre_n_ns"][0] + column["precharge_ns"][0]
-                         - min(control["clk_to_pre_n_ns"])),
+        "t_clk_low_ns": clk_low_ns(control, column),
         "t_capture_ns": max(control["q_en_to_latch_ns"]),
         "t_close_ns": control["q_en_close_ns"][0],
     }
+
+
+def clk_low_ns(control, column):
+    """Shortest CLK low: the later of the precharge of RBL and the input latches' pass
+
+    Precharge runs from PRE_N falling after CLK falls to PRE_N rising after
+    the next edge, and must bring RBL back within 0.1 V of VDD. The input
+    latches open on CLKB after CLK falls and close on it after the next edge,
+    and a new input must have passed them by then.
+    """
+    precharge = (control["clk_fall_to_pre_n_ns"][0] + column["precharge_ns"][0]
+                 - min(control["clk_to_pre_n_ns"]))
+    latches = (control["clk_fall_to_clkb_ns"][0] + control["clkb_to_latched_ns"][0]
+               - control["clk_rise_to_clkb_ns"][0])
+    return max(precharge, latches)
 
 
 def column_timing(control):

@@ -46,7 +46,7 @@ def test_block_parameters_known():
     assert values["vref_low_v"] == pytest.approx(0.95)
     assert values["vref_high_v"] == pytest.approx(1.05)
     assert values["setup_ns"] == 0.2 and values["hold_ns"] == 0.1
-    # CLK falling to PRE_N, plus the precharge, less CLK rising to PRE_N
+    # the precharge, which is longer here than the input latches' pass
     assert values["t_clk_low_ns"] == pytest.approx(0.6012 + 0.4123 - 0.15531)
     assert values["t_capture_ns"] == pytest.approx(0.0934)
     assert values["t_close_ns"] == pytest.approx(0.0512)
@@ -60,6 +60,18 @@ def test_block_parameters_take_the_worst_read_in_both_orders():
     assert swapped["t_q_fall_ns"] == pytest.approx(0.22356)
     assert swapped["t_q_rise_ns"] == pytest.approx(0.23139)
     assert plain["t_capture_ns"] == swapped["t_capture_ns"] == pytest.approx(0.0934)
+
+
+def test_clk_low_takes_the_later_of_precharge_and_latches():
+    control = figures("control", "model_control.log")
+    column = figures("column", "model_column.log")
+    precharge = 0.6012 + 0.4123 - 0.15531
+    latches = 0.5111 + 0.1602 - 0.0573
+    assert model_bench.clk_low_ns(control, column) == pytest.approx(max(precharge, latches))
+    column["precharge_ns"] = [0.1]
+    assert model_bench.clk_low_ns(control, column) == pytest.approx(latches)
+    column["precharge_ns"] = [0.9]
+    assert model_bench.clk_low_ns(control, column) == pytest.approx(0.6012 + 0.9 - 0.15531)
 
 
 def test_column_timing_known():
