@@ -780,8 +780,19 @@ from, so that the terms add up without counting a stage twice.
 
 The input latches are transparent while CLK is low and close on the rising
 edge. An input (CS, WE, A or D) that changes less than ``setup_ns`` before
-the edge, or less than ``hold_ns`` after it, is latched as unknown, and an
-access with an unknown CS or WE is taken as both a read and a write.
+the edge is latched as unknown. Each input has a hold flag (one for CS, one
+for WE, one for each bit of A and of D), and a change less than ``hold_ns``
+after the edge makes that input, or only those bits of A or D, unknown. The
+flags are kept after every edge, a deselected one included, so a CS that
+rises inside hold after a deselected edge starts an access that may or may
+not happen. An access with an unknown CS or WE may or may not happen: a
+read that may happen drives every Q unknown, and a write that may happen
+leaves a bit of the word unknown only where D differs from it. An address
+with unknown bits writes to every word that matches its known bits, and no
+other word changes. D that moves after a read's edge does not touch the
+read. A CLK low shorter than ``t_clk_low_ns`` before the edge spoils the
+access, as an RBL short of precharge or an input latch that has not passed
+its input would.
 
 A read of word A sets each bit of Q at
 
@@ -796,8 +807,10 @@ first. A bit becomes unknown (X) when
 - it stores 0 and its bitline has not developed by SA_EN, that is when
   t_rwl + t_rbl is later than t_rd + t_sense,
 - its decision (SA_EN + t_amp) comes after Q_EN closes,
-- CLK falls before the later of its decision and Q_EN opening, which covers
-  CLK falling before Q_EN opens,
+- Q_EN closes, at the end of its pulse or ``t_close_ns`` after CLK falls,
+  before the output latch has taken the bit, ``t_capture_ns`` after the
+  later of the decision and Q_EN opening. This covers CLK falling before
+  Q_EN opens and sets the shortest CLK high time,
 - VDD is more than ``vdd_tolerance_v`` (0.02 V) from the corner's supply,
   VSS more than that from 0 V, or VREF outside ``vref_low_v`` to
   ``vref_high_v`` (VDD - 0.20 V within 50 mV), all sampled at the edge.
@@ -874,6 +887,21 @@ times. The bitcell deck is ``bench/bitcell_char.sp`` as it stands.
      - standby of one column over 16, plus control, decoder, sixteen
        write drivers and sixteen output latches over 256
      - column, control
+   * - t_capture_ns
+     - Q_EN rising to the output latch node of bit 15 at 90% of its swing,
+       later of the two reads
+     - control
+   * - t_close_ns
+     - PULSE_END_N falling to Q_EN falling, read of 0, which stands for CLK
+       falling to Q_EN falling through the same NAND3
+     - control
+   * - t_clk_low_ns
+     - the later of two paths. Precharge: CLK falling to PRE_N falling, plus
+       PRE_N falling to RBL back within 0.1 V of VDD after the read of 0
+       (column deck), less CLK rising to PRE_N rising. Input latches: CLK
+       falling to CLKB rising, plus CLKB rising to WE_LATCHED falling, less
+       CLK rising to CLKB falling
+     - control, column (extracted)
 
 Setup (0.20 ns) and hold (0.10 ns) are the worst of ``make setup-hold`` on
 the extracted column (A setup and D hold, both at ss), written by the bench
@@ -892,11 +920,21 @@ read bench's sequence (``model/read_bench.sv``: write 1, read, write 0, read,
 write 1, read on row 15, 200 MHz, inputs 0.5 ns after each edge), checks
 that Q15 moves where the equation puts it, and prints the parameters, the
 figures below and ``read_error_pct``. Access is CLK to Q15 at 90% of its
-swing, and both the model and the circuit take the later of the read of 0
-and the read of 1, as ``read.access_ns`` does. The error is the magnitude of
-their difference over the circuit's figure. The bench exits non-zero when a
-deck exits non-zero or prints an ngspice error, when a figure is missing or
-not a number, and when the model gives an unknown or wrong Q.
+swing. The model's read of 0 is compared with the circuit's read of 0 and
+its read of 1 with the circuit's read of 1 (``read0_error_pct`` and
+``read1_error_pct``), each as the magnitude of the difference over the
+circuit's figure, and ``read_error_pct`` is the worse. The bench also prints
+the model's CLK to SA_EN time against the slice's (from the read deck's own
+measures) and the model's development margin (SA_EN after RBL reaches
+VDD - 0.30 V) against the slice's ``sa_en_margin_ns``. The bench exits
+non-zero when a deck exits non-zero or prints an ngspice error, when a
+figure is missing or not a number, when the model gives an unknown or wrong
+Q, and when either read is more than 6% off the circuit's. The locked row
+allows 15%, which a parameter off by a factor of 2 can meet (t_q_rise
+halved moves the read of 1 by 8% at tt, t_amp0 doubled the read of 0 by
+11%), while the model stays within 4% at every corner, so the bench holds
+it to 6%. ``tests/test_model_bench.py`` halves and doubles t_q_rise and
+doubles t_amp0 on the tt figures and checks that each stops the bench.
 
 For a command bench, ``$SIGNOFF_NETLIST`` holds exactly the cells listed in
 its ``cell`` key and nothing else. With ``column`` in the list, the column
@@ -1116,9 +1154,29 @@ falling Q. The model has no term for the time that the output latch needs
 to take a decision before Q_EN closes, so a decision just inside the pulse
 is read better by the model than by the circuit.
 
+The self-test takes the slow corner's parameters from
+``model/params/ss.params``. ``make params`` runs the model bench at ss and
+copies its ``nerve_store.params`` there with a header that names the run and
+the commit, and ``make generated`` (part of ``make test``) reads the
+committed file with the bench's own reader and fails unless the file is
+exactly what the bench writes from it.
+
 Failures met
 ~~~~~~~~~~~~
 
+- The model's first capture time, Q_EN to the output latch node at half
+  supply (0.177 and 0.201 ns at ss), less the 0.206 ns from PULSE_END_N to
+  Q_EN falling, put the shortest CLK high at 1.785 ns at ss, so the model
+  read 1.8 ns clean where the checkerboard fails. The latch node is taken at
+  90% of its swing (0.289 ns at ss), which puts it at 1.873 ns, between the
+  circuit's failing 1.8 ns and clean 1.9 ns.
+- The first shortest CLK low counted only the precharge (0.77 ns at ss),
+  while the read bench fails every bit at 1.0 ns low. There the input
+  latches open 0.91 ns after CLK falls (CLKB waits for the phase ends) and
+  close 0.10 ns after the next edge, so they are open for 0.19 ns, and WE
+  needs 0.29 ns to pass. The CLK low minimum is now the later of the two
+  paths, 1.10 ns at ss from the control deck, between the circuit's failing
+  1.0 ns and clean 1.2 ns.
 - The first column deck run printed no SA_EN margin: ``v(vref)`` was not
   saved, ngspice printed "no such vector" and still exited 0. The deck now
   saves it, and the bench fails any deck whose log has an error line.
