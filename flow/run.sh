@@ -30,7 +30,7 @@ netlist="$work/results/ihp-sg13g2/march_c/base/6_final.v"
 cells="${PDK_ROOT:?}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 echo "flow: routed netlist through the fault-free pass in Icarus" >&2
 cd "$root"
-if ! iverilog -g2012 -o "$work/routed.vvp" -y "$cells" tb/march_c_tb.sv "$netlist" \
+if ! iverilog -g2012 -o "$work/routed.vvp" tb/march_c_tb.sv "$netlist" "$cells/sg13g2_udp.v" \
         "$cells/sg13g2_stdcell.v" model/nerve_store.sv model/nerve_store_words.sv \
         > "$work/routed_compile.log" 2>&1; then
     cat "$work/routed_compile.log" >&2
