@@ -948,32 +948,74 @@ kit's ``.spiceinit`` through ``SPICE_USERINIT_DIR``, which signoff sets.
 Results
 ~~~~~~~
 
-``signoff sim signoff/nerve_store.toml model --corner CORNER --out
-build/signoff/model_CORNER`` for each corner, 24 December 2026. Model
-figures are from the model, circuit figures from the slice with the
-extracted column, and the parameters from the decks named above (control
-and bitcell schematic, column extracted). tt and ff ran at the same time, as
-did sf and fs, each pair held to three cores with ``taskset -c 0-2``; ss ran
-alone.
+``signoff sim signoff/nerve_store.toml model --corner tt -j 2 --out
+build/signoff/model_tt`` and ``make params`` (the same at ss), 25 December
+2026, with the read-by-read comparison. Model figures are from the model,
+circuit figures from the slice with the extracted column, and the
+parameters from the decks named above (control and bitcell schematic,
+column extracted). Each ran alone on a machine shared with three other
+users, two simulations at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Read of 0, model and circuit (ns)
+     - 1.339, 1.356
+     - 2.157, 2.204
+   * - Read of 1, model and circuit (ns)
+     - 1.330, 1.370
+     - 2.155, 2.244
+   * - read0_error_pct, read1_error_pct
+     - 1.22, 2.93
+     - 2.15, 3.97
+   * - read_error_pct
+     - 2.93
+     - 3.97
+   * - CLK to SA_EN, model and circuit (ns)
+     - 0.589, 0.602
+     - 0.916, 0.937
+   * - Development margin, model and circuit (ns)
+     - 0.139, 0.110
+     - 0.164, 0.104
+   * - t_capture_ns, t_close_ns, t_clk_low_ns
+     - 0.207, 0.129, 0.703
+     - 0.289, 0.206, 1.098
+   * - Bench time, wall and CPU (min)
+     - 5.1 and 8.4
+     - 4.6 and 7.3
+
+The read deck, which runs beside the block decks, sets the bench's time
+(about 5 minutes of the 5.1 at tt). The control deck's new measures (the
+output latch node, PULSE_END_N, CLKB and WE_LATCHED) add saved nodes but
+no simulated time.
+
+At ss the model puts the shortest CLK high at t_rd + t_sense + t_decide +
+t_capture - t_close = 1.874 ns, against the circuit's 1.8 ns failing and
+1.9 ns clean (``make duty``), and the shortest CLK low at 1.098 ns against
+1.0 ns failing and 1.2 ns clean (``make clk-low``). The slice develops RBL
+more slowly than the block decks (0.104 against 0.164 ns of margin at ss),
+because RWL15 carries more load in the slice than the control deck gives
+it, and SA_EN rises 13 to 20 ps later. Neither enters the access, which
+waits for Q_EN.
+
+The figures of ff, sf and fs are from the runs of 24 December 2026, which
+compared the later read of each side: ``signoff sim
+signoff/nerve_store.toml model --corner CORNER --out
+build/signoff/model_CORNER``, tt and ff at the same time, as sf and fs,
+each pair held to three cores with ``taskset -c 0-2``, and ss alone. They
+had no capture, close or CLK low terms.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model access (ns)
-     - Circuit access (ns)
+     - Model access, later read (ns)
+     - Circuit access, later read (ns)
      - Error (%)
      - Bench time (min)
-   * - tt
-     - 1.339
-     - 1.371
-     - 2.31
-     - 3.2
-   * - ss
-     - 2.158
-     - 2.246
-     - 3.90
-     - 2.3
    * - ff
      - 0.945
      - 0.953
