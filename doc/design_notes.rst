@@ -1140,7 +1140,10 @@ state each (every cell of the column deck's other rows at 0, the output
 latches and write drivers as the control deck leaves them), while the
 leakage bench sets every storage node and takes the worst of three
 patterns. The leakage row is judged on the leakage bench, and the model's
-figure is only a model.
+figure is only a model. Bringing it within 15% would take a standby deck of
+the macro's own in the model bench, with every storage node set, which
+costs about as much as the leakage bench (9 minutes at ff in CI), so the
+datasheet says why the two differ instead.
 
 Planted fault in the decide chain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
