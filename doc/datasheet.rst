@@ -182,7 +182,7 @@ stretch goals, and the project's own requirements are marked as such.
      - 15%
      - every corner, read of 0 and read of 1 each
      - model
-     - 3.8% (ss)
+     - 4.0% (ss)
      - model and extracted
    * - Self-test against the model
      - 0 failures
@@ -402,29 +402,29 @@ simulation.
    :header-rows: 1
 
    * - Corner
-     - Model (ns)
-     - Extracted column (ns)
-     - Difference
+     - Read of 0, model and circuit (ns)
+     - Read of 1, model and circuit (ns)
+     - Worse difference
    * - tt
-     - 1.339
-     - 1.370
-     - 2.3%
+     - 1.339, 1.356
+     - 1.330, 1.370
+     - 2.9%
    * - ss
-     - 2.158
-     - 2.244
-     - 3.8%
+     - 2.157, 2.204
+     - 2.155, 2.244
+     - 4.0%
    * - ff
-     - 0.945
-     - 0.952
-     - 0.8%
+     - not rerun
+     - not rerun
+     - 0.8% (later reads)
    * - sf
-     - 1.661
-     - 1.708
-     - 2.8%
+     - not rerun
+     - not rerun
+     - 2.8% (later reads)
    * - fs
-     - 1.721
-     - 1.786
-     - 3.6%
+     - not rerun
+     - not rerun
+     - 3.6% (later reads)
 
 The model is compared read by read: its read of 0 with the circuit's read
 of 0 and its read of 1 with the circuit's read of 1, and the worse is given.
@@ -504,11 +504,19 @@ Sources of the figures
 
    * - Figures
      - Run
-   * - Clock period, read access, write time, leakage, read energy, hold SNM,
-       offset at ss, model against the extracted column, self-test and flow
+   * - Clock period, read access, write time, leakage, hold SNM, offset at ss,
+       the model at ff, sf and fs, flow
      - ``.ci/run`` on a clean clone of commit 17c82b8 (``signoff run
        signoff/nerve_store.toml``), benches checker, checker_250, read, write,
-       leakage, energy, snm, offset, model, bist and bist_flow
+       leakage, snm, offset, model and bist_flow
+   * - Model at tt and ss
+     - ``signoff sim signoff/nerve_store.toml model --corner tt`` and ``make
+       params`` (ss), 25 December 2026
+   * - Self-test against the model
+     - ``make bist``, 25 December 2026
+   * - Read energy
+     - ``signoff sim signoff/nerve_store.toml energy --corner tt``, 25
+       December 2026
    * - Minimum CLK high
      - ``make duty``, 24 December 2026
    * - Minimum CLK low
