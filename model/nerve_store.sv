@@ -165,8 +165,8 @@ module nerve_store (
         && (VREF >= vref_low_v) && (VREF <= vref_high_v);
   endfunction
 
-  // The access starts once the hold window has passed. A CS or WE that is
-  // unknown makes it both a read and a write that may not happen.
+  // The access starts once the hold window has passed. An unknown CS or WE
+  // gives a read, a write or both that may or may not happen.
   task automatic start_access(int number, realtime started, logic cs, logic we,
                               logic [3:0] a, logic [BITS-1:0] d, logic short_low);
     fork
