@@ -1149,55 +1149,51 @@ Planted fault in the decide chain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``tests/faults/decide_chain_short.patch`` cuts the decide chain from 14
-stages to 4, the count of the sense chain. It was first made against the
-schematic writer (DECIDE_STAGES in its control description), and the figures
-below are from that form. In the hand-drawn ``xschem/control.sch`` it turns
-the arrayed decide pairs ``x_decide[5:0]`` into one pair, so the chain is
-that pair and the tap ``x_open``. Its [[fault]] entry expects late_decision
-to fail. On a copy of the project with the patch applied, ``signoff sim
-signoff/nerve_store.toml model --corner ff`` and the same with
-``read_late`` at ff and tt gave the table below. With the patch made
-against the drawn control, ``read_late`` at ff again gave q_peak_pct =
-100.1, and the CI run of 17c82b8 caught the fault by late_decision. A
-first choice of eight decide stages was caught by no row at ff, so the
-patch takes four.
+stages to 4, the count of the sense chain. In ``xschem/control.sch`` it
+turns the arrayed decide pairs ``x_decide[5:0]`` into one pair, so the chain
+is that pair and the tap ``x_open``. Its [[fault]] entry expects
+late_decision to fail, and the CI run of 17c82b8 caught it there
+(``read_late`` at ff gave q_peak_pct = 100.1). The model bench was run on a
+clone of commit c2cf3c1 with the present patch applied and ``make netlist``
+(``signoff sim signoff/nerve_store.toml model --corner tt -j 2`` and the
+same at ff, 25 December 2026). The figures that move are these:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - As built, ff
-     - Patched, ff
      - As built, tt
      - Patched, tt
-   * - t_decide_ns (model bench)
-     - 0.340
-     - 0.093
+     - As built, ff
+     - Patched, ff
+   * - t_decide_ns
      - 0.518
      - 0.154
-   * - late_decision, q_peak_pct (extracted column)
-     - not rerun
-     - 100.1, missed
-     - not rerun
-     - 100.1, missed
-   * - Q_EN closes after the late decision (ns)
-     - not rerun
-     - -0.044
-     - not rerun
-     - 0.007
+     - 0.340
+     - 0.093
+   * - t_sense_ns
+     - 0.498
+     - 0.482
+     - 0.368
+     - 0.357
    * - Model bench
-     - 0.80% error
+     - 2.93% error
      - exits 1, 16 unknown Q bits
-     - 2.31% error
-     - exits 1, the read deck's Q15 does not fall
+     - 0.80% error (24 December)
+     - exits 1, every read unknown
 
-At ff the model shows the fault itself, since its read of 0 decides at
-0.254 ns after SA_EN and its pulse closes at 0.238 ns. At tt the pulse closes
-43 ps after the decision in the model, which it reads as good, while the
-circuit keeps the rest state of the amplifier and the read deck finds no
-falling Q. The model has no term for the time that the output latch needs
-to take a decision before Q_EN closes, so a decision just inside the pulse
-is read better by the model than by the circuit.
+Every other parameter stays within 1 ps at tt (t_pulse_ns 0.227, t_capture_ns
+0.206, t_close_ns 0.129, t_amp0_ns 0.338), and at ff t_pulse_ns is 0.145,
+t_capture_ns 0.161 and t_close_ns 0.090. t_sense falls by 11 to 16 ps
+because CHAIN_CLEAR drives one decide pair in place of six. At tt the
+patched read of 0 decides 0.338 ns after SA_EN and needs 0.206 ns more for
+the output latch, while Q_EN closes 0.154 + 0.227 = 0.381 ns after SA_EN, so
+the model makes the sixteen bits of the read of 0 unknown, where it read the
+faulty macro as good before it had the capture time. At ff even the read of
+1, which decides at SA_EN, is taken at 0.093 + 0.161 = 0.254 ns, after
+Q_EN closes at 0.238 ns, so every read is unknown and Q15 has no edge to
+time. The as-built ff column is the run of 24 December 2026, before the
+capture term.
 
 The self-test takes the slow corner's parameters from
 ``model/params/ss.params``. ``make params`` runs the model bench at ss and

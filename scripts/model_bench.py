@@ -312,13 +312,18 @@ def run_model(folder, parameter_file, vdd):
 
 
 def model_figures(text):
-    """The model run's access figures; an unknown or wrong Q bit fails"""
-    figures = parse_figures(text, FIGURES["model"], "model run")
+    """The model run's access figures; an unknown or wrong Q bit fails
+
+    The counts are read first, because a read that the model makes unknown
+    may leave no Q edge to time.
+    """
+    counts = {name: FIGURES["model"][name] for name in ("unknown_bits", "read_errors")}
+    figures = parse_figures(text, counts, "model run")
     if figures["unknown_bits"][0] != 0:
         raise BenchError(f"the model gave {figures['unknown_bits'][0]:.0f} unknown Q bits")
     if figures["read_errors"][0] != 0:
         raise BenchError(f"the model read {figures['read_errors'][0]:.0f} bits wrong")
-    return figures
+    return parse_figures(text, FIGURES["model"], "model run")
 
 
 def check_equation(parameters, figures, tolerance_ns=0.005):

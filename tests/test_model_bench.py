@@ -293,3 +293,10 @@ def test_install_of_another_corner_fails(tmp_path):
 def test_install_without_a_run_fails(tmp_path):
     with pytest.raises(BenchError, match="0 parameter files"):
         model_bench.install(tmp_path, "ss", tmp_path / "ss.params")
+
+
+def test_unknown_q_without_an_edge_fails_on_the_count():
+    text = (CASES / "model_run_unknown.log").read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("model_access"))
+    with pytest.raises(BenchError, match="unknown Q bits"):
+        model_bench.model_figures(text)

@@ -78,7 +78,7 @@ inputs (`tests/faults/sense_inputs_swapped.patch`) by read_sequence, the
 Via1 of the read bitline contact left out of the bit cell
 (`tests/faults/rbl_via_missing.patch`) by LVS of the column, a decide chain
 of four stages in place of fourteen (`tests/faults/decide_chain_short.patch`),
-which moves the model's t_decide, by late_decision, and a down element of the
+which moves the model's t_decide from 0.518 to 0.154 ns at tt, by late_decision, and a down element of the
 controller that counts up (`tests/faults/march_down_counts_up.patch`) by
 bist_bench. The drawn column is 4.10 um by 83.64 um (342.92 um2,
 `layout/column.py`), and the project's LU.b and wide-metal checks find no
