@@ -77,12 +77,15 @@ The four planted faults were caught in the same run: the swapped amplifier
 inputs (`tests/faults/sense_inputs_swapped.patch`) by read_sequence, the
 Via1 of the read bitline contact left out of the bit cell
 (`tests/faults/rbl_via_missing.patch`) by LVS of the column, a decide chain
-of four stages in place of fourteen (`tests/faults/decide_chain_short.patch`),
-which moves the model's t_decide from 0.518 to 0.154 ns at tt, by late_decision, and a down element of the
-controller that counts up (`tests/faults/march_down_counts_up.patch`) by
-bist_bench. The drawn column is 4.10 um by 83.64 um (342.92 um2,
-`layout/column.py`), and the project's LU.b and wide-metal checks find no
-violation in it.
+of four stages in place of fourteen (`tests/faults/decide_chain_short.patch`)
+by late_decision, and a down element of the controller that counts up
+(`tests/faults/march_down_counts_up.patch`) by bist_bench. The short decide
+chain also moves the model's t_decide from 0.518 to 0.154 ns at tt, and the
+model bench then stops on 16 unknown Q bits (a run on a patched copy,
+recorded in the design notes). The drawn column is 4.10 um by 83.64 um
+(342.92 um2, `layout/column.py`), and the project's LU.b and wide-metal
+checks find no violation in it. The macro is not drawn yet, and its area is
+estimated from the floorplan at about 16,000 um2.
 
 Figures of runs kept outside CI (crossings of the ranges, mismatch beyond the
 locked rows, the shortest CLK high and low times, setup and hold, the VREF
