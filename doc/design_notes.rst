@@ -603,8 +603,9 @@ because the input pair runs at its smallest overdrive there. This is recorded
 as a failure of the 15 mV figure at fs, not a miss of the specification's row.
 A positive offset moves the trip point toward VDD, so it eats into the read-1
 margin of 200 mV and not the read of 0. The read bench under mismatch
-therefore also runs at fs (below). The seeds of this run differ from those of
-the locked row, which gives 9.98 mV at ss in CI.
+therefore also runs at fs (below). The locked row draws its own 30 samples
+in CI, and the CI run of 17c82b8 gave 10.6 mV at ss, which the datasheet
+and the README quote.
 
 The read bench under mismatch, ``signoff sim signoff/extra/mismatch.toml
 read --out build/signoff/mismatch_read`` (the read half of ``make mismatch``),
