@@ -170,13 +170,13 @@ stretch goals, and the project's own requirements are marked as such.
      - 5 pJ
      - tt, worst of six data and row cases
      - energy
-     - 2.94 pJ
+     - 3.09 pJ
      - extracted
    * - Energy per 16-bit read (target)
      - 3.5 pJ
      - tt
      - energy
-     - 2.94 pJ
+     - 3.09 pJ
      - extracted
    * - Model read access against the circuit
      - 15%
@@ -344,10 +344,11 @@ Supplies and reference
      - 4.79 nA per bit, 1.23 uA for the macro
      - extracted column; clock stopped, wordlines low, bitlines precharged,
        sense off. Limit 12 nA per bit.
-   * - Read energy, worst data, tt, 1.2 V, 27 C
-     - 2.94 pJ per 16-bit read
-     - extracted; a read of 0 after a read of 0. A read of 1 after 1 takes
-       2.44 pJ.
+   * - Read energy, worst case, tt, 1.2 V, 27 C
+     - 3.09 pJ per 16-bit read
+     - extracted; a read of 0 after a read of 1 on another row, with the
+       address moving again inside the cycle. Without a change of row a
+       read of 0 takes 2.94 pJ and a read of 1 after 1 takes 2.56 pJ.
    * - Hold SNM, mean minus 3 sigma, 1.08 V
      - 371 mV (worst corner ff)
      - schematic, 30 mismatch samples a corner. Limit 100 mV.

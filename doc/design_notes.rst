@@ -205,6 +205,24 @@ Q_EN before the extracted decision
    the latest decision at ff (read and read_late at every corner). The
    250 MHz checkerboard then read clean at ss.
 
+Energy bench missed the worst read
+   The energy bench took the worst of four reads (a 0 or a 1 after a 0 or a
+   1) and printed 2.94 pJ at tt, but none of them had the address move inside
+   its own cycle, as it does when the next access goes to another row, and
+   such a read takes more. Two reads were added, each of which changes row
+   and every Q and is followed by a read of another row. The worst is now a
+   read of 0 after a read of 1 on another row, 3.09 pJ at tt (``signoff sim
+   signoff/nerve_store.toml energy --corner tt``, extracted column), against
+   the limit of 5 pJ and the target of 3.5 pJ.
+
+Supply stubs joined to a neighbour's gate
+   The first spreading of control.sch put each body label on a stub 70
+   units long, and where two devices stood 120 units apart the stub ended on
+   the next device's gate wire: xschem tied SENSE_START, SENSE_END_N,
+   READ_SELECT and Q_EN gates to a supply and exited 10. The devices were
+   moved apart first, so that no stub end touches another net, and netgen
+   then matched the new netlist uniquely against the old one.
+
 Pulsed read timing
 ------------------
 

@@ -60,8 +60,8 @@ which the requirement is judged. Corners are the specification's: tt
 | Hold SNM, mean minus 3 sigma, 1.08 V | 100 mV or more | 371 mV worst (ff), 30 mismatch samples a corner | snm, bitcell | schematic |
 | PFOS input offset sigma, ss, 1.08 V | 15 mV or less | 10.6 mV over 30 mismatch samples | offset, pfos_sense_amp | schematic |
 | Standby leakage per bit, ff, 1.32 V, 85 C | 12 nA or less | 4.79 nA, worst of all 0, all 1 and checkerboard | leakage, nerve_store | extracted column |
-| Energy per 16-bit read, tt | 5 pJ or less | 2.94 pJ, worst of four data cases (a read of 0 after a read of 0; 2.94 pJ also after a read of 1, 2.86 pJ for a 1 after a 0, 2.44 pJ for a 1 after a 1) | energy, slice | extracted column |
-| Read energy for the worst data, tt (target) | 3.5 pJ or less | 2.94 pJ | energy, slice | extracted column |
+| Energy per 16-bit read, tt | 5 pJ or less | 3.09 pJ, worst of six data and row cases (a read of 0 after a read of 1 on another row, with the address moving again inside it; 3.00 pJ for the same with a read of 1, 2.94 pJ for a read of 0 after a read of 1 or of 0, 2.86 pJ for a 1 after a 0, 2.56 pJ for a 1 after a 1), by `signoff sim signoff/nerve_store.toml energy --corner tt` | energy, slice | extracted column |
+| Read energy for the worst data, tt (target) | 3.5 pJ or less | 3.09 pJ, the same run | energy, slice | extracted column |
 | Model read access against the extracted column, read by read | 15% or less at every corner | 3.97% at ss (read of 1, model 2.155 ns against 2.244 ns) and 2.93% at tt, by `make params` and `signoff sim signoff/nerve_store.toml model --corner tt`; 0.79 ff, 2.77 sf, 3.63 fs in the CI run, which compared the later reads | model, blocks and slice | model against extracted column |
 | March C- controller against the model, 200 MHz | 0 failures | 0 (fault-free pass and nine injected faults, done at exactly its cycle count, on the RTL and the netlist from synthesis) | bist | model |
 | March C- reset test | 0 unknown outputs | 0 | bist | model |
