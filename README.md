@@ -104,7 +104,7 @@ that every failing item is on the pending list.
 | Command | What it does |
 |---|---|
 | `make` | Netlists the schematics, draws the column, and writes and reads the checkerboard and its inverse at 200 MHz at the typical corner, printing the bit errors |
-| `make test` | Builds everything from source (netlists and the column's GDS), checks the committed generated files, runs the unit tests and the project's LU.b and wide-metal checks on the column, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | Builds everything from source (netlists and the column's GDS), checks the committed generated files and the model's parameter file, checks that `make` draws the column before it simulates, runs the unit tests and the project's LU.b and wide-metal checks on the column, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make layout` | Draws the column into `build/gds/column.gds` and `doc/column_layout.png` |
 | `make model` | Runs the Icarus tests of the real-number model alone |
 | `make params` | Runs the model bench at ss and writes its parameters, with a header naming the run, to `model/params/ss.params` |
