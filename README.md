@@ -65,7 +65,7 @@ which the requirement is judged. Corners are the specification's: tt
 | Model read access against the extracted column, read by read | 15% or less at every corner | 3.97% at ss (read of 1, model 2.155 ns against 2.244 ns) and 2.93% at tt, by `make params` and `signoff sim signoff/nerve_store.toml model --corner tt`; 0.79 ff, 2.77 sf, 3.63 fs in the CI run, which compared the later reads | model, blocks and slice | model against extracted column |
 | March C- controller against the model, 200 MHz | 0 failures | 0 (fault-free pass and nine injected faults, done at exactly its cycle count, on the RTL and the netlist from synthesis) | bist | model |
 | March C- reset test | 0 unknown outputs | 0 | bist | model |
-| March C- controller through the kit's OpenROAD flow, 200 MHz | 0 violations, slack 0 or more | 0 violations, setup slack 0.47 ns, hold slack 0.045 ns (slow and fast corners, 5% derate) | bist_flow | routed controller |
+| March C- controller through the kit's OpenROAD flow, 200 MHz | 0 violations, slack 0 or more | 0 violations, setup slack 0.47 ns, hold slack 0.045 ns (slow and fast corners, 5% derate); the routed netlist passes the fault-free run with the kit's cell models (routed_failures 0, `make flow`, 25 December 2026) | bist_flow | routed controller |
 | Four distinct words on the top level, 200 MHz (project requirement) | 0 bit errors | 0 at tt | words, nerve_store | extracted column |
 | Write 1, read, write 0, read, write 1, read on the critical row (project requirement) | 0 bit errors | 0 at tt, ss, ff, sf and fs | read, slice | extracted column |
 | SA_EN margin, VREF minus RBL when SA_EN rises (project requirement) | 60 mV or more | 187 mV worst (sf); 308 tt, 206 ss, 373 ff, 316 fs | read, slice | extracted column |
