@@ -1493,7 +1493,7 @@ change, and commit the file.
 Runs
 ~~~~
 
-Each figure below is from the runs of 24 December 2026, on the model
+Each figure below is from the runs of 24 and 25 December 2026, on the model
 (bist) or from the flow's own reports (bist_flow).
 
 .. list-table::
@@ -1502,14 +1502,29 @@ Each figure below is from the runs of 24 December 2026, on the model
    * - Command
      - Figures
      - Time
-   * - ``signoff sim signoff/nerve_store.toml bist --out build/signoff/bist``
-     - failures = 0, unknown_outputs = 0 (nine cases and the reset test, on
-       the RTL and on the netlist, model)
-     - 3 s
-   * - ``signoff sim signoff/nerve_store.toml bist_flow --out
-       build/signoff/bist_flow``
-     - route_violations = 0, setup_slack_ns = 0.47, hold_slack_ns = 0.045
-     - 1.5 minutes on 2 cores
+   * - ``make bist``, 25 December 2026
+     - failures = 0, unknown_outputs = 0 (ten cases, done at 323 cycles in
+       each, and the reset test with its reset in a pass, on the RTL and on
+       the netlist, model)
+     - 5 s
+   * - ``make flow``, 25 December 2026
+     - route_violations = 0, setup_slack_ns = 0.470, hold_slack_ns = 0.045,
+       routed_failures = 0
+     - 2.0 minutes on 2 cores
+   * - The fault bench on a copy whose controller never compares the last
+       element (no read of element 5 is marked for checking)
+     - coupling_fall_last missed (first failure at address 13, element 2 of
+       the checkerboard), misses = 1
+     - 2 s
+   * - The fault bench on a copy that raises done one cycle early (done on
+       the registered last flag in place of the compared one)
+     - every case missed or failed, done after 322 cycles, misses = 10
+     - 2 s
+   * - The reset bench on a copy whose launch registers have no
+       asynchronous reset
+     - the reset in the pass leaves cs high, an error line, which fails the
+       bench
+     - 1 s
    * - The bist bench on a copy with ``tests/faults/march_down_counts_up.patch``
        applied
      - failures = 2 (coupling_rise_0 missed on the RTL and on the netlist),
