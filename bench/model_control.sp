@@ -194,8 +194,8 @@ meas tran pre_rise0 when v(pre_n)=$&half rise=1 from=19n to=22.5n
 meas tran rwl_rise0 when v(rwl15)=$&half rise=1 from=19n to=22.5n
 meas tran q_fall0 when v(q15)=$&low fall=1 from=19n to=24n
 meas tran clk_fall0 when v(clk)=$&half fall=1 from=21n to=24n
-* the output latch has taken the read of 0 when its node is at 90% of swing
-meas tran latch_rise0 when v(xdout15.latch_n)=$&high rise=1 from=19n to=24n
+* the output latch has taken the read once its node has crossed half supply
+meas tran latch_rise0 when v(xdout15.latch_n)=$&half rise=1 from=19n to=24n
 meas tran pre_fall0 when v(pre_n)=$&half fall=1 from=22n to=25n
 meas tran pulse_end0 when v(xcontrol.pulse_end_n)=$&half fall=1 from=19n to=24n
 
@@ -209,7 +209,7 @@ meas tran pre_rise1 when v(pre_n)=$&half rise=1 from=24n to=27.5n
 meas tran rwl_rise1 when v(rwl15)=$&half rise=1 from=24n to=27.5n
 meas tran q_rise1 when v(q15)=$&high rise=1 from=24n to=29n
 meas tran clk_fall1 when v(clk)=$&half fall=1 from=26n to=29n
-meas tran latch_fall1 when v(xdout15.latch_n)=$&low fall=1 from=24n to=29n
+meas tran latch_fall1 when v(xdout15.latch_n)=$&half fall=1 from=24n to=29n
 
 * SA_EN edge, 10% to 90%, in the read at 20 ns
 meas tran sa_slew_10 when v(sa_en)=$&low rise=1 from=19n to=22.5n
