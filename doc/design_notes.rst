@@ -907,7 +907,7 @@ times. The bitcell deck is ``bench/bitcell_char.sp`` as it stands.
        write drivers and sixteen output latches over 256
      - column, control
    * - t_capture_ns
-     - Q_EN rising to the output latch node of bit 15 at 90% of its swing,
+     - Q_EN rising to the output latch node of bit 15 crossing half supply,
        later of the two reads
      - control
    * - t_close_ns
@@ -1224,12 +1224,18 @@ exactly what the bench writes from it.
 Failures met
 ~~~~~~~~~~~~
 
-- The model's first capture time, Q_EN to the output latch node at half
-  supply (0.177 and 0.201 ns at ss), less the 0.206 ns from PULSE_END_N to
-  Q_EN falling, put the shortest CLK high at 1.785 ns at ss, so the model
-  read 1.8 ns clean where the checkerboard fails. The latch node is taken at
-  90% of its swing (0.289 ns at ss), which puts it at 1.873 ns, between the
-  circuit's failing 1.8 ns and clean 1.9 ns.
+- A capture time taken at 90% of the output latch node's swing (0.289 ns
+  at ss, 0.161 ns at ff) made every read at ff unknown (48 unknown Q bits,
+  the model bench exited 1): the node reaches 90% only after the 0.146 ns
+  pulse has ended, and the latch's keeper finishes the swing. The capture is
+  taken where the node crosses half supply (0.201 ns at ss, 0.086 ns at
+  ff), and the read of 0 at ff is then taken 59 ps before Q_EN closes. At
+  ss this puts the shortest CLK high at 1.785 ns, so the model reads a CLK
+  high of 1.8 ns clean where the checkerboard fails. The slice opens Q_EN
+  about 20 ps later than the block decks (SA_EN at 0.937 against 0.916 ns
+  after CLK), because RWL15 and SA_EN carry more load there, which accounts
+  for most of the difference. This is a known miss of the model, by less
+  than 0.1 ns.
 - The first shortest CLK low counted only the precharge (0.77 ns at ss),
   while the read bench fails every bit at 1.0 ns low. There the input
   latches open 0.91 ns after CLK falls (CLKB waits for the phase ends) and
