@@ -182,7 +182,7 @@ stretch goals, and the project's own requirements are marked as such.
      - 15%
      - every corner, read of 0 and read of 1 each
      - model
-     - 4.0% (ss)
+     - 3.9% (ss)
      - model and extracted
    * - Self-test against the model
      - 0 failures
@@ -407,25 +407,25 @@ simulation.
      - Read of 1, model and circuit (ns)
      - Worse difference
    * - tt
-     - 1.339, 1.356
-     - 1.330, 1.370
-     - 2.9%
+     - 1.338, 1.355
+     - 1.329, 1.370
+     - 3.0%
    * - ss
-     - 2.157, 2.204
-     - 2.155, 2.244
-     - 4.0%
+     - 2.158, 2.204
+     - 2.156, 2.244
+     - 3.9%
    * - ff
-     - not rerun
-     - not rerun
-     - 0.8% (later reads)
+     - 0.945, 0.952
+     - 0.931, 0.951
+     - 2.1%
    * - sf
-     - not rerun
-     - not rerun
-     - 2.8% (later reads)
+     - 1.662, 1.690
+     - 1.645, 1.708
+     - 3.7%
    * - fs
-     - not rerun
-     - not rerun
-     - 3.6% (later reads)
+     - 1.721, 1.748
+     - 1.722, 1.786
+     - 3.6%
 
 The model is compared read by read: its read of 0 with the circuit's read
 of 0 and its read of 1 with the circuit's read of 1, and the worse is given.
@@ -505,14 +505,15 @@ Sources of the figures
 
    * - Figures
      - Run
-   * - Clock period, read access, write time, leakage, hold SNM, offset at ss,
-       the model at ff, sf and fs, flow
+   * - Clock period, read access, write time, leakage, hold SNM, offset at ss
      - ``.ci/run`` on a clean clone of commit 17c82b8 (``signoff run
        signoff/nerve_store.toml``), benches checker, checker_250, read, write,
-       leakage, snm, offset, model and bist_flow
-   * - Model at tt and ss
-     - ``signoff sim signoff/nerve_store.toml model --corner tt`` and ``make
-       params`` (ss), 25 December 2026
+       leakage, snm and offset
+   * - Model against the extracted column
+     - ``signoff sim signoff/nerve_store.toml model`` at tt, ff, sf and fs
+       and ``make params`` (ss), 25 December 2026
+   * - Flow
+     - ``make flow``, 25 December 2026
    * - Self-test against the model
      - ``make bist``, 25 December 2026
    * - Read energy

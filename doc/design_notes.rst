@@ -967,13 +967,13 @@ kit's ``.spiceinit`` through ``SPICE_USERINIT_DIR``, which signoff sets.
 Results
 ~~~~~~~
 
-``signoff sim signoff/nerve_store.toml model --corner tt -j 2 --out
-build/signoff/model_tt`` and ``make params`` (the same at ss), 25 December
-2026, with the read-by-read comparison. Model figures are from the model,
-circuit figures from the slice with the extracted column, and the
-parameters from the decks named above (control and bitcell schematic,
-column extracted). Each ran alone on a machine shared with three other
-users, two simulations at a time.
+``make params`` (ss), ``signoff sim signoff/nerve_store.toml model --corner
+ff -j 1`` and ``signoff sim signoff/nerve_store.toml model --corner
+tt,sf,fs -j 2``, 25 December 2026, at commit f6cdde6, with the read-by-read
+comparison. Model figures are from the model, circuit figures from the
+slice with the extracted column, and the parameters from the decks named
+above (control and bitcell schematic, column extracted). The machine was
+shared with three other users.
 
 .. list-table::
    :header-rows: 1
@@ -981,75 +981,117 @@ users, two simulations at a time.
    * - Figure
      - tt
      - ss
-   * - Read of 0, model and circuit (ns)
-     - 1.339, 1.356
-     - 2.157, 2.204
-   * - Read of 1, model and circuit (ns)
-     - 1.330, 1.370
-     - 2.155, 2.244
-   * - read0_error_pct, read1_error_pct
-     - 1.22, 2.93
-     - 2.15, 3.97
-   * - read_error_pct
-     - 2.93
-     - 3.97
-   * - CLK to SA_EN, model and circuit (ns)
-     - 0.589, 0.602
-     - 0.916, 0.937
-   * - Development margin, model and circuit (ns)
-     - 0.139, 0.110
-     - 0.164, 0.104
-   * - t_capture_ns, t_close_ns, t_clk_low_ns
-     - 0.207, 0.129, 0.703
-     - 0.289, 0.206, 1.098
-   * - Bench time, wall and CPU (min)
-     - 5.1 and 8.4
-     - 4.6 and 7.3
+     - ff
+     - sf
+     - fs
+   * - Read of 0, model (ns)
+     - 1.338
+     - 2.158
+     - 0.945
+     - 1.662
+     - 1.721
+   * - Read of 0, circuit (ns)
+     - 1.355
+     - 2.204
+     - 0.952
+     - 1.690
+     - 1.748
+   * - Read of 1, model (ns)
+     - 1.329
+     - 2.156
+     - 0.931
+     - 1.645
+     - 1.722
+   * - Read of 1, circuit (ns)
+     - 1.370
+     - 2.244
+     - 0.951
+     - 1.708
+     - 1.786
+   * - read0_error_pct
+     - 1.29
+     - 2.10
+     - 0.79
+     - 1.65
+     - 1.55
+   * - read1_error_pct
+     - 3.00
+     - 3.93
+     - 2.10
+     - 3.71
+     - 3.58
+   * - CLK to SA_EN, model (ns)
+     - 0.589
+     - 0.916
+     - 0.437
+     - 0.723
+     - 0.741
+   * - CLK to SA_EN, circuit (ns)
+     - 0.602
+     - 0.937
+     - 0.445
+     - 0.742
+     - 0.762
+   * - Development margin, model (ns)
+     - 0.139
+     - 0.164
+     - 0.117
+     - 0.121
+     - 0.174
+   * - Development margin, circuit (ns)
+     - 0.110
+     - 0.104
+     - 0.098
+     - 0.077
+     - 0.142
+   * - t_capture_ns
+     - 0.124
+     - 0.201
+     - 0.086
+     - 0.162
+     - 0.153
+   * - t_close_ns
+     - 0.129
+     - 0.206
+     - 0.090
+     - 0.158
+     - 0.167
+   * - t_clk_low_ns
+     - 0.703
+     - 1.098
+     - 0.510
+     - 0.871
+     - 0.886
+   * - Bench time, wall (min)
+     - 4.4
+     - 4.6
+     - 3.9
+     - 5.3
+     - 4.9
 
-The read deck, which runs beside the block decks, sets the bench's time
-(about 5 minutes of the 5.1 at tt). The control deck's new measures (the
-output latch node, PULSE_END_N, CLKB and WE_LATCHED) add saved nodes but
-no simulated time.
+The read of 1 is the worse at every corner, and the model is 1% to 4%
+fast. The read deck, which runs beside the block decks, sets the bench's
+time. The bench took 7.0 to 8.4 minutes of CPU a corner in these runs
+(``time`` around each command), against about 4.4 minutes in CI. The control
+deck's new measures (the output latch node, PULSE_END_N, CLKB and
+WE_LATCHED) add saved nodes but no simulated time: the deck as it was and as
+it is, run side by side at tt on the same netlists, took 172.7 and 175.5 s
+of CPU and gave the same figures for every measure that both print.
 
 At ss the model puts the shortest CLK high at t_rd + t_sense + t_decide +
-t_capture - t_close = 1.874 ns, against the circuit's 1.8 ns failing and
-1.9 ns clean (``make duty``), and the shortest CLK low at 1.098 ns against
-1.0 ns failing and 1.2 ns clean (``make clk-low``). The slice develops RBL
-more slowly than the block decks (0.104 against 0.164 ns of margin at ss),
-because RWL15 carries more load in the slice than the control deck gives
-it, and SA_EN rises 13 to 20 ps later. Neither enters the access, which
+t_capture - t_close = 1.785 ns, against the circuit's 1.8 ns failing and
+1.9 ns clean (``make duty``), and at ff at 0.773 ns, against 0.8 ns failing
+for the checkerboard (the read bench reads clean there) and 0.9 ns clean.
+It puts the shortest CLK low at 1.098 ns at ss, against 1.0 ns failing and
+1.2 ns clean (``make clk-low``), and at 0.510 ns at ff, where 0.7 ns reads
+clean. The slice develops RBL more slowly than the block decks and opens
+SA_EN 8 to 21 ps later, because RWL15 and SA_EN carry more load in the
+slice than the control deck gives them. Neither enters the access, which
 waits for Q_EN.
 
-The figures of ff, sf and fs are from the runs of 24 December 2026, which
-compared the later read of each side: ``signoff sim
-signoff/nerve_store.toml model --corner CORNER --out
-build/signoff/model_CORNER``, tt and ff at the same time, as sf and fs,
-each pair held to three cores with ``taskset -c 0-2``, and ss alone. They
-had no capture, close or CLK low terms.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Model access, later read (ns)
-     - Circuit access, later read (ns)
-     - Error (%)
-     - Bench time (min)
-   * - ff
-     - 0.945
-     - 0.953
-     - 0.80
-     - 3.2
-   * - sf
-     - 1.661
-     - 1.710
-     - 2.84
-     - 4.1
-   * - fs
-     - 1.721
-     - 1.785
-     - 3.59
-     - 3.0
+The parameters of the runs of 24 December 2026, which compared the later
+read of each side and had no capture, close or CLK low terms, are below.
+Their block figures are those of the runs above to within 2 ps.
 
 .. list-table::
    :header-rows: 1

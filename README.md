@@ -62,7 +62,7 @@ which the requirement is judged. Corners are the specification's: tt
 | Standby leakage per bit, ff, 1.32 V, 85 C | 12 nA or less | 4.79 nA, worst of all 0, all 1 and checkerboard | leakage, nerve_store | extracted column |
 | Energy per 16-bit read, tt | 5 pJ or less | 3.09 pJ, worst of six data and row cases (a read of 0 after a read of 1 on another row, with the address moving again inside it; 3.00 pJ for the same with a read of 1, 2.94 pJ for a read of 0 after a read of 1 or of 0, 2.86 pJ for a 1 after a 0, 2.56 pJ for a 1 after a 1), by `signoff sim signoff/nerve_store.toml energy --corner tt` | energy, slice | extracted column |
 | Read energy for the worst data, tt (target) | 3.5 pJ or less | 3.09 pJ, the same run | energy, slice | extracted column |
-| Model read access against the extracted column, read by read | 15% or less at every corner | 3.97% at ss (read of 1, model 2.155 ns against 2.244 ns) and 2.93% at tt, by `make params` and `signoff sim signoff/nerve_store.toml model --corner tt`; 0.79 ff, 2.77 sf, 3.63 fs in the CI run, which compared the later reads | model, blocks and slice | model against extracted column |
+| Model read access against the extracted column, read by read | 15% or less at every corner | 3.93% worst (ss, read of 1, model 2.156 ns against 2.244 ns); 3.00 tt, 2.10 ff, 3.71 sf, 3.58 fs, by `signoff sim signoff/nerve_store.toml model` and `make params`, 25 December 2026 | model, blocks and slice | model against extracted column |
 | March C- controller against the model, 200 MHz | 0 failures | 0 (fault-free pass and nine injected faults, done at exactly its cycle count, on the RTL and the netlist from synthesis) | bist | model |
 | March C- reset test | 0 unknown outputs | 0 | bist | model |
 | March C- controller through the kit's OpenROAD flow, 200 MHz | 0 violations, slack 0 or more | 0 violations, setup slack 0.47 ns, hold slack 0.045 ns (slow and fast corners, 5% derate); the routed netlist passes the fault-free run with the kit's cell models (routed_failures 0, `make flow`, 25 December 2026) | bist_flow | routed controller |
