@@ -36,11 +36,12 @@ next.
 ## Results
 
 The datasheet, `doc/datasheet.rst`, gives the macro's timing, supplies,
-VREF range, leakage, energy and area for the user. Every figure below comes
+VREF range, leakage, energy and area for the user. The figures below come
 from the run of `.ci/run` on a clean clone of commit 17c82b8 on 24 December
 2026 (35 minutes on 8 cores), which ran `signoff run signoff/column.toml`
-and `signoff run signoff/nerve_store.toml`. Both verdicts were SIGNOFF PASS,
-and `signoff/pending` is empty. The slice and macro benches simulate the
+and `signoff run signoff/nerve_store.toml`, except where a row names
+another command. Both verdicts were SIGNOFF PASS, and `signoff/pending` is
+empty. The slice and macro benches simulate the
 drawn column as extracted by Magic (capacitance only) in the critical
 column, with every other block and the fifteen other columns from their
 schematics; signoff prints these figures "on the schematic" because those
@@ -63,8 +64,8 @@ which the requirement is judged. Corners are the specification's: tt
 | Energy per 16-bit read, tt | 5 pJ or less | 3.09 pJ, worst of six data and row cases (a read of 0 after a read of 1 on another row, with the address moving again inside it; 3.00 pJ for the same with a read of 1, 2.94 pJ for a read of 0 after a read of 1 or of 0, 2.86 pJ for a 1 after a 0, 2.56 pJ for a 1 after a 1), by `signoff sim signoff/nerve_store.toml energy --corner tt` | energy, slice | extracted column |
 | Read energy for the worst data, tt (target) | 3.5 pJ or less | 3.09 pJ, the same run | energy, slice | extracted column |
 | Model read access against the extracted column, read by read | 15% or less at every corner | 3.93% worst (ss, read of 1, model 2.156 ns against 2.244 ns); 3.00 tt, 2.10 ff, 3.71 sf, 3.58 fs, by `signoff sim signoff/nerve_store.toml model` and `make params`, 25 December 2026 | model, blocks and slice | model against extracted column |
-| March C- controller against the model, 200 MHz | 0 failures | 0 (fault-free pass and nine injected faults, done at exactly its cycle count, on the RTL and the netlist from synthesis) | bist | model |
-| March C- reset test | 0 unknown outputs | 0 | bist | model |
+| March C- controller against the model, 200 MHz | 0 failures | 0 (fault-free pass and nine injected faults, done at exactly its cycle count, on the RTL and the netlist from synthesis, `make bist`, 25 December 2026) | bist | model |
+| March C- reset test | 0 unknown outputs | 0, with a reset in the middle of a pass (`make bist`, 25 December 2026) | bist | model |
 | March C- controller through the kit's OpenROAD flow, 200 MHz | 0 violations, slack 0 or more | 0 violations, setup slack 0.47 ns, hold slack 0.045 ns (slow and fast corners, 5% derate); the routed netlist passes the fault-free run with the kit's cell models (routed_failures 0, `make flow`, 25 December 2026) | bist_flow | routed controller |
 | Four distinct words on the top level, 200 MHz (project requirement) | 0 bit errors | 0 at tt | words, nerve_store | extracted column |
 | Write 1, read, write 0, read, write 1, read on the critical row (project requirement) | 0 bit errors | 0 at tt, ss, ff, sf and fs | read, slice | extracted column |
