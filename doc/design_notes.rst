@@ -1215,9 +1215,9 @@ turns the arrayed decide pairs ``x_decide[5:0]`` into one pair, so the chain
 is that pair and the tap ``x_open``. Its [[fault]] entry expects
 late_decision to fail, and the CI run of 17c82b8 caught it there
 (``read_late`` at ff gave q_peak_pct = 100.1). The model bench was run on a
-clone of commit c2cf3c1 with the present patch applied and ``make netlist``
-(``signoff sim signoff/nerve_store.toml model --corner tt -j 2`` and the
-same at ff, 25 December 2026). The figures that move are these:
+clone of commit f6cdde6 with the present patch applied and ``make netlist``
+(``signoff sim signoff/nerve_store.toml model --corner tt,ff -j 2``, 25
+December 2026). The figures that move are these:
 
 .. list-table::
    :header-rows: 1
@@ -1238,23 +1238,21 @@ same at ff, 25 December 2026). The figures that move are these:
      - 0.368
      - 0.357
    * - Model bench
-     - 2.93% error
+     - 3.00% error
      - exits 1, 16 unknown Q bits
-     - 0.80% error (24 December)
-     - exits 1, every read unknown
+     - 2.10% error
+     - exits 1, 16 unknown Q bits
 
-Every other parameter stays within 1 ps at tt (t_pulse_ns 0.227, t_capture_ns
-0.206, t_close_ns 0.129, t_amp0_ns 0.338), and at ff t_pulse_ns is 0.145,
-t_capture_ns 0.161 and t_close_ns 0.090. t_sense falls by 11 to 16 ps
-because CHAIN_CLEAR drives one decide pair in place of six. At tt the
-patched read of 0 decides 0.338 ns after SA_EN and needs 0.206 ns more for
-the output latch, while Q_EN closes 0.154 + 0.227 = 0.381 ns after SA_EN, so
-the model makes the sixteen bits of the read of 0 unknown, where it read the
-faulty macro as good before it had the capture time. At ff even the read of
-1, which decides at SA_EN, is taken at 0.093 + 0.161 = 0.254 ns, after
-Q_EN closes at 0.238 ns, so every read is unknown and Q15 has no edge to
-time. The as-built ff column is the run of 24 December 2026, before the
-capture term.
+Every other parameter moves by 1 ps or less (at tt t_pulse_ns 0.227,
+t_capture_ns 0.124, t_close_ns 0.129, t_amp0_ns 0.338; at ff 0.145, 0.086,
+0.090 and 0.253). t_sense falls by 11 to 16 ps because CHAIN_CLEAR drives
+one decide pair in place of six. At tt the patched read of 0 decides
+0.338 ns after SA_EN and the output latch needs 0.124 ns more, while Q_EN
+closes 0.154 + 0.227 = 0.381 ns after SA_EN, so the model makes the sixteen
+bits of the read of 0 unknown. Before it had the capture time it read the
+faulty macro as good at tt. At ff the read of 0 is taken at 0.253 + 0.086 =
+0.339 ns, after Q_EN closes at 0.238 ns, and the read of 1, which decides
+at SA_EN, is taken in time.
 
 The self-test takes the slow corner's parameters from
 ``model/params/ss.params``. ``make params`` runs the model bench at ss and
