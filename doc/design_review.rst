@@ -393,9 +393,10 @@ No requirement was eased, and every fix is a design change or a test.
        prints the model's SA_EN time and bitline development beside the
        slice's, and stops when either read is more than 6% off the slice,
        which a parameter off by a factor of 2 exceeds.
-     - model (model_agreement) at every corner; tests/test_model_bench.py
-       halves and doubles t_q_rise and doubles t_amp0 on the tt figures,
-       and each fails.
+     - model (model_agreement) at every corner, 3.93% worst (ss, read of
+       1) in the runs of 25 December 2026; tests/test_model_bench.py halves
+       and doubles t_q_rise and doubles t_amp0 on the tt figures, and each
+       fails.
    * - E6
      - serious
      - A CLK low of 0.3 ns, or a CLK high of 1.8 ns at ss, read clean in the
@@ -437,7 +438,9 @@ No requirement was eased, and every fix is a design change or a test.
        macro as good.
      - The model bench was run on a copy with the present patch, and the
        figures that move are recorded.
-     - The design notes, "Planted fault in the decide chain".
+     - The design notes, "Planted fault in the decide chain": t_decide
+       moves from 0.518 to 0.154 ns at tt and from 0.340 to 0.093 ns at ff,
+       and the model bench stops on 16 unknown Q bits at both.
    * - E10
      - minor
      - The datasheet put the macro at about 8,100 um2, where the column's
@@ -452,7 +455,8 @@ No requirement was eased, and every fix is a design change or a test.
        2.94 pJ printed.
      - Two more reads change row as well as every Q, with the address moving
        again inside each.
-     - energy (read_energy_pj) at tt.
+     - energy (read_energy_pj) at tt, 3.09 pJ for a read of 0 after a read
+       of 1 on another row.
 
 Review of the plan for the work after sign-off
 ----------------------------------------------
