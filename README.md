@@ -89,7 +89,7 @@ checks find no violation in it. The macro is not drawn yet, and its area is
 estimated from the floorplan at about 16,000 um2.
 
 Figures of runs kept outside CI (crossings of the ranges, mismatch beyond the
-locked rows, the shortest CLK high and low times, setup and hold, the VREF
+locked requirements, the shortest CLK high and low times, setup and hold, the VREF
 range, neighbour coupling) are in `doc/design_notes.rst`, each with its
 command and date.
 
