@@ -175,12 +175,13 @@ early} 1420 880 0 0 0.2 0.2 {layer=13}
 T {INV2: weak pull-up,
 fast fall into a latch
 and 2 fF} 1700 880 0 0 0.2 0.2 {layer=13}
-T {restore gate: NAND of DECA
-and SA_EN, minimum devices.
-The restore stays off until
-OUTA has fallen, so it never
-fights a cell that discharges
-RBL.} 2020 840 0 0 0.2 0.2 {layer=13}
+T {restore gate: NAND3 of DECA,
+SA_OUT and SA_EN, minimum devices.
+The restore turns on only when
+OUTA has fallen and OUTB has not,
+so it never fights a discharging
+cell and never holds the pair at
+its common level.} 2100 820 0 0 0.2 0.2 {layer=13}
 T {1 um x 0.5 um, two fingers,
 for about 9 mV of pair offset} -280 1980 0 0 0.2 0.2 {layer=13}
 T {switch on SA_EN: about
@@ -217,12 +218,15 @@ N 2100 1080 2170 1080 {lab=VDD}
 N 2170 1080 2380 1080 {lab=VDD}
 N 2380 1080 2450 1080 {lab=VDD}
 N 2450 1080 2460 1080 {lab=VDD}
+N 2460 1080 2660 1080 {lab=VDD}
+N 2660 1080 2730 1080 {lab=VDD}
 N -1000 1920 220 1920 {lab=VSS}
 N 220 1920 1220 1920 {lab=VSS}
 N 1220 1920 1500 1920 {lab=VSS}
 N 1500 1920 1780 1920 {lab=VSS}
 N 1780 1920 2100 1920 {lab=VSS}
 N 2100 1920 2460 1920 {lab=VSS}
+N 2460 1920 2740 1920 {lab=VSS}
 N -740 1080 -740 1170 {lab=VDD}
 N -740 1200 -670 1200 {lab=VDD}
 N -670 1200 -670 1080 {lab=VDD}
@@ -298,7 +302,15 @@ N 2100 1300 2380 1300 {lab=RESTORE_N}
 N 2100 1300 2100 1470 {lab=RESTORE_N}
 N 2100 1530 2100 1575 {lab=NAND_MID}
 N 2100 1575 2100 1620 {lab=NAND_MID}
-N 2100 1680 2100 1920 {lab=VSS}
+N 2100 1680 2100 1725 {lab=NAND_LOW}
+N 2100 1725 2100 1770 {lab=NAND_LOW}
+N 2100 1830 2100 1920 {lab=VSS}
+N 2100 1800 2170 1800 {lab=VSS}
+N 2660 1080 2660 1170 {lab=VDD}
+N 2660 1200 2730 1200 {lab=VDD}
+N 2730 1200 2730 1080 {lab=VDD}
+N 2660 1230 2660 1300 {lab=RESTORE_N}
+N 2380 1300 2660 1300 {lab=RESTORE_N}
 N -180 1500 -110 1500 {lab=VSS}
 N 620 1500 550 1500 {lab=VSS}
 N 220 1700 290 1700 {lab=VSS}
@@ -311,7 +323,7 @@ N 2100 1650 2170 1650 {lab=VSS}
 N -460 1670 -460 1630 {lab=SA_EN}
 N -460 1730 -460 1770 {lab=SA_EN}
 C {lab_pin.sym} -1000 1080 0 0 {name=lamp_vdd lab=VDD}
-C {lab_pin.sym} 2460 1920 0 1 {name=lamp_vss lab=VSS}
+C {lab_pin.sym} 2740 1920 0 1 {name=lamp_vss lab=VSS}
 C {lab_pin.sym} -1000 1500 0 0 {name=lamp_rbl lab=RBL}
 C {lab_pin.sym} -1000 1800 0 0 {name=lamp_vref lab=VREF}
 C {lab_pin.sym} -1000 1860 0 0 {name=lamp_sa_en lab=SA_EN}
@@ -499,7 +511,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2340 1200 0 0 {name=lamp31 lab=SA_EN}
-C {lab_pin.sym} 2380 1300 0 1 {name=lamp32 lab=RESTORE_N}
+C {lab_pin.sym} 2660 1300 0 1 {name=lamp32 lab=RESTORE_N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1500 0 0 {name=MN_NANDA
 l=0.13u
 w=0.15u
@@ -511,7 +523,7 @@ spiceprefix=X
 C {lab_pin.sym} 2060 1500 0 0 {name=lamp33 lab=DECA}
 C {lab_pin.sym} 2170 1500 0 1 {name=lamp34 lab=VSS}
 C {lab_pin.sym} 2100 1575 0 1 {name=lamp35 lab=NAND_MID}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1650 0 0 {name=MN_NANDB
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1650 0 0 {name=MN_NANDC
 l=0.13u
 w=0.15u
 ng=1
@@ -519,11 +531,31 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2060 1650 0 0 {name=lamp36 lab=SA_EN}
+C {lab_pin.sym} 2060 1650 0 0 {name=lamp36 lab=SA_OUT}
+C {lab_pin.sym} 2100 1725 0 1 {name=lamp38 lab=NAND_LOW}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1800 0 0 {name=MN_NANDB
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2060 1800 0 0 {name=lamp40 lab=SA_EN}
+C {lab_pin.sym} 2170 1800 0 1 {name=lamp41 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 1200 0 0 {name=MP_NANDC
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 1200 0 0 {name=lamp42 lab=SA_OUT}
 C {lab_pin.sym} 2170 1650 0 1 {name=lamp37 lab=VSS}
 T {wire loads of the drawn amplifier: each inner net's capacitance in build/extracted/column.spice
 (signoff extract signoff/column.toml column on the signed-off layout of commit 09c6953, tt), as couplings
-above 0.3 fF and the rest to VSS; DECA had no wire there, since INVA was a dummy} -1000 2500 0 0 0.2 0.2 {layer=13}
+above 0.3 fF and the rest to VSS. DECA and NAND_LOW had no wire there, since INVA was a dummy.} -1000 2500 0 0 0.2 0.2 {layer=13}
 C {sg13g2_pr/cap_cpara.sym} -1000 2700 0 0 {name=c_outa_outb
 model=cparasitic
 C=2.08f

@@ -30,12 +30,13 @@ early} 1420 -620 0 0 0.2 0.2 {layer=13}
 T {INV2: weak pull-up,
 fast fall into a latch
 and 2 fF} 1700 -620 0 0 0.2 0.2 {layer=13}
-T {restore gate: NAND of DECA
-and SA_EN, minimum devices.
-The restore stays off until
-OUTA has fallen, so it never
-fights a cell that discharges
-RBL.} 2020 -660 0 0 0.2 0.2 {layer=13}
+T {restore gate: NAND3 of DECA,
+SA_OUT and SA_EN, minimum devices.
+The restore turns on only when
+OUTA has fallen and OUTB has not,
+so it never fights a discharging
+cell and never holds the pair at
+its common level.} 2100 -680 0 0 0.2 0.2 {layer=13}
 T {1 um x 0.5 um, two fingers,
 for about 9 mV of pair offset} -280 480 0 0 0.2 0.2 {layer=13}
 T {switch on SA_EN: about
@@ -72,12 +73,15 @@ N 2100 -420 2170 -420 {lab=VDD}
 N 2170 -420 2380 -420 {lab=VDD}
 N 2380 -420 2450 -420 {lab=VDD}
 N 2450 -420 2460 -420 {lab=VDD}
+N 2460 -420 2660 -420 {lab=VDD}
+N 2660 -420 2730 -420 {lab=VDD}
 N -1000 420 220 420 {lab=VSS}
 N 220 420 1220 420 {lab=VSS}
 N 1220 420 1500 420 {lab=VSS}
 N 1500 420 1780 420 {lab=VSS}
 N 1780 420 2100 420 {lab=VSS}
 N 2100 420 2460 420 {lab=VSS}
+N 2460 420 2740 420 {lab=VSS}
 N -740 -420 -740 -330 {lab=VDD}
 N -740 -300 -670 -300 {lab=VDD}
 N -670 -300 -670 -420 {lab=VDD}
@@ -153,7 +157,15 @@ N 2100 -200 2380 -200 {lab=RESTORE_N}
 N 2100 -200 2100 -30 {lab=RESTORE_N}
 N 2100 30 2100 75 {lab=NAND_MID}
 N 2100 75 2100 120 {lab=NAND_MID}
-N 2100 180 2100 420 {lab=VSS}
+N 2100 180 2100 225 {lab=NAND_LOW}
+N 2100 225 2100 270 {lab=NAND_LOW}
+N 2100 330 2100 420 {lab=VSS}
+N 2100 300 2170 300 {lab=VSS}
+N 2660 -420 2660 -330 {lab=VDD}
+N 2660 -300 2730 -300 {lab=VDD}
+N 2730 -300 2730 -420 {lab=VDD}
+N 2660 -270 2660 -200 {lab=RESTORE_N}
+N 2380 -200 2660 -200 {lab=RESTORE_N}
 N -180 0 -110 0 {lab=VSS}
 N 620 0 550 0 {lab=VSS}
 N 220 200 290 200 {lab=VSS}
@@ -166,7 +178,7 @@ N 2100 150 2170 150 {lab=VSS}
 N -460 170 -460 130 {lab=SA_EN}
 N -460 230 -460 270 {lab=SA_EN}
 C {iopin.sym} -1000 -420 2 0 {name=p4 lab=VDD}
-C {iopin.sym} 2460 420 0 0 {name=p5 lab=VSS}
+C {iopin.sym} 2740 420 0 0 {name=p5 lab=VSS}
 C {iopin.sym} -1000 0 2 0 {name=p0 lab=RBL}
 C {ipin.sym} -1000 300 0 0 {name=p1 lab=VREF}
 C {ipin.sym} -1000 360 0 0 {name=p2 lab=SA_EN}
@@ -354,7 +366,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2340 -300 0 0 {name=l31 lab=SA_EN}
-C {lab_pin.sym} 2380 -200 0 1 {name=l32 lab=RESTORE_N}
+C {lab_pin.sym} 2660 -200 0 1 {name=l32 lab=RESTORE_N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=MN_NANDA
 l=0.13u
 w=0.15u
@@ -366,7 +378,7 @@ spiceprefix=X
 C {lab_pin.sym} 2060 0 0 0 {name=l33 lab=DECA}
 C {lab_pin.sym} 2170 0 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 2100 75 0 1 {name=l35 lab=NAND_MID}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 150 0 0 {name=MN_NANDB
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 150 0 0 {name=MN_NANDC
 l=0.13u
 w=0.15u
 ng=1
@@ -374,5 +386,25 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2060 150 0 0 {name=l36 lab=SA_EN}
+C {lab_pin.sym} 2060 150 0 0 {name=l36 lab=SA_OUT}
+C {lab_pin.sym} 2100 225 0 1 {name=l38 lab=NAND_LOW}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 300 0 0 {name=MN_NANDB
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2060 300 0 0 {name=l40 lab=SA_EN}
+C {lab_pin.sym} 2170 300 0 1 {name=l41 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -300 0 0 {name=MP_NANDC
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 -300 0 0 {name=l42 lab=SA_OUT}
 C {lab_pin.sym} 2170 150 0 1 {name=l37 lab=VSS}
