@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: checker netlist layout rules benches unit model generated signoff pending test \
-	bist flow crossings mismatch duty clk-low setup-hold vref plots coupling redraw-compare clean
+	bist flow crossings mismatch duty clk-low setup-hold vref vref-tolerance plots coupling redraw-compare clean
 
 # checkerboard at the typical corner
 checker: netlist
@@ -104,6 +104,11 @@ setup-hold: netlist layout
 vref: netlist layout
 	$(SIGNOFF) sim signoff/nerve_store.toml read_vref --corner ss,ff \
 	  --at vref_shift_v=-0.5,-0.4,-0.35,-0.3,-0.25,-0.2,-0.15,-0.1,0.1,0.12,0.15,0.18,0.2 --out build/signoff/vref
+
+# the VREF tolerance: both reads with VREF moved against each, every corner
+vref-tolerance: netlist layout
+	$(SIGNOFF) sim signoff/nerve_store.toml read_offset_vref --corner tt,ss,ff,sf,fs \
+	  --at vref_tolerance_v=0.06,0.08,0.1 --out build/signoff/vref_tolerance
 
 # the datasheet's plots: the extracted read at tt, butterflies at ff and
 # offsets at ss under mismatch; the column layout comes with make layout

@@ -34,8 +34,9 @@ xq_wire q 0 cparasitic c=10f
 
 * The fifteen other amplifiers kick VREF and load SA_EN. Their input pairs,
 * tails and SA_EN gates stand in for them as m=15 kit devices reading 1,
-* which costs a third of the run time of fifteen whole amplifiers and gave a
-* trip point 2.3 mV higher than they did at tt (-22.3 against -24.6 mV).
+* which costs a third of the run time of fifteen whole amplifiers. With the
+* signed-off amplifier it gave a trip point 2.3 mV higher than they did at tt
+* (-22.3 against -24.6 mV).
 xothers_ref vdd vref others_tail 0 sg13_lv_nmos w=1u l=0.5u ng=2 m=15
 xothers_rbl vdd vdd others_tail 0 sg13_lv_nmos w=1u l=0.5u ng=2 m=15
 xothers_tail others_tail sa_en 0 0 sg13_lv_nmos w=0.3u l=0.2u m=15

@@ -45,6 +45,7 @@ xlatch2 q2 out2 vss vdd vss sg13g2_dlhq_1
 xout2_wire out2 vss cparasitic c=2f
 
 .save v(vdd) v(vref) v(rbl2) v(en0_drive) v(sa_en0) v(out0) v(out1) v(sa_en2) v(out2)
++ v(xread0.restore_n) v(xread1.restore_n)
 + i(vdd_amp) i(vrbl1)
 
 .control
@@ -70,6 +71,18 @@ if out1_end < 0.9 * supply
   quit 1
 end
 
+* check the restore: off through the read of 0, on once the 1 is decided
+meas tran restore_zero_min min v(xread0.restore_n) from=0.3n to=2.9n
+meas tran restore_one find v(xread1.restore_n) at=1.4n
+if restore_zero_min < 0.9 * supply
+  echo "the restore turned on in the read of 0"
+  quit 1
+end
+if restore_one > 0.1 * supply
+  echo "the restore stayed off after the decision of 1"
+  quit 1
+end
+
 * find where the cell has taken RBL 50 mV below the reference
 let target = v(vref)[0] - 0.05
 meas tran rbl2_at when v(rbl2)=$&target fall=1
@@ -82,6 +95,8 @@ echo "decision_ns = $&decision_ns"
 echo "bias_ua = $&bias_ua"
 echo "rest_na = $&rest_na"
 echo "restore_ua = $&restore_ua"
+echo "restore_n_in_zero_v = $&restore_zero_min"
+echo "restore_n_in_one_v = $&restore_one"
 
 * Rerun with SA_EN starting to rise (10%) when RBL is 50 mV below VREF.
 * The margin is taken at 10% because MN_KICK lifts RBL during the edge.

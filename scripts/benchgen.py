@@ -17,6 +17,9 @@ SAMPLE_BEFORE_NS = 0.05
 # Three sigma of the amplifier's measured offset (9.98 mV at ss), rounded
 VREF_SHIFT_V = 0.03
 
+# Three sigma of the offset at the corner where it is widest, rounded up
+OFFSET_SHIFT_V = 0.045
+
 
 @dataclass(frozen=True)
 class Cycle:
@@ -199,7 +202,8 @@ def checker_deck(period_ns, title, cycles=None, top="slice", high=None):
 
 
 def access_cycles(kind):
-    """read: write 1, read, write 0, read, write 1, read; write: 0, 1, 0; late: 0, read, read"""
+    """read: write 1, read, write 0, read, write 1, read; write: 0, 1, 0; late: 0, read, read;
+    offset: write 1, read, write 0, read"""
     ones, zeros = (1 << BITS) - 1, 0
     row = CRITICAL_ROW
     if kind == "read":
@@ -208,6 +212,8 @@ def access_cycles(kind):
         sequence = [(1, zeros), (1, ones), (1, zeros)]
     elif kind == "late":
         sequence = [(1, zeros), (0, zeros), (0, zeros)]
+    elif kind == "offset":
+        sequence = [(1, ones), (0, ones), (1, zeros), (0, zeros)]
     else:
         raise ValueError(kind)
     cycles = [idle()] + [Cycle(1, write, row, data) for write, data in sequence]
@@ -347,6 +353,66 @@ def read_late_deck(period_ns=5.0):
               '  echo "SA_OUT did not fall in the second read: no decision figures"',
               "end",
               ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_offset_deck(period_ns=5.0, shift_v=OFFSET_SHIFT_V):
+    """Read of 1 with VREF raised, then read of 0 with VREF lowered, by shift_v (volts or a
+    parameter name)"""
+    cycles = access_cycles("offset")
+    rbl = f"v(xdut.xcolumn{CRITICAL_BIT}.rbl)"
+    q_waves = [f"v(q{bit})" for bit in range(BITS)]
+    saves = ["v(vdd)", "v(vref)", "v(xdut.sa_en)", "v(xdut.q_en)", rbl] + q_waves
+    title = ("reads of 1 and 0 with VREF moved against each by a set shift" if isinstance(shift_v, str)
+             else "reads of 1 and 0 with VREF moved against each")
+    lines = harness(title, cycles, period_ns, saves)
+
+    # VREF steps down once the read of 1 has closed its latches, which leaves
+    # the 1 kOhm and MIM about six time constants before the read of 0
+    read_one, read_zero = 2, 4
+    step_ns = edge_ns(read_one, period_ns) + period_ns / 2
+    source = vref_line(0.0)
+    lines[lines.index(source)] = (
+        f"vref_source vref_source 0 pwl(0 {{vdd-0.2+{shift_v}}} {step_ns:.3f}n {{vdd-0.2+{shift_v}}} "
+        f"{step_ns + EDGE_NS:.3f}n {{vdd-0.2-{shift_v}}})")
+
+    lines += [".control",
+              "set num_threads=1",
+              f"tran 100p {stop_ns(cycles, period_ns):.3f}n",
+              "meas tran supply find v(vdd) at=1n"]
+    for name, index, level in (("one", read_one, 1), ("zero", read_zero, 0)):
+        window = f"from={edge_ns(index, period_ns)}n to={edge_ns(index + 1, period_ns)}n"
+        at = edge_ns(index + 1, period_ns) - SAMPLE_BEFORE_NS
+        lines += [f"* read of {level}: the sixteen bits just before the next edge",
+                  f"let {name}_errors = 0"]
+        for bit in range(BITS):
+            lines += [f"meas tran {name}_q{bit} find v(q{bit}) at={at:.3f}n",
+                      f"if ({name}_q{bit} > 0.5*supply) ne {level}",
+                      f"  let {name}_errors = {name}_errors + 1",
+                      "end"]
+        lines += [f'echo "{name}_errors = $&{name}_errors"',
+                  f"* bitline against VREF from SA_EN to the end of the latch pulse",
+                  f"let {name}_en = 0",
+                  f"let {name}_close = 0",
+                  f"meas tran {name}_en when v(xdut.sa_en)=0.5*supply rise=1 {window}",
+                  f"meas tran {name}_close when v(xdut.q_en)=0.5*supply fall=1 {window}",
+                  f"if {name}_en > 0 & {name}_close > {name}_en"]
+        if level:
+            lines += [f"  meas tran one_low min {rbl} from=$&one_en to=$&one_close",
+                      "  meas tran one_vref max v(vref) from=$&one_en to=$&one_close",
+                      "  let one_margin = (one_low - one_vref) * 1e3",
+                      "  let one_dip = (supply - one_low) * 1e3",
+                      '  echo "one_margin_mv = $&one_margin"',
+                      '  echo "one_dip_mv = $&one_dip"']
+        else:
+            lines += [f"  meas tran zero_rbl find {rbl} at=$&zero_en",
+                      "  meas tran zero_vref find v(vref) at=$&zero_en",
+                      "  let zero_margin = (zero_vref - zero_rbl) * 1e3",
+                      '  echo "zero_margin_mv = $&zero_margin"']
+        lines += ["else",
+                  f'  echo "no SA_EN or Q_EN edge in the read of {level}: no margin figure"',
+                  "end"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -568,6 +634,8 @@ DECKS = {
     "write.sp": write_deck,
     "energy.sp": energy_deck,
     "read_late.sp": read_late_deck,
+    "read_offset.sp": read_offset_deck,
+    "read_offset_vref.sp": lambda: read_offset_deck(shift_v="vref_tolerance_v"),
     "read_duty.sp": lambda: read_deck(high="clk_high_ns"),
     "checker_duty.sp": lambda: checker_deck(5.0, "checkerboard and inverse at 200 MHz, set CLK high time",
                                             high="clk_high_ns"),
