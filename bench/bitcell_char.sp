@@ -26,27 +26,27 @@ xdrive_wblb wblb data write_enable vdd 0 sg13g2_nand2_1
 xcap_wbl wbl 0 cparasitic c=20f
 xcap_wblb wblb 0 cparasitic c=20f
 xcap_wwl wwl 0 cparasitic c=20f
-xwrite wwl idle wbl wblb rbl_write vdd 0 bitcell
+xwrite wwl idle wbl wblb rbl_write vdd 0 vdd 0 bitcell
 vrbl_write rbl_write 0 {vdd}
 
 * read cell storing 0, RBL held at VREF
-xread idle rwl vdd vdd rbl_read vdd 0 bitcell
+xread idle rwl vdd vdd rbl_read vdd 0 vdd 0 bitcell
 vrbl_read rbl_read 0 {vdd-0.2}
 
 * standby cells storing 0 and 1, every line from its own source
-xleak0 idle idle wbl_leak0 wblb_leak0 rbl_leak0 vdd_leak0 0 bitcell
+xleak0 idle idle wbl_leak0 wblb_leak0 rbl_leak0 vdd_leak0 0 vdd_leak0 0 bitcell
 vdd_leak0 vdd_leak0 0 {vdd}
 vwbl_leak0 wbl_leak0 0 {vdd}
 vwblb_leak0 wblb_leak0 0 {vdd}
 vrbl_leak0 rbl_leak0 0 {vdd}
-xleak1 idle idle wbl_leak1 wblb_leak1 rbl_leak1 vdd_leak1 0 bitcell
+xleak1 idle idle wbl_leak1 wblb_leak1 rbl_leak1 vdd_leak1 0 vdd_leak1 0 bitcell
 vdd_leak1 vdd_leak1 0 {vdd}
 vwbl_leak1 wbl_leak1 0 {vdd}
 vwblb_leak1 wblb_leak1 0 {vdd}
 vrbl_leak1 rbl_leak1 0 {vdd}
 
 * RBL port capacitance, ramp of 0.3 V/ns on a cell storing 0
-xport idle idle vdd vdd rbl_port vdd 0 bitcell
+xport idle idle vdd vdd rbl_port vdd 0 vdd 0 bitcell
 vrbl_port rbl_port 0 pwl(0 {vdd} 5n {vdd} 6n {vdd-0.3})
 
 * initial states

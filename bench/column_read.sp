@@ -24,9 +24,9 @@ xen1_buffer sa_en1 en_source vbench 0 sg13g2_buf_2
 
 * columns: write port idle (WWL low, WBL and WBLB high), other read wordlines low
 xread0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd vdd pre_n0 sa_en0 vref sa_out0 vdd 0 column
++ vdd vdd pre_n0 sa_en0 vref sa_out0 vdd 0 vdd 0 column
 xread1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd vdd pre_n1 sa_en1 vref sa_out1 vdd 0 column
++ vdd vdd pre_n1 sa_en1 vref sa_out1 vdd 0 vdd 0 column
 
 * each SA_OUT loaded by a latch input and 2 fF of wire
 xlatch0 q0 sa_out0 0 vbench 0 sg13g2_dlhq_1

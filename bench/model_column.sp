@@ -28,9 +28,9 @@ xc_rwl15 rwl15 0 cparasitic c=27f
 
 * columns under test: write port idle (WWL low, WBL and WBLB high)
 xread0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd vdd pre_n sa_en vref sa_out0 vdd 0 column
++ vdd vdd pre_n sa_en vref sa_out0 vdd 0 vdd 0 column
 xread1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd vdd pre_n sa_en vref sa_out1 vdd 0 column
++ vdd vdd pre_n sa_en vref sa_out1 vdd 0 vdd 0 column
 
 * the rest of row 15
 xload0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd_load vdd_load pre_n sa_en vref sa_out_load0 vdd_load 0 column_load

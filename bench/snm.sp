@@ -11,7 +11,7 @@ xwblb wblb vdd vdd 0 sg13g2_buf_2
 xrbl rbl vdd vdd 0 sg13g2_buf_2
 
 * cell under test
-xcell wwl rwl wbl wblb rbl vdd 0 bitcell
+xcell wwl rwl wbl wblb rbl vdd 0 vdd 0 bitcell
 
 * node forcing
 * Each storage node is forced through a resistor that is switched between

@@ -10,7 +10,8 @@ PNG = os.path.join(ROOT, "doc", "column_layout.png")
 
 POLY, CONT, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
 NWELL = (31, 0)
-LABEL = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
+PSD = (14, 0)
+LABEL = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
 
 # Column pitch and wordline pitch. A row decoder must stack its two drivers
 # (WWL and RWL) of one row within the 2.68 um wordline pitch.
@@ -104,7 +105,20 @@ class Chain:
 X0 = 0.11
 BITLINES = {"WBL": X0 + 0.15, "RBL": X0 + 2.19, "WBLB": X0 + 3.72}
 WORDLINES = {"WWL": 0.435, "RWL": 0.845}
-STRAPS = {"VSS": X0 + 1.12, "VDD": X0 + 2.62}
+STRAPS = {"VDDA": X0 + 2.62, "VSSA": 3.35, "VDD": 1.40, "VSS": 0.80}
+
+# The cells' rails (VSSA below, VDDA above) stop short of the left edge,
+# where each boundary holds a tie on a piece of Metal1 of its own: a
+# substrate tie up to VSS on the VSSA side, a well tie up to VDD on the VDDA
+# side. The rails of neighbouring columns therefore do not touch, and VSSA
+# and VDDA cross the tile on Metal3 in every row instead.
+RAIL_VSSA = (1.20, WIDTH)
+RAIL_VDDA = (1.31, WIDTH)
+TIE_X = 0.80
+ISLAND = (0.55, 1.02)
+VSSA_LINK = 3.0
+SUPPLY_LINES = {"VSSA": PITCH - 0.9, "VDDA": PITCH - 0.45}
+
 # Heights follow from the pads between the strips: wordline gate pads under
 # strip A and B, the QB and Q gate contacts at two levels over them.
 STRIP_Y = 0.72
@@ -122,24 +136,37 @@ def draw_bitcell():
     top = STRIP_Y + 0.3
     pmos_top = PMOS_Y + 0.28
 
-    # Rails, well and bitlines
-    box(cell, M1, 0, -RAIL / 2, WIDTH, RAIL / 2)
-    box(cell, M1, 0, PITCH - RAIL / 2, WIDTH, PITCH + RAIL / 2)
+    # Cell rails and bitlines
+    box(cell, M1, RAIL_VSSA[0], -RAIL / 2, RAIL_VSSA[1], RAIL / 2)
+    box(cell, M1, RAIL_VDDA[0], PITCH - RAIL / 2, RAIL_VDDA[1], PITCH + RAIL / 2)
     box(cell, NWELL, 0, NWELL_Y, WIDTH, PITCH)
     for x in BITLINES.values():
         box(cell, M2, x - 0.1, 0, x + 0.1, PITCH)
 
-    # Ground strap on Metal2, supply strap on Metal4, clear of RBL
-    x = STRAPS["VSS"]
-    box(cell, M2, x - 0.1, 0, x + 0.1, PITCH)
-    box(cell, VIA1, x - 0.095, -0.095, x + 0.095, 0.095)
-    x = STRAPS["VDD"]
-    box(cell, M4, x - 0.105, 0, x + 0.105, PITCH)
+    # Supply lines on Metal4 from edge to edge, and VSSA and VDDA across on Metal3
+    for x in STRAPS.values():
+        box(cell, M4, x - 0.105, 0, x + 0.105, PITCH)
+    for name, y in SUPPLY_LINES.items():
+        box(cell, M3, 0, y - 0.1, WIDTH, y + 0.1)
+        x = STRAPS[name]
+        box(cell, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    # VDDA rail up to its Metal4 line, and its Metal3 line
+    x = STRAPS["VDDA"]
     box(cell, VIA1, x - 0.095, PITCH - 0.095, x + 0.095, PITCH + 0.095)
     box(cell, M2, x - 0.1, PITCH - 0.36, x + 0.1, PITCH + 0.36)
     box(cell, VIA2, x - 0.095, PITCH - 0.095, x + 0.095, PITCH + 0.095)
-    box(cell, M3, x - 0.145, PITCH - 0.25, x + 0.145, PITCH + 0.25)
+    box(cell, M3, x - 0.145, SUPPLY_LINES["VDDA"] - 0.1, x + 0.145, PITCH + 0.25)
     box(cell, VIA3, x - 0.095, PITCH - 0.095, x + 0.095, PITCH + 0.095)
+
+    # VSSA rail up to its Metal4 line; the Metal2 pad runs long for its least area
+    x, x4 = VSSA_LINK, STRAPS["VSSA"]
+    box(cell, M1, x - 0.145, -0.105, x + 0.145, 0.105)
+    box(cell, VIA1, x - 0.095, -0.095, x + 0.095, 0.095)
+    box(cell, M2, 2.61, -0.105, 3.30, 0.105)
+    box(cell, VIA2, x - 0.095, -0.095, x + 0.095, 0.095)
+    box(cell, M3, x - 0.30, -0.1, x4 + 0.25, 0.1)
+    box(cell, VIA3, x4 - 0.095, -0.095, x4 + 0.095, 0.095)
 
     # Bitline contacts, widened for Via1 and for the least Metal1 area
     for x in (BITLINES["WBL"], BITLINES["WBLB"]):
@@ -167,7 +194,7 @@ def draw_bitcell():
         box(cell, CONT, x - 0.08, pad_y - 0.08, x + 0.08, pad_y + 0.08)
         box(cell, M1, x - 0.13 if x < m1_x else x + 0.13, 0.33, m1_x, 0.54)
         box(cell, VIA1, via_x - 0.095, 0.34, via_x + 0.095, 0.53)
-        box(cell, M2, via_x - 0.145, 0.30, via_x + 0.145, 0.80)
+        box(cell, M2, via_x - 0.145, 0.315, via_x + 0.145, 0.815)
         box(cell, VIA2, via_x - 0.095, 0.34, via_x + 0.095, 0.53)
     gate = strip_a.gate(3)
     x = gate.center().x
@@ -176,12 +203,12 @@ def draw_bitcell():
     box(cell, CONT, x - 0.08, pad_y - 0.08, x + 0.08, pad_y + 0.08)
     box(cell, M1, via_x - 0.145, 0.33, x + 0.13, 0.54)
     box(cell, VIA1, via_x - 0.095, 0.34, via_x + 0.095, 0.53)
-    box(cell, M2, via_x - 0.145, 0.30, via_x + 0.145, 1.0)
+    box(cell, M2, via_x - 0.145, 0.315, via_x + 0.145, 1.0)
     box(cell, VIA2, via_x - 0.095, 0.75, via_x + 0.095, 0.94)
 
-    # Wordlines, kept 0.105 um inside each edge so that abutted columns stay apart
+    # Wordlines from edge to edge, so that abutted columns share them
     for name, y in WORDLINES.items():
-        box(cell, M3, 0.105, y - 0.1, WIDTH - 0.105, y + 0.1)
+        box(cell, M3, 0, y - 0.1, WIDTH, y + 0.1)
 
     # QB gates of PD_Q and RD joined over the ground contact, up to PU_Q
     g1, g2 = strip_a.gate(1), strip_a.gate(2)
@@ -209,47 +236,73 @@ def draw_bitcell():
     return cell, q, qb
 
 
-# Array
+# Array tile
+#
+# Sixteen rows from y = 0 to 16 wordline pitches. Every net that the array
+# shares runs from edge to edge: wordlines across, bitlines and supply lines
+# from the bottom edge to the top edge. Shapes on the top and bottom rails
+# straddle the edge, so that a stacked tile draws them again in place.
 
-def draw_array(column):
+ARRAY_HEIGHT = 16 * PITCH
+
+
+def draw_array_tile():
     bitcell, q, qb = draw_bitcell()
+    tile = layout.create_cell("column_array")
     for row in range(16):
         if row % 2:
             where = pya.Trans(pya.Trans.M0, 0, um((row + 1) * PITCH))
         else:
             where = pya.Trans(0, um(row * PITCH))
-        column.insert(pya.CellInstArray(bitcell.cell_index(), where))
+        tile.insert(pya.CellInstArray(bitcell.cell_index(), where))
 
-    # One substrate tie on each ground rail and one well tie on each supply rail
-    ptap = pcell("ptap1", w="1u", l="0.3u")
-    ntap = pcell("ntap1", w="1u", l="0.52u")
+    # Ties on the left of every rail, each on an island of Metal1, up to the
+    # VSS and VDD lines on Metal4
+    ptap = pcell("ptap1", w="0.5u", l="0.3u")
+    ntap = pcell("ntap1", w="0.52u", l="0.52u")
     for boundary in range(17):
-        tie, half = (ptap, 0.15) if boundary % 2 == 0 else (ntap, 0.26)
-        column.insert(pya.CellInstArray(tie.cell_index(), pya.Trans(um(X0 + 1.55), um(boundary * PITCH - half))))
+        y = boundary * PITCH
+        box(tile, M1, ISLAND[0], y - 0.15, ISLAND[1], y + 0.15)
+        via1(tile, TIE_X, y)
+        box(tile, VIA2, TIE_X - 0.095, y - 0.095, TIE_X + 0.095, y + 0.095)
+        if boundary % 2 == 0:
+            tile.insert(pya.CellInstArray(ptap.cell_index(), pya.Trans(um(TIE_X - 0.25), um(y - 0.15))))
+            # pSD grown to its least area, clear of the wordline gate pads
+            box(tile, PSD, TIE_X - 0.30, y - 0.22, TIE_X + 0.30, y + 0.22)
+            box(tile, M2, 0.57, y - 0.105, 1.30, y + 0.105)
+            box(tile, M3, TIE_X - 0.55, y - 0.1, TIE_X + 0.25, y + 0.1)
+            box(tile, VIA3, TIE_X - 0.095, y - 0.095, TIE_X + 0.095, y + 0.095)
+        else:
+            tile.insert(pya.CellInstArray(ntap.cell_index(), pya.Trans(um(TIE_X - 0.26), um(y - 0.26))))
+            x4 = STRAPS["VDD"]
+            box(tile, M2, TIE_X - 0.145, y - 0.3, TIE_X + 0.145, y + 0.3)
+            box(tile, M3, TIE_X - 0.145, y - 0.1, x4 + 0.145, y + 0.1)
+            box(tile, VIA3, x4 - 0.095, y - 0.095, x4 + 0.095, y + 0.095)
 
-    # Ground strap past the end rails, and down to the periphery on Metal4
-    x = STRAPS["VSS"]
-    box(column, M2, x - 0.1, -0.2, x + 0.1, 0)
-    box(column, M2, x - 0.1, 16 * PITCH, x + 0.1, 16 * PITCH + 0.2)
-    box(column, VIA2, x - 0.095, -0.095, x + 0.095, 0.095)
-    box(column, M3, x - 0.35, -0.105, x + 0.35, 0.105)
-    box(column, VIA3, x - 0.095, -0.095, x + 0.095, 0.095)
+    # Close the lines whose vias sit on the tile's edges
+    for y in (0, ARRAY_HEIGHT):
+        for x in (STRAPS["VSS"], STRAPS["VSSA"]):
+            box(tile, M4, x - 0.105, y - 0.15, x + 0.105, y + 0.15)
+    return tile, q, qb
 
-    # Port and probe labels
-    label(column, M1, "VSS", WIDTH / 2, 0)
-    label(column, M1, "VDD", WIDTH / 2, PITCH)
+
+def label_array(column):
     for row in range(16):
         flip = row % 2
         for name, y in WORDLINES.items():
             y_row = (row + 1) * PITCH - y if flip else row * PITCH + y
             label(column, M3, f"{name}{row}", WIDTH / 2, y_row)
     for name, x in BITLINES.items():
-        label(column, M2, name, x, 16 * PITCH - 0.5)
+        label(column, M2, name, x, ARRAY_HEIGHT - 0.5)
+    for name, x in STRAPS.items():
+        label(column, M4, name, x, ARRAY_HEIGHT - 1.0)
+
+
+def label_probes(column, q, qb):
     top_row = 15
     y_probe = (top_row + 1) * PITCH - 1.85
     label(column, M1, "xcell15_Q", q.center().x, y_probe)
     label(column, M1, "xcell15_QB", qb.center().x, y_probe)
-    return bitcell
 
 
 # Periphery
@@ -275,6 +328,7 @@ PAIR = {"OUTA": 1.07, "TAIL": 1.89, "RBL": RBL_X, "OUTB": 2.71, "SA_OUT": 3.12}
 INVERTERS = {"OUTA": 1.07, "DECN": 1.89, "OUTB": 2.71, "SA_OUT": 3.12}
 LOADS = {"OUTA": 1.07, "SA_EN": 1.89, "OUTB": 2.71}
 SA_EN_M4 = 1.48
+SHARED = ("PRE_N", "SA_EN")
 
 # From the array down: name, kind, w, l, then diffusion and gate nets from the
 # bottom up. A tie names the Metal4 lines that it feeds. The well boundary
@@ -356,7 +410,10 @@ def stack(cell, x, y):
     box(cell, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
-def draw_periphery(column):
+def draw_sense_tile():
+    column = layout.create_cell("column_sense")
+    ports = {}
+    buses = set()
     tracks = {}
     spans = {}
     segment = {}
@@ -454,25 +511,39 @@ def draw_periphery(column):
                 gate_left(column, gate)
                 jumper(column, gate.center().y, LEFT - 0.40, tracks[net])
                 use(net, gate.center().y)
+                if net in SHARED and net not in buses:
+                    y = gate.center().y
+                    box(column, M3, 0, y - 0.10, WIDTH, y + 0.10)
+                    ports[net] = (M3, WIDTH / 2, y)
+                    buses.add(net)
 
-            # Join the two VREF gates in poly, and label them on a short Metal3 stub
+            # Join the VREF gates in poly. VREF crosses the tile on Metal3, with a
+            # VSS shield on the side of the input pair's other gates.
             if vref:
                 y = vref[0].center().y
                 box(column, POLY, LEFT - 0.55, y, LEFT - 0.25, vref[-1].center().y)
-                box(column, M3, LEFT - 0.545, y - 0.10, 1.60, y + 0.10)
-                label(column, M3, "VREF", 1.40, y)
+                box(column, M3, 0, y - 0.10, WIDTH, y + 0.10)
+                ports["VREF"] = (M3, WIDTH / 2, y)
+                others = [gate.center().y for gate, net in zip(chain.gates, gates) if net != "VREF"]
+                side = 1 if vref[-1].center().y < y else -1
+                near = min((g for g in others if (g - y) * side > 0), key=lambda g: abs(g - y))
+                y_shield = (y + near) / 2
+                box(column, M3, 0, y_shield - 0.10, WIDTH, y_shield + 0.10)
+                via1(column, SPINE_X, y_shield)
+                box(column, M2, SPINE_X - 0.145, y_shield - 0.26, SPINE_X + 0.145, y_shield + 0.26)
+                box(column, VIA2, SPINE_X - 0.095, y_shield - 0.095, SPINE_X + 0.095, y_shield + 0.095)
         cursor -= length + GAP
 
     # Tracks
     for (net, x, part), (low, high) in spans.items():
         high = 0.0 if net == "RBL" else max(high + 0.15, low + 0.6)
         box(column, M2, x - 0.1, low - 0.15, x + 0.1, high)
-    for net in ("PRE_N", "SA_EN", "SA_OUT"):
-        x = LOGIC[net]
-        label(column, M2, net, x, spans[(net, x, 0)][0])
-    # SA_OUT on Metal4 over its own track, SA_EN over the empty track between OUTA and DECN
-    (x, high), (_, low) = lifts["SA_OUT"]
-    box(column, M4, x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+    # SA_OUT on Metal4 over its own track down to the bottom edge, SA_EN over
+    # the empty track between OUTA and DECN
+    bottom = cursor
+    (x, high), _ = lifts["SA_OUT"]
+    box(column, M4, x - 0.1, bottom, x + 0.1, high + 0.145)
+    ports["SA_OUT"] = (M4, x, bottom + 0.3)
     (x_high, high), (x_low, low) = lifts["SA_EN"]
     for x, y in ((x_high, high), (x_low, low)):
         box(column, M4, min(x, SA_EN_M4) - 0.105, y - 0.145, max(x, SA_EN_M4) + 0.105, y + 0.145)
@@ -494,18 +565,26 @@ def draw_periphery(column):
         for x in targets:
             box(column, M3, min(x, SPINE_X) - 0.145, y - 0.105, max(x, SPINE_X) + 0.145, y + 0.105)
             box(column, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-            low, high = reach.get(x, (y, y if x == SPINE_X else 0.2))
+            low, high = reach.get(x, (y, y if x == SPINE_X else 0.0))
             reach[x] = (min(low, y), max(high, y))
     for x, (low, high) in reach.items():
         box(column, M4, x - 0.105, low - 0.145, x + 0.105, high + (0.145 if x == SPINE_X else 0))
+    return column, ports, bottom
 
 
 def main():
+    array, q, qb = draw_array_tile()
+    sense, ports, bottom = draw_sense_tile()
+
+    # Abut the array tile on the sense tile, and label the ports in the top cell
     column = layout.create_cell("column")
-    draw_array(column)
-    draw_periphery(column)
-    size = column.dbbox()
-    print(f"column is {WIDTH:.2f} um wide (pitch) and {size.height():.2f} um tall")
+    column.insert(pya.CellInstArray(array.cell_index(), pya.Trans()))
+    column.insert(pya.CellInstArray(sense.cell_index(), pya.Trans()))
+    label_array(column)
+    label_probes(column, q, qb)
+    for name, (layer, x, y) in ports.items():
+        label(column, layer, name, x, y)
+    print(f"array tile is {WIDTH:.2f} um by {ARRAY_HEIGHT:.2f} um, sense tile {WIDTH:.2f} um by {-bottom:.2f} um")
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     layout.write(GDS)
     print(f"wrote {GDS}")

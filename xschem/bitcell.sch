@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {8T bit cell} -300 -340 0 0 0.5 0.5 {}
+T {8T bit cell} -300 -400 0 0 0.5 0.5 {}
+T {VDDA and VSSA feed the cell, VDD and VSS are its well and substrate} -260 -330 0 0 0.2 0.2 {layer=13}
 T {weak, long: write margin, leakage} 30 -120 0 0 0.2 0.2 {layer=13}
 T {2x pull-up: trip near VDD/2} 30 110 0 0 0.2 0.2 {layer=13}
 T {wins over pull-up at sf, -20 C} -230 -20 0 0 0.2 0.2 {layer=13}
@@ -45,23 +46,25 @@ N 480 20 480 60 {lab=QB}
 N 480 60 520 60 {lab=QB}
 N 560 -10 560 30 {lab=STACK}
 N 560 -260 560 -70 {lab=RBL}
-N -80 -180 -20 -180 {lab=VDD}
-N -20 -180 220 -180 {lab=VDD}
-N -20 -180 -20 -110 {lab=VDD}
-N 220 -180 220 -110 {lab=VDD}
-N -20 110 -20 180 {lab=VSS}
-N -20 180 220 180 {lab=VSS}
-N 220 110 220 180 {lab=VSS}
-N 220 180 560 180 {lab=VSS}
-N 560 90 560 180 {lab=VSS}
-N 560 180 620 180 {lab=VSS}
+N -80 -180 -20 -180 {lab=VDDA}
+N -20 -180 220 -180 {lab=VDDA}
+N -20 -180 -20 -110 {lab=VDDA}
+N 220 -180 220 -110 {lab=VDDA}
+N -20 110 -20 180 {lab=VSSA}
+N -20 180 220 180 {lab=VSSA}
+N 220 110 220 180 {lab=VSSA}
+N 220 180 560 180 {lab=VSSA}
+N 560 90 560 180 {lab=VSSA}
+N 560 180 620 180 {lab=VSSA}
 C {ipin.sym} -300 -220 0 0 {name=p0 lab=WWL}
 C {ipin.sym} -300 -240 0 0 {name=p1 lab=RWL}
 C {iopin.sym} -240 -260 3 0 {name=p2 lab=WBL}
 C {iopin.sym} 440 -260 3 0 {name=p3 lab=WBLB}
 C {iopin.sym} 560 -260 3 0 {name=p4 lab=RBL}
-C {iopin.sym} -80 -180 2 0 {name=p5 lab=VDD}
-C {iopin.sym} 620 180 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -80 -180 2 0 {name=p5 lab=VDDA}
+C {iopin.sym} 620 180 0 0 {name=p6 lab=VSSA}
+C {iopin.sym} -300 -300 2 0 {name=p7 lab=VDD}
+C {iopin.sym} -300 -320 2 0 {name=p8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 -60 0 0 {name=MPG_Q
 l=0.13u
 w=0.3u

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -60 100 -60 {}
-L 4 100 -60 100 60 {}
-L 4 100 60 -100 60 {}
-L 4 -100 60 -100 -60 {}
+L 4 100 -60 100 100 {}
+L 4 100 100 -100 100 {}
+L 4 -100 100 -100 -60 {}
 B 5 -122.5 -42.5 -117.5 -37.5 {name=WWL dir=in}
 L 4 -120 -40 -100 -40 {}
 T {WWL} -95 -46 0 0 0.2 0.2 {}
@@ -32,5 +32,11 @@ T {VDD} 95 14 0 1 0.2 0.2 {}
 B 5 117.5 37.5 122.5 42.5 {name=VSS dir=inout}
 L 4 120 40 100 40 {}
 T {VSS} 95 34 0 1 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=VDDA dir=inout}
+L 4 120 60 100 60 {}
+T {VDDA} 95 54 0 1 0.2 0.2 {}
+B 5 117.5 77.5 122.5 82.5 {name=VSSA dir=inout}
+L 4 120 80 100 80 {}
+T {VSSA} 95 74 0 1 0.2 0.2 {}
 T {@symname} -95 -85 0 0 0.3 0.3 {}
-T {@name} -95 65 0 0 0.2 0.2 {}
+T {@name} -95 105 0 0 0.2 0.2 {}

@@ -48,6 +48,9 @@ C {ipin.sym} -200 400 0 0 {name=p36 lab=VREF}
 C {opin.sym} 760 380 0 0 {name=p37 lab=SA_OUT}
 C {iopin.sym} 760 500 0 0 {name=p38 lab=VDD}
 C {iopin.sym} 760 540 0 0 {name=p39 lab=VSS}
+C {iopin.sym} 760 580 0 0 {name=p40 lab=VDDA}
+C {iopin.sym} 760 620 0 0 {name=p41 lab=VSSA}
+T {the cells' own supply and ground, apart from the periphery and the ties} 560 650 0 0 0.2 0.2 {layer=13}
 C {bitcell.sym} 0 0 0 0 {name=xcell15,xcell14,xcell13,xcell12,xcell11,xcell10,xcell9,xcell8,xcell7,xcell6,xcell5,xcell4,xcell3,xcell2,xcell1,xcell0}
 N -120 -40 -200 -40 {lab=WWL15,WWL14,WWL13,WWL12,WWL11,WWL10,WWL9,WWL8,WWL7,WWL6,WWL5,WWL4,WWL3,WWL2,WWL1,WWL0}
 N -120 -20 -160 -20 {lab=RWL15,RWL14,RWL13,RWL12,RWL11,RWL10,RWL9,RWL8,RWL7,RWL6,RWL5,RWL4,RWL3,RWL2,RWL1,RWL0}
@@ -65,6 +68,8 @@ N 200 380 280 380 {lab=RBL}
 C {lab_pin.sym} 200 0 0 1 {name=l3 lab=RBL}
 C {lab_pin.sym} 120 20 0 1 {name=l4 lab=VDD}
 C {lab_pin.sym} 120 40 0 1 {name=l5 lab=VSS}
+C {lab_pin.sym} 120 60 0 1 {name=l9 lab=VDDA}
+C {lab_pin.sym} 120 80 0 1 {name=l10 lab=VSSA}
 C {precharge.sym} 400 200 0 0 {name=xprecharge}
 N -200 190 280 190 {lab=PRE_N}
 C {lab_pin.sym} 520 210 0 1 {name=l6 lab=VDD}

@@ -131,5 +131,11 @@ T {VDD} 95 -346 0 1 0.2 0.2 {}
 B 5 117.5 -322.5 122.5 -317.5 {name=VSS dir=inout}
 L 4 120 -320 100 -320 {}
 T {VSS} 95 -326 0 1 0.2 0.2 {}
+B 5 117.5 -302.5 122.5 -297.5 {name=VDDA dir=inout}
+L 4 120 -300 100 -300 {}
+T {VDDA} 95 -306 0 1 0.2 0.2 {}
+B 5 117.5 -282.5 122.5 -277.5 {name=VSSA dir=inout}
+L 4 120 -280 100 -280 {}
+T {VSSA} 95 -286 0 1 0.2 0.2 {}
 T {@symname} -95 -405 0 0 0.3 0.3 {}
 T {@name} -95 385 0 0 0.2 0.2 {}

@@ -63,6 +63,8 @@ N 200 380 280 380 {lab=RBL}
 C {lab_pin.sym} 200 0 0 1 {name=l3 lab=RBL}
 C {lab_pin.sym} 120 20 0 1 {name=l4 lab=VDD}
 C {lab_pin.sym} 120 40 0 1 {name=l5 lab=VSS}
+C {lab_pin.sym} 120 60 0 1 {name=l_vdda lab=VDD}
+C {lab_pin.sym} 120 80 0 1 {name=l_vssa lab=VSS}
 C {precharge.sym} 400 200 0 0 {name=xprecharge}
 N -200 190 280 190 {lab=PRE_N}
 C {lab_pin.sym} 520 210 0 1 {name=l6 lab=VDD}

@@ -121,6 +121,9 @@ C {lab_pin.sym} 1280 610 0 0 {name=l_k5 lab=VREF}
 C {lab_pin.sym} 1520 -110 0 1 {name=l_k6 lab=SA_OUT15,SA_OUT14,SA_OUT13,SA_OUT12,SA_OUT11,SA_OUT10,SA_OUT9,SA_OUT8,SA_OUT7,SA_OUT6,SA_OUT5,SA_OUT4,SA_OUT3,SA_OUT2,SA_OUT1,SA_OUT0}
 C {lab_pin.sym} 1520 -90 0 1 {name=l_k7 lab=VDD}
 C {lab_pin.sym} 1520 -70 0 1 {name=l_k8 lab=VSS}
+C {lab_pin.sym} 1520 -50 0 1 {name=l_k_vdda lab=VDD}
+C {lab_pin.sym} 1520 -30 0 1 {name=l_k_vssa lab=VSS}
+T {the cells' own supply and ground join VDD and VSS here} 1560 -40 0 0 0.2 0.2 {layer=13}
 C {write_driver.sym} 1400 900 0 0 {name=xwrite15,xwrite14,xwrite13,xwrite12,xwrite11,xwrite10,xwrite9,xwrite8,xwrite7,xwrite6,xwrite5,xwrite4,xwrite3,xwrite2,xwrite1,xwrite0}
 C {lab_pin.sym} 1280 870 0 0 {name=l_v1 lab=D15,D14,D13,D12,D11,D10,D9,D8,D7,D6,D5,D4,D3,D2,D1,D0}
 C {lab_pin.sym} 1280 890 0 0 {name=l_v2 lab=CLKB}
