@@ -9,7 +9,7 @@ RECORD = "trip.txt"
 
 
 def read_record(path):
-    """Return (level_v, sa_out_v, vdd_v) rows from the offset deck's record"""
+    """Return (level_v, q_v, vdd_v, q_en_peak_v, q_en_end_v) rows from the offset deck's record"""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no record")
@@ -19,17 +19,24 @@ def read_record(path):
         if not line or line.startswith("#"):
             continue
         fields = line.split()
-        if len(fields) != 3:
-            raise ValueError(f"{path}:{number}: expected 3 fields, got {len(fields)}")
+        if len(fields) != 5:
+            raise ValueError(f"{path}:{number}: expected 5 fields, got {len(fields)}")
         try:
-            level, sa_out, vdd = (float(field) for field in fields)
+            row = tuple(float(field) for field in fields)
         except ValueError:
             raise ValueError(f"{path}:{number}: not a number: {line}") from None
-        if not all(math.isfinite(value) for value in (level, sa_out, vdd)):
+        if not all(math.isfinite(value) for value in row):
             raise ValueError(f"{path}:{number}: not finite: {line}")
-        if vdd <= 0 or not -0.1 * vdd <= sa_out <= 1.1 * vdd:
-            raise ValueError(f"{path}:{number}: SA_OUT {sa_out} V outside the 0 to {vdd} V rails")
-        rows.append((level, sa_out, vdd))
+        level, q, vdd, q_en_peak, q_en_end = row
+        if vdd <= 0 or not -0.1 * vdd <= q <= 1.1 * vdd:
+            raise ValueError(f"{path}:{number}: Q {q} V outside the 0 to {vdd} V rails")
+
+        # a decision counts only if the latch pulse opened and closed again
+        if q_en_peak < vdd / 2:
+            raise ValueError(f"{path}:{number}: Q_EN never opened in the read at {level} V")
+        if q_en_end > vdd / 2:
+            raise ValueError(f"{path}:{number}: Q_EN still open when Q was taken at {level} V")
+        rows.append(row)
     if len(rows) < 2:
         raise ValueError(f"{path}: {len(rows)} decisions, need at least 2")
     return rows
@@ -38,8 +45,8 @@ def read_record(path):
 def trip_point(rows):
     """Level where the decision changes once from 0 to 1, midway between the two reads"""
     decisions = {}
-    for level, sa_out, vdd in rows:
-        decision = int(sa_out > vdd / 2)
+    for level, q, vdd, *_ in rows:
+        decision = int(q > vdd / 2)
         if decisions.setdefault(level, decision) != decision:
             raise ValueError(f"level {level} V read both 0 and 1")
     levels = sorted(decisions)

@@ -45,7 +45,8 @@ def test_threshold_follows_vdd():
 
 @pytest.mark.parametrize("case", ["trip_missing", "trip_empty", "trip_text", "trip_garbled",
                                   "trip_columns", "trip_rails", "trip_flat", "trip_bumpy",
-                                  "trip_repeat", "trip_falling"])
+                                  "trip_repeat", "trip_falling", "trip_latch_open",
+                                  "trip_latch_shut"])
 def test_bad_record_fails(case):
     result = run_post("trip.py", case)
     assert result.returncode != 0
@@ -65,6 +66,16 @@ def test_two_changes_raise():
 def test_falling_edge_raises():
     with pytest.raises(ValueError, match="1 to 0"):
         trip.trip_point(trip.read_record(CASES / "trip_falling" / "trip.txt"))
+
+
+def test_latch_open_at_sampling_raises():
+    with pytest.raises(ValueError, match="still open"):
+        trip.read_record(CASES / "trip_latch_open" / "trip.txt")
+
+
+def test_latch_that_never_opened_raises():
+    with pytest.raises(ValueError, match="never opened"):
+        trip.read_record(CASES / "trip_latch_shut" / "trip.txt")
 
 
 def test_unset_folder_fails():
