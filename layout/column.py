@@ -305,16 +305,45 @@ def label_probes(column, q, qb):
     label(column, M1, "xcell15_QB", qb.center().x, y_probe)
 
 
-# Periphery
+# Sense tile
 #
 # Every device of the precharge and the amplifier stands in one column on the
 # left, turned so that its gates run across. Gates leave on the left through
 # Metal3, diffusions on the right through Metal1, and each net has a Metal2
 # track. Supplies use a Metal1 spine on the right and Metal4 lines.
 #
-# OUTA, OUTB and DECN set the decision time, so their tracks never run beside
-# a net that swings against them: DECN (OUTB inverted) stays short, between
-# the two inverters, and SA_EN and SA_OUT cross the amplifier on Metal4.
+# OUTA and OUTB are drawn as mirror images: each pair of the amplifier puts
+# its two drains on inner diffusions with a dummy at each end of the same
+# diffusion. RBL ends at the top of the input pair and TAIL starts there, so
+# the two never run side by side. SA_EN runs on Metal4 over the middle track.
+
+# Device sizes of xschem/pfos_sense_amp.sch and xschem/precharge.sch:
+# finger width (um), length (um), fingers. A chain below draws devices of one
+# width and length, and each row of SENSE names the devices that it holds.
+DEVICES = {
+    "MP": (1.0, 0.13, 1),
+    "MP_RESTORE": (0.15, 0.8, 1),
+    "MP_NANDA": (0.15, 0.13, 1),
+    "MP_NANDB": (0.15, 0.13, 1),
+    "MN_NANDA": (0.15, 0.13, 1),
+    "MN_NANDB": (0.15, 0.13, 1),
+    "MN_KICK": (0.4, 0.35, 1),
+    "MN_RBL": (0.5, 0.5, 2),
+    "MN_REF": (0.5, 0.5, 2),
+    "MN_TAIL": (0.3, 0.2, 1),
+    "MN_DUMMYA": (0.15, 0.13, 1),
+    "MN_INV1": (0.15, 0.13, 1),
+    "MN_INV2": (0.8, 0.13, 1),
+    "MP_INV2": (0.3, 0.13, 1),
+    "MP_DUMMYA": (1.2, 0.13, 1),
+    "MP_INV1": (1.2, 0.13, 1),
+    "MP_RESETA": (0.15, 0.13, 1),
+    "MP_RESETB": (0.15, 0.13, 1),
+    "MP_LOADA": (0.35, 0.2, 2),
+    "MP_LOADB": (0.35, 0.2, 2),
+    "MP_CROSSA": (0.8, 0.2, 2),
+    "MP_CROSSB": (0.8, 0.2, 2),
+}
 
 LEFT = 0.80
 SPINE = (3.55, 3.85)
@@ -323,55 +352,71 @@ SUPPLIES = ("VDD", "VSS")
 GAP = 0.25
 RBL_X = BITLINES["RBL"]
 
-LOGIC = {"SA_EN": 1.07, "RESTORE_N": 1.48, "PRE_N": 1.89, "TAIL": 1.89, "RBL": RBL_X, "SA_OUT": 3.12}
-PAIR = {"OUTA": 1.07, "TAIL": 1.89, "RBL": RBL_X, "OUTB": 2.71, "SA_OUT": 3.12}
+LOGIC = {"SA_EN": 1.07, "RESTORE_N": 1.48, "PRE_N": 1.89, "RBL": RBL_X, "SA_OUT": 3.12}
+PAIR = {"OUTA": 1.07, "TAIL": 1.89, "RBL": RBL_X, "OUTB": 2.71}
 INVERTERS = {"OUTA": 1.07, "DECN": 1.89, "OUTB": 2.71, "SA_OUT": 3.12}
 LOADS = {"OUTA": 1.07, "SA_EN": 1.89, "OUTB": 2.71}
-SA_EN_M4 = 1.48
+SA_EN_M4 = 1.89
+SA_OUT_M4 = 0.41
 SHARED = ("PRE_N", "SA_EN")
 
-# From the array down: name, kind, w, l, then diffusion and gate nets from the
-# bottom up. A tie names the Metal4 lines that it feeds. The well boundary
-# between the inverters has no ties, to keep OUTA, OUTB and DECN short: the
-# ties at the far ends of those two sections stay within the 20 um of LU.a and LU.b.
+# Gates of one net that are joined in poly on the left, and which of them
+# (first or last from the bottom) takes the net's Metal3
+JOINED = {"VREF": 0, "RBL": -1}
+
+# From the array down: name, devices, kind, then diffusion and gate nets from
+# the bottom up; a gate on the net of a diffusion beside it is tied to that
+# diffusion on the left, which also makes the dummies at the chain ends. A tie
+# names the Metal4 lines that it feeds. The well boundary between the
+# inverters has no ties, to keep OUTA, OUTB and DECN short: the ties at the far
+# ends of those two sections stay within the 20 um of LU.a and LU.b.
 SENSE = [
     ("TRACKS", LOGIC),
     ("WELL",),
     ("TIE", "ntap1", [SPINE_X, STRAPS["VDD"]]),
-    ("MP_PRECHARGE", "pmos", 1.0, 0.13, ["VDD", "RBL"], ["PRE_N"]),
-    ("MP_RESTORE", "pmos", 0.15, 0.8, ["VDD", "RBL"], ["RESTORE_N"]),
-    ("MP_NAND", "pmos", 0.15, 0.13, ["RESTORE_N", "VDD", "RESTORE_N"], ["SA_EN", "SA_OUT"]),
+    ("MP_PRECHARGE", ["MP"], "pmos", ["VDD", "RBL"], ["PRE_N"]),
+    ("MP_RESTORE", ["MP_RESTORE"], "pmos", ["VDD", "RBL"], ["RESTORE_N"]),
+    ("MP_NAND", ["MP_NANDA", "MP_NANDB"], "pmos", ["RESTORE_N", "VDD", "RESTORE_N"], ["SA_EN", "SA_OUT"]),
     ("TIE", "ntap1", [SPINE_X]),
     ("WELL",),
     ("TIE", "ptap1", [STRAPS["VSS"]]),
-    ("MN_NAND", "nmos", 0.15, 0.13, ["VSS", "NAND_MID", "RESTORE_N"], ["SA_EN", "SA_OUT"]),
+    ("MN_NAND", ["MN_NANDA", "MN_NANDB"], "nmos", ["VSS", "NAND_MID", "RESTORE_N"], ["SA_EN", "SA_OUT"]),
     ("LIFT", "SA_OUT"),
-    ("MN_KICK", "nmos", 0.4, 0.35, ["SA_EN", "SA_EN"], ["RBL"]),
-    ("MN_TAIL", "nmos", 0.3, 0.2, ["VSS", "TAIL"], ["SA_EN"]),
+    ("MN_KICK", ["MN_KICK"], "nmos", ["SA_EN", "SA_EN"], ["RBL"]),
     ("LIFT", "SA_EN"),
     ("TRACKS", PAIR),
-    ("MN_PAIR_DUMMY", "nmos", 0.5, 0.5, ["VSS", "VSS"], ["VSS"]),
-    ("MN_PAIR", "nmos", 0.5, 0.5, ["OUTA", "TAIL", "OUTB", "TAIL", "OUTA"], ["RBL", "VREF", "VREF", "RBL"]),
-    ("MN_PAIR_DUMMY", "nmos", 0.5, 0.5, ["VSS", "VSS"], ["VSS"]),
+    ("MN_PAIR", ["MN_REF", "MN_RBL"], "nmos", ["TAIL", "TAIL", "OUTB", "TAIL", "OUTA", "TAIL", "TAIL"],
+     ["TAIL", "VREF", "VREF", "RBL", "RBL", "TAIL"]),
+    ("MN_TAIL", ["MN_TAIL"], "nmos", ["VSS", "TAIL"], ["SA_EN"]),
     ("TRACKS", INVERTERS),
-    ("MN_INV1", "nmos", 0.15, 0.13, ["VSS", "VSS", "DECN"], ["OUTA", "OUTB"]),
+    ("MN_INV1", ["MN_DUMMYA", "MN_INV1"], "nmos", ["VSS", "VSS", "DECN"], ["OUTA", "OUTB"]),
     ("DROP", "SA_OUT"),
-    ("MN_INV2", "nmos", 0.8, 0.13, ["VSS", "SA_OUT"], ["DECN"]),
+    ("MN_INV2", ["MN_INV2"], "nmos", ["VSS", "SA_OUT"], ["DECN"]),
     ("WELL",),
-    ("MP_INV2", "pmos", 0.3, 0.13, ["VDD", "SA_OUT"], ["DECN"]),
-    ("MP_INV1", "pmos", 1.2, 0.13, ["VDD", "VDD", "DECN"], ["OUTA", "OUTB"]),
+    ("MP_INV2", ["MP_INV2"], "pmos", ["VDD", "SA_OUT"], ["DECN"]),
+    ("MP_INV1", ["MP_DUMMYA", "MP_INV1"], "pmos", ["VDD", "VDD", "DECN"], ["OUTA", "OUTB"]),
     ("TRACKS", LOADS),
-    ("MP_RESET", "pmos", 0.15, 0.13, ["OUTB", "VDD", "OUTA"], ["SA_EN", "SA_EN"]),
+    ("MP_RESET", ["MP_RESETB", "MP_RESETA"], "pmos", ["OUTB", "VDD", "OUTA"], ["SA_EN", "SA_EN"]),
     ("DROP", "SA_EN"),
-    ("MP_LOAD_DUMMY", "pmos", 0.35, 0.2, ["VDD", "VDD"], ["VDD"]),
-    ("MP_LOAD", "pmos", 0.35, 0.2, ["OUTA", "VDD", "OUTB", "VDD", "OUTA"], ["OUTA", "OUTB", "OUTB", "OUTA"]),
-    ("MP_LOAD_DUMMY", "pmos", 0.35, 0.2, ["VDD", "VDD"], ["VDD"]),
-    ("MP_CROSS_DUMMY", "pmos", 0.8, 0.2, ["VDD", "VDD"], ["VDD"]),
-    ("MP_CROSS", "pmos", 0.8, 0.2, ["OUTA", "VDD", "OUTB", "VDD", "OUTA"], ["OUTB", "OUTA", "OUTA", "OUTB"]),
-    ("MP_CROSS_DUMMY", "pmos", 0.8, 0.2, ["VDD", "VDD"], ["VDD"]),
+    ("MP_LOAD", ["MP_LOADB", "MP_LOADA"], "pmos", ["VDD", "VDD", "OUTB", "VDD", "OUTA", "VDD", "VDD"],
+     ["VDD", "OUTB", "OUTB", "OUTA", "OUTA", "VDD"]),
+    ("MP_CROSS", ["MP_CROSSB", "MP_CROSSA"], "pmos", ["VDD", "VDD", "OUTB", "VDD", "OUTA", "VDD", "VDD"],
+     ["VDD", "OUTA", "OUTA", "OUTB", "OUTB", "VDD"]),
     ("TIE", "ntap1", [SPINE_X]),
     ("WELL",),
 ]
+
+
+def chain_size(name, devices, gates, diffusions):
+    """Finger width and length of a chain, checked against the devices that it draws"""
+    sizes = {DEVICES[device][:2] for device in devices}
+    if len(sizes) != 1:
+        raise ValueError(f"{name}: {devices} differ in finger width or length")
+    dummies = sum(1 for n, net in enumerate(gates) if net == diffusions[n] == diffusions[n + 1])
+    fingers = sum(DEVICES[device][2] for device in devices)
+    if fingers + dummies != len(gates):
+        raise ValueError(f"{name}: {len(gates)} gates for {fingers} fingers and {dummies} dummies")
+    return sizes.pop()
 
 
 def bar_right(cell, bar, x_end, via_x=None):
@@ -439,7 +484,15 @@ def draw_sense_tile():
             net = item[1]
             y = cursor - 0.25
             use(net, y)
-            stack(column, tracks[net], y)
+            if net == "SA_OUT":
+                # Over to the left edge on Metal3, and down on Metal4 there
+                x = tracks[net]
+                box(column, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+                box(column, M3, SA_OUT_M4 - 0.145, y - 0.1, x + 0.145, y + 0.1)
+                box(column, M3, x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+                box(column, VIA3, SA_OUT_M4 - 0.095, y - 0.095, SA_OUT_M4 + 0.095, y + 0.095)
+            else:
+                stack(column, tracks[net], y)
             lifts.setdefault(net, []).append((tracks[net], y))
             if name == "LIFT":
                 segment[net] = segment.get(net, 0) + 1
@@ -467,83 +520,90 @@ def draw_sense_tile():
             cursor = y - GAP - (0.1 if item[1] == "ntap1" else 0)
             continue
 
-        kind, w, l, diffusions, gates = item[1:]
+        devices, kind, diffusions, gates = item[1:]
+        w, l = chain_size(name, devices, gates, diffusions)
         count = len(gates)
         probe = pcell(kind, model=f"sg13_lv_{kind}", w=f"{w}u", l=f"{l}u", ng="1")
         metal = shapes_of(probe, M1)
         step = (metal[1].left - metal[0].left) * layout.dbu
         length = count * step + 0.3
         chain = Chain(column, kind, w, l, count, LEFT, cursor - length, vertical=True)
-        if name.endswith("DUMMY"):
-            gate_left(column, chain.gate(0), pad_only=True)
-            low, high = chain.diffusion(0), chain.diffusion(1)
-            for bar in (low, high):
+        for n, net in enumerate(diffusions):
+            bar = chain.diffusion(n)
+            if net in SUPPLIES:
+                bar_right(column, bar, SPINE[0] + 0.05)
+            elif net in tracks:
+                bar_right(column, bar, tracks[net] + 0.145, tracks[net])
+                use(net, bar.center().y)
+            else:
+                bar_right(column, bar, bar.left)
+        joined = {net: [gate for gate, name in zip(chain.gates, gates) if name == net]
+                  for net in JOINED if net in gates and gates.count(net) > 1}
+        for net, group in joined.items():
+            box(column, POLY, LEFT - 0.55, group[0].center().y, LEFT - 0.25, group[-1].center().y)
+        for n, net in enumerate(gates):
+            gate = chain.gate(n)
+            if net in joined and gate is not joined[net][JOINED[net]]:
+                gate_left(column, gate, pad_only=True)
+                continue
+            if net == "VREF":
+                gate_left(column, gate, pad_only=True)
+                continue
+
+            # A gate on the net of its own drain (the diode loads) is tied on the left,
+            # which keeps OUTA and OUTB off each other's Metal3
+            drain = n if diffusions[n] == net else n + 1 if diffusions[n + 1] == net else None
+            if diffusions[n] == diffusions[n + 1] == net and n == count - 1:
+                # a dummy at the top end ties to the outer diffusion, clear of its neighbour's pad
+                drain = n + 1
+            if drain is not None:
+                gate_left(column, gate, pad_only=True)
+                bar = chain.diffusion(drain)
                 box(column, M1, LEFT - 0.62, bar.bottom, bar.right, bar.top)
-            box(column, M1, LEFT - 0.62, low.bottom, LEFT, high.top)
-            bar_right(column, high, SPINE[0] + 0.05)
-        else:
-            for n, net in enumerate(diffusions):
-                bar = chain.diffusion(n)
-                if net in SUPPLIES:
-                    bar_right(column, bar, SPINE[0] + 0.05)
-                elif net in tracks:
-                    bar_right(column, bar, tracks[net] + 0.145, tracks[net])
-                    use(net, bar.center().y)
-                else:
-                    bar_right(column, bar, bar.left)
-            vref = [gate for gate, net in zip(chain.gates, gates) if net == "VREF"]
-            for n, net in enumerate(gates):
-                gate = chain.gate(n)
-                if net == "VREF":
-                    gate_left(column, gate, pad_only=gate is not vref[0])
-                    continue
-
-                # A gate on the net of its own drain (the diode loads) is tied on the left,
-                # which keeps OUTA and OUTB off each other's Metal3
-                drain = n if diffusions[n] == net else n + 1 if diffusions[n + 1] == net else None
-                if drain is not None:
-                    gate_left(column, gate, pad_only=True)
-                    bar = chain.diffusion(drain)
-                    box(column, M1, LEFT - 0.62, bar.bottom, bar.right, bar.top)
-                    y = gate.center().y
-                    box(column, M1, LEFT - 0.62, min(y, bar.bottom), LEFT - 0.20, max(y, bar.top))
-                    continue
-                gate_left(column, gate)
-                jumper(column, gate.center().y, LEFT - 0.40, tracks[net])
-                use(net, gate.center().y)
-                if net in SHARED and net not in buses:
-                    y = gate.center().y
-                    box(column, M3, 0, y - 0.10, WIDTH, y + 0.10)
-                    ports[net] = (M3, WIDTH / 2, y)
-                    buses.add(net)
-
-            # Join the VREF gates in poly. VREF crosses the tile on Metal3, with a
-            # VSS shield on the side of the input pair's other gates.
-            if vref:
-                y = vref[0].center().y
-                box(column, POLY, LEFT - 0.55, y, LEFT - 0.25, vref[-1].center().y)
+                y = gate.center().y
+                box(column, M1, LEFT - 0.62, min(y, bar.bottom), LEFT - 0.20, max(y, bar.top))
+                continue
+            gate_left(column, gate)
+            if net not in tracks:
+                # SA_EN below its lift: straight up from the gate's Metal3 to its Metal4
+                y = gate.center().y
+                box(column, M3, LEFT - 0.545, y - 0.10, SA_EN_M4 + 0.145, y + 0.10)
+                box(column, VIA3, SA_EN_M4 - 0.095, y - 0.095, SA_EN_M4 + 0.095, y + 0.095)
+                continue
+            jumper(column, gate.center().y, LEFT - 0.40, tracks[net])
+            use(net, gate.center().y)
+            if net in SHARED and net not in buses:
+                y = gate.center().y
                 box(column, M3, 0, y - 0.10, WIDTH, y + 0.10)
-                ports["VREF"] = (M3, WIDTH / 2, y)
-                others = [gate.center().y for gate, net in zip(chain.gates, gates) if net != "VREF"]
-                side = 1 if vref[-1].center().y < y else -1
-                near = min((g for g in others if (g - y) * side > 0), key=lambda g: abs(g - y))
-                y_shield = (y + near) / 2
-                box(column, M3, 0, y_shield - 0.10, WIDTH, y_shield + 0.10)
-                via1(column, SPINE_X, y_shield)
-                box(column, M2, SPINE_X - 0.145, y_shield - 0.26, SPINE_X + 0.145, y_shield + 0.26)
-                box(column, VIA2, SPINE_X - 0.095, y_shield - 0.095, SPINE_X + 0.095, y_shield + 0.095)
+                ports[net] = (M3, WIDTH / 2, y)
+                buses.add(net)
+
+        # VREF crosses the tile on Metal3, with a VSS shield between it and RBL
+        if "VREF" in gates:
+            vref = [gate for gate, net in zip(chain.gates, gates) if net == "VREF"][JOINED["VREF"]]
+            y = vref.center().y
+            gate_left(column, vref)
+            box(column, M3, 0, y - 0.10, WIDTH, y + 0.10)
+            ports["VREF"] = (M3, WIDTH / 2, y)
+            rbl = [gate.center().y for gate, net in zip(chain.gates, gates) if net == "RBL"]
+            near = min(rbl, key=lambda g: abs(g - y))
+            y_shield = (y + near) / 2
+            box(column, M3, 0, y_shield - 0.10, WIDTH, y_shield + 0.10)
+            via1(column, SPINE_X, y_shield)
+            box(column, M2, SPINE_X - 0.145, y_shield - 0.26, SPINE_X + 0.145, y_shield + 0.26)
+            box(column, VIA2, SPINE_X - 0.095, y_shield - 0.095, SPINE_X + 0.095, y_shield + 0.095)
         cursor -= length + GAP
 
     # Tracks
     for (net, x, part), (low, high) in spans.items():
         high = 0.0 if net == "RBL" else max(high + 0.15, low + 0.6)
         box(column, M2, x - 0.1, low - 0.15, x + 0.1, high)
-    # SA_OUT on Metal4 over its own track down to the bottom edge, SA_EN over
-    # the empty track between OUTA and DECN
+    # SA_OUT on Metal4 along the left edge down to the bottom edge, SA_EN over
+    # the middle track
     bottom = cursor
-    (x, high), _ = lifts["SA_OUT"]
-    box(column, M4, x - 0.1, bottom, x + 0.1, high + 0.145)
-    ports["SA_OUT"] = (M4, x, bottom + 0.3)
+    (_, high), _ = lifts["SA_OUT"]
+    box(column, M4, SA_OUT_M4 - 0.105, bottom, SA_OUT_M4 + 0.105, high + 0.145)
+    ports["SA_OUT"] = (M4, SA_OUT_M4, bottom + 0.3)
     (x_high, high), (x_low, low) = lifts["SA_EN"]
     for x, y in ((x_high, high), (x_low, low)):
         box(column, M4, min(x, SA_EN_M4) - 0.105, y - 0.145, max(x, SA_EN_M4) + 0.105, y + 0.145)
