@@ -85,6 +85,7 @@ N 620 -100 620 0 {lab=OUTB}
 N 620 0 620 100 {lab=OUTB}
 N 480 150 480 200 {lab=OUTA}
 N 480 200 480 260 {lab=OUTA}
+N 520 180 520 230 {lab=DECA}
 N 660 -70 660 0 {lab=DECN}
 N 660 0 660 70 {lab=DECN}
 N 660 0 740 0 {lab=DECN}
@@ -94,8 +95,6 @@ N 780 -70 780 0 {lab=SA_OUT}
 N 780 0 780 70 {lab=SA_OUT}
 N 780 0 860 0 {lab=SA_OUT}
 N 860 0 1160 0 {lab=SA_OUT}
-N 860 -100 860 0 {lab=SA_OUT}
-N 860 0 860 60 {lab=SA_OUT}
 N 900 -70 900 -40 {lab=RESTORE_N}
 N 900 -40 900 30 {lab=RESTORE_N}
 N 900 -40 1020 -40 {lab=RESTORE_N}
@@ -148,6 +147,9 @@ C {lab_pin.sym} 100 180 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 660 0 0 1 {name=l4 lab=DECN}
 C {lab_pin.sym} 1080 -40 0 1 {name=l5 lab=RESTORE_N}
 C {lab_pin.sym} 900 110 0 1 {name=l6 lab=NAND_MID}
+C {lab_pin.sym} 520 205 0 1 {name=l8 lab=DECA}
+C {lab_pin.sym} 860 -100 0 0 {name=l9 lab=DECA}
+C {lab_pin.sym} 860 60 0 0 {name=l39 lab=DECA}
 C {lab_pin.sym} 480 200 0 0 {name=l7 lab=OUTA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN_RBL
 l=0.5u
@@ -178,7 +180,7 @@ spiceprefix=X
 C {lab_pin.sym} 100 230 0 1 {name=l12 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP_LOADA
 l=0.2u
-w=0.7u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -187,7 +189,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 -100 0 1 {name=l13 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 1 {name=MP_LOADB
 l=0.2u
-w=0.7u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -196,7 +198,7 @@ spiceprefix=X
 C {lab_pin.sym} 380 -100 0 0 {name=l14 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 -100 0 1 {name=MP_CROSSA
 l=0.2u
-w=1.6u
+w=2.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -205,7 +207,7 @@ spiceprefix=X
 C {lab_pin.sym} 120 -100 0 0 {name=l15 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -100 0 0 {name=MP_CROSSB
 l=0.2u
-w=1.6u
+w=2.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -250,7 +252,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} -240 -100 0 1 {name=l22 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 150 0 0 {name=MP_DUMMYA
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 150 0 0 {name=MP_INVA
 l=0.13u
 w=1.2u
 ng=1
@@ -260,8 +262,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 520 120 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 520 150 0 1 {name=l24 lab=VDD}
-C {lab_pin.sym} 520 180 0 1 {name=l25 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=MN_DUMMYA
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=MN_INVA
 l=0.13u
 w=0.15u
 ng=1
@@ -269,7 +270,6 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 520 230 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 520 260 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 520 290 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -100 0 0 {name=MP_INV1
