@@ -331,18 +331,18 @@ DEVICES = {
     "MN_RBL": (0.5, 0.5, 2),
     "MN_REF": (0.5, 0.5, 2),
     "MN_TAIL": (0.3, 0.2, 1),
-    "MN_DUMMYA": (0.15, 0.13, 1),
+    "MN_INVA": (0.15, 0.13, 1),
     "MN_INV1": (0.15, 0.13, 1),
     "MN_INV2": (0.8, 0.13, 1),
     "MP_INV2": (0.3, 0.13, 1),
-    "MP_DUMMYA": (1.2, 0.13, 1),
+    "MP_INVA": (1.2, 0.13, 1),
     "MP_INV1": (1.2, 0.13, 1),
     "MP_RESETA": (0.15, 0.13, 1),
     "MP_RESETB": (0.15, 0.13, 1),
-    "MP_LOADA": (0.35, 0.2, 2),
-    "MP_LOADB": (0.35, 0.2, 2),
-    "MP_CROSSA": (0.8, 0.2, 2),
-    "MP_CROSSB": (0.8, 0.2, 2),
+    "MP_LOADA": (0.5, 0.2, 2),
+    "MP_LOADB": (0.5, 0.2, 2),
+    "MP_CROSSA": (1.15, 0.2, 2),
+    "MP_CROSSB": (1.15, 0.2, 2),
 }
 
 LEFT = 0.80
@@ -352,12 +352,14 @@ SUPPLIES = ("VDD", "VSS")
 GAP = 0.25
 RBL_X = BITLINES["RBL"]
 
-LOGIC = {"SA_EN": 1.07, "RESTORE_N": 1.48, "PRE_N": 1.89, "RBL": RBL_X, "SA_OUT": 3.12}
+LOGIC = {"SA_EN": 1.07, "RESTORE_N": 1.48, "PRE_N": 1.89, "RBL": RBL_X, "DECA": 3.12}
 PAIR = {"OUTA": 1.07, "TAIL": 1.89, "RBL": RBL_X, "OUTB": 2.71}
-INVERTERS = {"OUTA": 1.07, "DECN": 1.89, "OUTB": 2.71, "SA_OUT": 3.12}
+INVERTERS = {"OUTA": 1.07, "DECA": 1.48, "DECN": 2.30, "OUTB": 2.71, "SA_OUT": 3.12}
 LOADS = {"OUTA": 1.07, "SA_EN": 1.89, "OUTB": 2.71}
 SA_EN_M4 = 1.89
-SA_OUT_M4 = 0.41
+# DECA (up to the restore gate) and SA_OUT (down to the bottom edge) leave
+# the inverters on Metal3 to the left edge and run on Metal4 there
+LEFT_M4 = 0.41
 SHARED = ("PRE_N", "SA_EN")
 
 # Gates of one net that are joined in poly on the left, and which of them
@@ -376,12 +378,12 @@ SENSE = [
     ("TIE", "ntap1", [SPINE_X, STRAPS["VDD"]]),
     ("MP_PRECHARGE", ["MP"], "pmos", ["VDD", "RBL"], ["PRE_N"]),
     ("MP_RESTORE", ["MP_RESTORE"], "pmos", ["VDD", "RBL"], ["RESTORE_N"]),
-    ("MP_NAND", ["MP_NANDA", "MP_NANDB"], "pmos", ["RESTORE_N", "VDD", "RESTORE_N"], ["SA_EN", "SA_OUT"]),
+    ("MP_NAND", ["MP_NANDB", "MP_NANDA"], "pmos", ["RESTORE_N", "VDD", "RESTORE_N"], ["SA_EN", "DECA"]),
     ("TIE", "ntap1", [SPINE_X]),
     ("WELL",),
     ("TIE", "ptap1", [STRAPS["VSS"]]),
-    ("MN_NAND", ["MN_NANDA", "MN_NANDB"], "nmos", ["VSS", "NAND_MID", "RESTORE_N"], ["SA_EN", "SA_OUT"]),
-    ("LIFT", "SA_OUT"),
+    ("MN_NAND", ["MN_NANDB", "MN_NANDA"], "nmos", ["VSS", "NAND_MID", "RESTORE_N"], ["SA_EN", "DECA"]),
+    ("LEFT", "DECA"),
     ("MN_KICK", ["MN_KICK"], "nmos", ["SA_EN", "SA_EN"], ["RBL"]),
     ("LIFT", "SA_EN"),
     ("TRACKS", PAIR),
@@ -389,12 +391,13 @@ SENSE = [
      ["TAIL", "VREF", "VREF", "RBL", "RBL", "TAIL"]),
     ("MN_TAIL", ["MN_TAIL"], "nmos", ["VSS", "TAIL"], ["SA_EN"]),
     ("TRACKS", INVERTERS),
-    ("MN_INV1", ["MN_DUMMYA", "MN_INV1"], "nmos", ["VSS", "VSS", "DECN"], ["OUTA", "OUTB"]),
-    ("DROP", "SA_OUT"),
+    ("MN_INV1", ["MN_INVA", "MN_INV1"], "nmos", ["DECA", "VSS", "DECN"], ["OUTA", "OUTB"]),
+    ("LEFT", "DECA"),
+    ("LEFT", "SA_OUT"),
     ("MN_INV2", ["MN_INV2"], "nmos", ["VSS", "SA_OUT"], ["DECN"]),
     ("WELL",),
     ("MP_INV2", ["MP_INV2"], "pmos", ["VDD", "SA_OUT"], ["DECN"]),
-    ("MP_INV1", ["MP_DUMMYA", "MP_INV1"], "pmos", ["VDD", "VDD", "DECN"], ["OUTA", "OUTB"]),
+    ("MP_INV1", ["MP_INVA", "MP_INV1"], "pmos", ["DECA", "VDD", "DECN"], ["OUTA", "OUTB"]),
     ("TRACKS", LOADS),
     ("MP_RESET", ["MP_RESETB", "MP_RESETA"], "pmos", ["OUTB", "VDD", "OUTA"], ["SA_EN", "SA_EN"]),
     ("DROP", "SA_EN"),
@@ -480,17 +483,15 @@ def draw_sense_tile():
         if name == "TRACKS":
             tracks = item[1]
             continue
-        if name in ("LIFT", "DROP"):
+        if name in ("LIFT", "DROP", "LEFT"):
             net = item[1]
             y = cursor - 0.25
             use(net, y)
-            if net == "SA_OUT":
-                # Over to the left edge on Metal3, and down on Metal4 there
+            if name == "LEFT":
                 x = tracks[net]
                 box(column, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-                box(column, M3, SA_OUT_M4 - 0.145, y - 0.1, x + 0.145, y + 0.1)
-                box(column, M3, x - 0.145, y - 0.25, x + 0.145, y + 0.25)
-                box(column, VIA3, SA_OUT_M4 - 0.095, y - 0.095, SA_OUT_M4 + 0.095, y + 0.095)
+                box(column, M3, LEFT_M4 - 0.145, y - 0.1, x + 0.145, y + 0.1)
+                box(column, VIA3, LEFT_M4 - 0.095, y - 0.095, LEFT_M4 + 0.095, y + 0.095)
             else:
                 stack(column, tracks[net], y)
             lifts.setdefault(net, []).append((tracks[net], y))
@@ -598,12 +599,14 @@ def draw_sense_tile():
     for (net, x, part), (low, high) in spans.items():
         high = 0.0 if net == "RBL" else max(high + 0.15, low + 0.6)
         box(column, M2, x - 0.1, low - 0.15, x + 0.1, high)
-    # SA_OUT on Metal4 along the left edge down to the bottom edge, SA_EN over
-    # the middle track
+    # DECA and SA_OUT on Metal4 along the left edge, SA_OUT down to the bottom
+    # edge, and SA_EN over the middle track
     bottom = cursor
-    (_, high), _ = lifts["SA_OUT"]
-    box(column, M4, SA_OUT_M4 - 0.105, bottom, SA_OUT_M4 + 0.105, high + 0.145)
-    ports["SA_OUT"] = (M4, SA_OUT_M4, bottom + 0.3)
+    (_, high), (_, low) = lifts["DECA"]
+    box(column, M4, LEFT_M4 - 0.105, low - 0.145, LEFT_M4 + 0.105, high + 0.145)
+    (_, high), = lifts["SA_OUT"]
+    box(column, M4, LEFT_M4 - 0.105, bottom, LEFT_M4 + 0.105, high + 0.145)
+    ports["SA_OUT"] = (M4, LEFT_M4, bottom + 0.3)
     (x_high, high), (x_low, low) = lifts["SA_EN"]
     for x, y in ((x_high, high), (x_low, low)):
         box(column, M4, min(x, SA_EN_M4) - 0.105, y - 0.145, max(x, SA_EN_M4) + 0.105, y + 0.145)
