@@ -354,7 +354,7 @@ RBL_X = BITLINES["RBL"]
 
 LOGIC = {"SA_EN": 1.07, "RESTORE_N": 1.48, "PRE_N": 1.89, "RBL": RBL_X, "DECA": 3.12}
 PAIR = {"OUTA": 1.07, "TAIL": 1.89, "RBL": RBL_X, "OUTB": 2.71}
-INVERTERS = {"OUTA": 1.07, "DECA": 1.48, "DECN": 2.30, "OUTB": 2.71, "SA_OUT": 3.12}
+INVERTERS = {"OUTA": 1.07, "DECA": 1.48, "SA_OUT": 1.89, "DECN": 2.30, "OUTB": 2.71}
 LOADS = {"OUTA": 1.07, "SA_EN": 1.89, "OUTB": 2.71}
 SA_EN_M4 = 1.89
 # DECA (up to the restore gate) and SA_OUT (down to the bottom edge) leave
@@ -533,6 +533,10 @@ def draw_sense_tile():
             bar = chain.diffusion(n)
             if net in SUPPLIES:
                 bar_right(column, bar, SPINE[0] + 0.05)
+            elif net in ("OUTA", "OUTB"):
+                # Both outputs' bars run as far as the farther track, so that they match
+                bar_right(column, bar, max(tracks["OUTA"], tracks["OUTB"]) + 0.145, tracks[net])
+                use(net, bar.center().y)
             elif net in tracks:
                 bar_right(column, bar, tracks[net] + 0.145, tracks[net])
                 use(net, bar.center().y)
