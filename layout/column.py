@@ -357,9 +357,12 @@ PAIR = {"OUTA": 1.07, "TAIL": 1.89, "RBL": RBL_X, "OUTB": 2.71}
 INVERTERS = {"OUTA": 1.07, "DECA": 1.48, "SA_OUT": 1.89, "DECN": 2.30, "OUTB": 2.71}
 LOADS = {"OUTA": 1.07, "SA_EN": 1.89, "OUTB": 2.71}
 SA_EN_M4 = 1.89
-# DECA (up to the restore gate) and SA_OUT (down to the bottom edge) leave
-# the inverters on Metal3 to the left edge and run on Metal4 there
+# SA_OUT leaves the inverters on Metal3 to the left edge and runs down to the
+# bottom edge on Metal4 there. DECA climbs to the restore gate on Metal5 at
+# the right, far from RBL, because it rises as soon as OUTA starts to fall.
 LEFT_M4 = 0.41
+DECA_M5 = 3.25
+VIA4, M5 = (66, 0), (67, 0)
 SHARED = ("PRE_N", "SA_EN")
 
 # Gates of one net that are joined in poly on the left, and which of them
@@ -383,7 +386,7 @@ SENSE = [
     ("WELL",),
     ("TIE", "ptap1", [STRAPS["VSS"]]),
     ("MN_NAND", ["MN_NANDB", "MN_NANDA"], "nmos", ["VSS", "NAND_MID", "RESTORE_N"], ["SA_EN", "DECA"]),
-    ("LEFT", "DECA"),
+    ("RIGHT", "DECA"),
     ("MN_KICK", ["MN_KICK"], "nmos", ["SA_EN", "SA_EN"], ["RBL"]),
     ("LIFT", "SA_EN"),
     ("TRACKS", PAIR),
@@ -392,7 +395,7 @@ SENSE = [
     ("MN_TAIL", ["MN_TAIL"], "nmos", ["VSS", "TAIL"], ["SA_EN"]),
     ("TRACKS", INVERTERS),
     ("MN_INV1", ["MN_INVA", "MN_INV1"], "nmos", ["DECA", "VSS", "DECN"], ["OUTA", "OUTB"]),
-    ("LEFT", "DECA"),
+    ("RIGHT", "DECA"),
     ("LEFT", "SA_OUT"),
     ("MN_INV2", ["MN_INV2"], "nmos", ["VSS", "SA_OUT"], ["DECN"]),
     ("WELL",),
@@ -483,11 +486,19 @@ def draw_sense_tile():
         if name == "TRACKS":
             tracks = item[1]
             continue
-        if name in ("LIFT", "DROP", "LEFT"):
+        if name in ("LIFT", "DROP", "LEFT", "RIGHT"):
             net = item[1]
             y = cursor - 0.25
             use(net, y)
-            if name == "LEFT":
+            if name == "RIGHT":
+                x = tracks[net]
+                box(column, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+                box(column, M3, x - 0.145, y - 0.1, DECA_M5 + 0.145, y + 0.1)
+                box(column, VIA3, DECA_M5 - 0.095, y - 0.095, DECA_M5 + 0.095, y + 0.095)
+                box(column, M3, DECA_M5 - 0.105, y - 0.35, DECA_M5 + 0.105, y + 0.35)
+                box(column, M4, DECA_M5 - 0.105, y - 0.35, DECA_M5 + 0.105, y + 0.35)
+                box(column, VIA4, DECA_M5 - 0.095, y - 0.095, DECA_M5 + 0.095, y + 0.095)
+            elif name == "LEFT":
                 x = tracks[net]
                 box(column, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
                 box(column, M3, LEFT_M4 - 0.145, y - 0.1, x + 0.145, y + 0.1)
@@ -603,11 +614,11 @@ def draw_sense_tile():
     for (net, x, part), (low, high) in spans.items():
         high = 0.0 if net == "RBL" else max(high + 0.15, low + 0.6)
         box(column, M2, x - 0.1, low - 0.15, x + 0.1, high)
-    # DECA and SA_OUT on Metal4 along the left edge, SA_OUT down to the bottom
-    # edge, and SA_EN over the middle track
+    # DECA on Metal5, SA_OUT on Metal4 down to the bottom edge, and SA_EN over
+    # the middle track
     bottom = cursor
     (_, high), (_, low) = lifts["DECA"]
-    box(column, M4, LEFT_M4 - 0.105, low - 0.145, LEFT_M4 + 0.105, high + 0.145)
+    box(column, M5, DECA_M5 - 0.105, low - 0.145, DECA_M5 + 0.105, high + 0.145)
     (_, high), = lifts["SA_OUT"]
     box(column, M4, LEFT_M4 - 0.105, bottom, LEFT_M4 + 0.105, high + 0.145)
     ports["SA_OUT"] = (M4, LEFT_M4, bottom + 0.3)
