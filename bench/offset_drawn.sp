@@ -26,10 +26,13 @@ xq_en_wire q_en 0 cparasitic c=10f
 
 * Schematic amplifier, as in the offset bench: RBL precharged to the
 * reference source plus vstep_schematic by the project's precharge device,
-* with the drawn column's RBL wire and read ports as kit devices
+* with the drawn column's RBL wire and read ports as kit devices. The wire is
+* 16.2 fF, the sum of every wire capacitor on rbl in the column's extraction
+* (signoff extract signoff/column.toml column, tiles and redrawn amplifier),
+* so that both bitlines carry the same load.
 vstep_schematic level_schematic vref_source 0
 xprecharge_schematic pre_n rbl_schematic level_schematic precharge
-xrbl_wire rbl_schematic 0 cparasitic c=17.7f
+xrbl_wire rbl_schematic 0 cparasitic c=16.2f
 xrbl_ports rbl_schematic 0 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16
 xschematic rbl_schematic vref sa_en sa_out_schematic vdd 0 pfos_sense_amp
 xlatch_schematic sa_out_schematic q_en q_schematic vdd 0 dout_latch
@@ -70,23 +73,34 @@ set num_threads=1
 echo "# level_v q_v vdd_v q_en_peak_v q_en_end_v" > trip_schematic.txt
 echo "# level_v q_v vdd_v q_en_peak_v q_en_end_v" > trip_drawn.txt
 
-* Each cycle reads both levels set during the CLK low phase before it and
-* stops just before CLK falls, once Q_EN has closed. Each amplifier's level
-* is moved by its own bisection over -200 to +200 mV.
-let below_s = -0.2
-let above_s = 0.2
+* Each measured read follows a read of 0 at -150 mV on both amplifiers, so
+* that both start from the same bitline history: a read of 1 leaves RBL at
+* VDD through the restore, and the next precharge does not quite bring it
+* back to the level. A read stops just before CLK falls, once Q_EN has
+* closed. Each amplifier's level is moved by its own bisection over -150 to
+* +150 mV, eight reads, 1.2 mV apart at the end.
+let below_s = -0.15
+let above_s = 0.15
 let level_s = 0
-let below_d = -0.2
-let above_d = 0.2
+let below_d = -0.15
+let above_d = 0.15
 let level_d = 0
+let condition = -0.15
 let cycle = 0
 let edge = 1n
 let stop_at = edge + 2.45n
-alter vstep_schematic dc = $&level_s
-alter vstep_drawn dc = $&level_d
+alter vstep_schematic dc = $&condition
+alter vstep_drawn dc = $&condition
 stop when time > $&stop_at
-tran 10p 44n
-while cycle < 9
+tran 10p 81n
+while cycle < 8
+  let edge = edge + 5n
+  let stop_at = stop_at + 5n
+  alter vstep_schematic dc = $&level_s
+  alter vstep_drawn dc = $&level_d
+  delete all
+  stop when time > $&stop_at
+  resume
   let last = length(v(vdd)) - 1
   let vdd_now = v(vdd)[last]
   let q_s = v(q_schematic)[last]
@@ -109,11 +123,11 @@ while cycle < 9
   let level_s = (below_s + above_s) / 2
   let level_d = (below_d + above_d) / 2
   let cycle = cycle + 1
-  if cycle < 9
+  if cycle < 8
     let edge = edge + 5n
     let stop_at = stop_at + 5n
-    alter vstep_schematic dc = $&level_s
-    alter vstep_drawn dc = $&level_d
+    alter vstep_schematic dc = $&condition
+    alter vstep_drawn dc = $&condition
     delete all
     stop when time > $&stop_at
     resume
