@@ -14,15 +14,18 @@ checker: netlist
 netlist:
 	$(PYTHON) scripts/netlist.py
 
-# the drawn column and its picture
+# the drawn column and its picture, and two columns abutted
 KIT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech
 layout:
 	KLAYOUT_PATH=$(KIT_TECH)/klayout klayout -zz -r layout/column.py
+	KLAYOUT_PATH=$(KIT_TECH)/klayout klayout -zz -r layout/column_pair.py
 
 # the project's own measure of LU.b and of the space beside wide metal
 rules: layout
 	$(PYTHON) scripts/check_latchup.py build/gds/column.gds
 	$(PYTHON) scripts/check_wide_space.py build/gds/column.gds
+	$(PYTHON) scripts/check_latchup.py build/gds/column_pair.gds
+	$(PYTHON) scripts/check_wide_space.py build/gds/column_pair.gds
 
 benches:
 	$(PYTHON) scripts/benchgen.py
@@ -120,7 +123,6 @@ PAIR_EXTRACTION = crashbackups stop; drc off; gds read ../gds/column_pair.gds; l
   ext2spice lvs; ext2spice hierarchy off; ext2spice cthresh 0; ext2spice -o column_pair.spice; quit -noprompt
 
 coupling: layout
-	KLAYOUT_PATH=$(KIT_TECH)/klayout klayout -zz -r layout/column_pair.py
 	rm -rf build/coupling && mkdir -p build/coupling
 	cd build/coupling && echo "$(PAIR_EXTRACTION)" \
 	  | magic -dnull -noconsole -rcfile $(KIT_TECH)/magic/ihp-sg13g2.magicrc > magic.log 2>&1
