@@ -15,10 +15,11 @@ xc_vref vref 0 cap_cmim w=30u l=30u
 vstep level vref_source 0
 xprecharge pre_n rbl level precharge
 
-* RBL wire of the drawn column: 17.70 fF, the sum of every wire capacitor on
+* RBL wire of the drawn column: 16.22 fF, the sum of every wire capacitor on
 * rbl in build/extracted/column.spice (signoff extract signoff/column.toml
-* column, commit 09c6953), and the sixteen unselected read ports
-xrbl_wire rbl 0 cparasitic c=17.7f
+* column on the tiled column of commit 234836f), and the sixteen unselected
+* read ports
+xrbl_wire rbl 0 cparasitic c=16.2f
 xrbl_ports rbl 0 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16
 
 * control reads row 0 on every rising edge and times PRE_N, SA_EN and Q_EN
@@ -40,11 +41,11 @@ xq_wire q 0 cparasitic c=10f
 xothers_ref vdd vref others_tail 0 sg13_lv_nmos w=1u l=0.5u ng=2 m=15
 xothers_rbl vdd vdd others_tail 0 sg13_lv_nmos w=1u l=0.5u ng=2 m=15
 xothers_tail others_tail sa_en 0 0 sg13_lv_nmos w=0.3u l=0.2u m=15
-xothers_kick sa_en vdd sa_en 0 sg13_lv_nmos w=0.4u l=0.35u m=15
+xothers_kick sa_en vdd sa_en 0 sg13_lv_nmos w=0.15u l=0.13u m=15
 xothers_reset vdd sa_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=30
 xothers_nand_p vdd sa_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=15
 xothers_nand_n 0 sa_en 0 0 sg13_lv_nmos w=0.15u l=0.13u m=15
-xothers_wire sa_en 0 cparasitic c=81f
+xothers_wire sa_en 0 cparasitic c=93f
 
 .save v(q) v(vdd) v(q_en)
 

@@ -68,7 +68,7 @@ N -200 190 280 190 {lab=PRE_N}
 C {lab_pin.sym} 520 210 0 1 {name=l6 lab=VDD}
 C {sg13g2_pr/cap_cpara.sym} 680 160 0 0 {name=c_rbl
 model=cparasitic
-C=14.9f
+C=14.8f
 spiceprefix=X
 }
 N 680 130 680 100 {lab=RBL}
@@ -91,8 +91,8 @@ C {lab_pin.sym} 500 -90 0 0 {name=l13 lab=VSS}
 T {bitline junctions and leakage of the fifteen cells left out:
 one off device of 15 x the read port or access width} -460 80 0 0 0.2 0.2 {layer=13}
 T {wire loads: each net's wiring in the extracted column
-(build/extracted/column.spice, tt). RBL leaves out its
-couplings to the amplifier's nets, drawn with the amplifier} 380 -240 0 0 0.2 0.2 {layer=13}
+(build/extracted/column.spice, tt). RBL, SA_EN and SA_OUT leave out
+their couplings to the amplifier's nets, drawn with the amplifier} 380 -240 0 0 0.2 0.2 {layer=13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 160 0 0 {name=MN_RBL_LOAD
 l=0.13u
 w=4.5u
@@ -139,14 +139,14 @@ C {lab_pin.sym} 100 670 0 0 {name=l25 lab=PRE_N}
 C {lab_pin.sym} 100 730 0 0 {name=l26 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 250 700 0 0 {name=c_vref
 model=cparasitic
-C=0.8f
+C=1.1f
 spiceprefix=X
 }
 C {lab_pin.sym} 250 670 0 0 {name=l27 lab=VREF}
 C {lab_pin.sym} 250 730 0 0 {name=l28 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 700 0 0 {name=c_sa_en
 model=cparasitic
-C=5.4f
+C=3.1f
 spiceprefix=X
 }
 C {lab_pin.sym} 400 670 0 0 {name=l29 lab=SA_EN}
@@ -426,8 +426,8 @@ C {lab_pin.sym} 180 1700 0 0 {name=lamp13 lab=SA_EN}
 C {lab_pin.sym} 290 1700 0 1 {name=lamp14 lab=VSS}
 C {lab_pin.sym} 220 1600 0 1 {name=lamp15 lab=TAIL}
 C {sg13g2_pr/sg13_lv_nmos.sym} -480 1700 0 0 {name=MN_KICK
-l=0.35u
-w=0.4u
+l=0.13u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -555,159 +555,213 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2620 1200 0 0 {name=lamp42 lab=SA_OUT}
 C {lab_pin.sym} 2170 1650 0 1 {name=lamp37 lab=VSS}
-T {wire loads of the drawn amplifier: each inner net's capacitance in build/extracted/column.spice
-(signoff extract signoff/column.toml column on the signed-off layout of commit 09c6953, tt), as couplings
-above 0.3 fF and the rest to VSS. DECA and NAND_LOW had no wire there, since INVA was a dummy.} -1000 2500 0 0 0.2 0.2 {layer=13}
+T {wire loads of the drawn amplifier: each inner net's capacitance in build/extracted/column.spice (signoff extract
+signoff/column.toml column on the tiled column of commit 234836f, whose amplifier has the NAND restore gate), tt. Couplings
+above 0.3 fF are drawn as such and the rest goes to VSS. NAND_LOW had no wire there.} -1000 2500 0 0 0.2 0.2 {layer=13}
 C {sg13g2_pr/cap_cpara.sym} -1000 2700 0 0 {name=c_outa_outb
 model=cparasitic
-C=2.08f
+C=1.67f
 spiceprefix=X
 }
 N -1000 2670 -1000 2630 {lab=OUTA}
 N -1000 2730 -1000 2770 {lab=OUTB}
 C {lab_pin.sym} -1000 2630 0 1 {name=lcap0 lab=OUTA}
 C {lab_pin.sym} -1000 2770 0 1 {name=lcap1 lab=OUTB}
-C {sg13g2_pr/cap_cpara.sym} -800 2700 0 0 {name=c_tail_rbl
+C {sg13g2_pr/cap_cpara.sym} -800 2700 0 0 {name=c_outa_deca
 model=cparasitic
-C=1.44f
+C=1.46f
 spiceprefix=X
 }
-N -800 2670 -800 2630 {lab=TAIL}
-N -800 2730 -800 2770 {lab=RBL}
-C {lab_pin.sym} -800 2630 0 1 {name=lcap2 lab=TAIL}
-C {lab_pin.sym} -800 2770 0 1 {name=lcap3 lab=RBL}
-C {sg13g2_pr/cap_cpara.sym} -600 2700 0 0 {name=c_outb_sa_out
+N -800 2670 -800 2630 {lab=OUTA}
+N -800 2730 -800 2770 {lab=DECA}
+C {lab_pin.sym} -800 2630 0 1 {name=lcap2 lab=OUTA}
+C {lab_pin.sym} -800 2770 0 1 {name=lcap3 lab=DECA}
+C {sg13g2_pr/cap_cpara.sym} -600 2700 0 0 {name=c_outb_decn
 model=cparasitic
-C=0.62f
+C=1.53f
 spiceprefix=X
 }
 N -600 2670 -600 2630 {lab=OUTB}
-N -600 2730 -600 2770 {lab=SA_OUT}
+N -600 2730 -600 2770 {lab=DECN}
 C {lab_pin.sym} -600 2630 0 1 {name=lcap4 lab=OUTB}
-C {lab_pin.sym} -600 2770 0 1 {name=lcap5 lab=SA_OUT}
-C {sg13g2_pr/cap_cpara.sym} -400 2700 0 0 {name=c_outb_rbl
+C {lab_pin.sym} -600 2770 0 1 {name=lcap5 lab=DECN}
+C {sg13g2_pr/cap_cpara.sym} -400 2700 0 0 {name=c_outa_tail
 model=cparasitic
-C=0.43f
+C=0.51f
 spiceprefix=X
 }
-N -400 2670 -400 2630 {lab=OUTB}
-N -400 2730 -400 2770 {lab=RBL}
-C {lab_pin.sym} -400 2630 0 1 {name=lcap6 lab=OUTB}
-C {lab_pin.sym} -400 2770 0 1 {name=lcap7 lab=RBL}
-C {sg13g2_pr/cap_cpara.sym} -200 2700 0 0 {name=c_outa_sa_en
+N -400 2670 -400 2630 {lab=OUTA}
+N -400 2730 -400 2770 {lab=TAIL}
+C {lab_pin.sym} -400 2630 0 1 {name=lcap6 lab=OUTA}
+C {lab_pin.sym} -400 2770 0 1 {name=lcap7 lab=TAIL}
+C {sg13g2_pr/cap_cpara.sym} -200 2700 0 0 {name=c_outb_tail
 model=cparasitic
-C=0.43f
+C=0.31f
 spiceprefix=X
 }
-N -200 2670 -200 2630 {lab=OUTA}
-N -200 2730 -200 2770 {lab=SA_EN}
-C {lab_pin.sym} -200 2630 0 1 {name=lcap8 lab=OUTA}
-C {lab_pin.sym} -200 2770 0 1 {name=lcap9 lab=SA_EN}
-C {sg13g2_pr/cap_cpara.sym} 0 2700 0 0 {name=c_restore_sa_en
+N -200 2670 -200 2630 {lab=OUTB}
+N -200 2730 -200 2770 {lab=TAIL}
+C {lab_pin.sym} -200 2630 0 1 {name=lcap8 lab=OUTB}
+C {lab_pin.sym} -200 2770 0 1 {name=lcap9 lab=TAIL}
+C {sg13g2_pr/cap_cpara.sym} 0 2700 0 0 {name=c_outa_sa_en
 model=cparasitic
-C=0.78f
+C=0.48f
 spiceprefix=X
 }
-N 0 2670 0 2630 {lab=RESTORE_N}
+N 0 2670 0 2630 {lab=OUTA}
 N 0 2730 0 2770 {lab=SA_EN}
-C {lab_pin.sym} 0 2630 0 1 {name=lcap10 lab=RESTORE_N}
+C {lab_pin.sym} 0 2630 0 1 {name=lcap10 lab=OUTA}
 C {lab_pin.sym} 0 2770 0 1 {name=lcap11 lab=SA_EN}
-C {sg13g2_pr/cap_cpara.sym} 200 2700 0 0 {name=c_restore_rbl
+C {sg13g2_pr/cap_cpara.sym} 200 2700 0 0 {name=c_outb_sa_en
+model=cparasitic
+C=0.41f
+spiceprefix=X
+}
+N 200 2670 200 2630 {lab=OUTB}
+N 200 2730 200 2770 {lab=SA_EN}
+C {lab_pin.sym} 200 2630 0 1 {name=lcap12 lab=OUTB}
+C {lab_pin.sym} 200 2770 0 1 {name=lcap13 lab=SA_EN}
+C {sg13g2_pr/cap_cpara.sym} 400 2700 0 0 {name=c_tail_rbl
+model=cparasitic
+C=0.53f
+spiceprefix=X
+}
+N 400 2670 400 2630 {lab=TAIL}
+N 400 2730 400 2770 {lab=RBL}
+C {lab_pin.sym} 400 2630 0 1 {name=lcap14 lab=TAIL}
+C {lab_pin.sym} 400 2770 0 1 {name=lcap15 lab=RBL}
+C {sg13g2_pr/cap_cpara.sym} 600 2700 0 0 {name=c_deca_sa_en
+model=cparasitic
+C=1.01f
+spiceprefix=X
+}
+N 600 2670 600 2630 {lab=DECA}
+N 600 2730 600 2770 {lab=SA_EN}
+C {lab_pin.sym} 600 2630 0 1 {name=lcap16 lab=DECA}
+C {lab_pin.sym} 600 2770 0 1 {name=lcap17 lab=SA_EN}
+C {sg13g2_pr/cap_cpara.sym} 800 2700 0 0 {name=c_deca_sa_out
+model=cparasitic
+C=0.73f
+spiceprefix=X
+}
+N 800 2670 800 2630 {lab=DECA}
+N 800 2730 800 2770 {lab=SA_OUT}
+C {lab_pin.sym} 800 2630 0 1 {name=lcap18 lab=DECA}
+C {lab_pin.sym} 800 2770 0 1 {name=lcap19 lab=SA_OUT}
+C {sg13g2_pr/cap_cpara.sym} 1000 2700 0 0 {name=c_deca_rbl
+model=cparasitic
+C=0.48f
+spiceprefix=X
+}
+N 1000 2670 1000 2630 {lab=DECA}
+N 1000 2730 1000 2770 {lab=RBL}
+C {lab_pin.sym} 1000 2630 0 1 {name=lcap20 lab=DECA}
+C {lab_pin.sym} 1000 2770 0 1 {name=lcap21 lab=RBL}
+C {sg13g2_pr/cap_cpara.sym} 1200 2700 0 0 {name=c_decn_sa_out
+model=cparasitic
+C=0.82f
+spiceprefix=X
+}
+N 1200 2670 1200 2630 {lab=DECN}
+N 1200 2730 1200 2770 {lab=SA_OUT}
+C {lab_pin.sym} 1200 2630 0 1 {name=lcap22 lab=DECN}
+C {lab_pin.sym} 1200 2770 0 1 {name=lcap23 lab=SA_OUT}
+C {sg13g2_pr/cap_cpara.sym} 1400 2700 0 0 {name=c_restore_sa_en
+model=cparasitic
+C=0.80f
+spiceprefix=X
+}
+N 1400 2670 1400 2630 {lab=RESTORE_N}
+N 1400 2730 1400 2770 {lab=SA_EN}
+C {lab_pin.sym} 1400 2630 0 1 {name=lcap24 lab=RESTORE_N}
+C {lab_pin.sym} 1400 2770 0 1 {name=lcap25 lab=SA_EN}
+C {sg13g2_pr/cap_cpara.sym} 1600 2700 0 0 {name=c_restore_rbl
 model=cparasitic
 C=0.39f
 spiceprefix=X
 }
-N 200 2670 200 2630 {lab=RESTORE_N}
-N 200 2730 200 2770 {lab=RBL}
-C {lab_pin.sym} 200 2630 0 1 {name=lcap12 lab=RESTORE_N}
-C {lab_pin.sym} 200 2770 0 1 {name=lcap13 lab=RBL}
-C {sg13g2_pr/cap_cpara.sym} 400 2700 0 0 {name=c_decn_outa
-model=cparasitic
-C=0.58f
-spiceprefix=X
-}
-N 400 2670 400 2630 {lab=DECN}
-N 400 2730 400 2770 {lab=OUTA}
-C {lab_pin.sym} 400 2630 0 1 {name=lcap14 lab=DECN}
-C {lab_pin.sym} 400 2770 0 1 {name=lcap15 lab=OUTA}
-C {sg13g2_pr/cap_cpara.sym} 600 2700 0 0 {name=c_decn_outb
-model=cparasitic
-C=0.57f
-spiceprefix=X
-}
-N 600 2670 600 2630 {lab=DECN}
-N 600 2730 600 2770 {lab=OUTB}
-C {lab_pin.sym} 600 2630 0 1 {name=lcap16 lab=DECN}
-C {lab_pin.sym} 600 2770 0 1 {name=lcap17 lab=OUTB}
-C {sg13g2_pr/cap_cpara.sym} 800 2700 0 0 {name=c_outa
-model=cparasitic
-C=3.56f
-spiceprefix=X
-}
-N 800 2670 800 2630 {lab=OUTA}
-N 800 2730 800 2770 {lab=VSS}
-C {lab_pin.sym} 800 2630 0 1 {name=lcap18 lab=OUTA}
-C {lab_pin.sym} 800 2770 0 1 {name=lcap19 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 2700 0 0 {name=c_outb
-model=cparasitic
-C=4.15f
-spiceprefix=X
-}
-N 1000 2670 1000 2630 {lab=OUTB}
-N 1000 2730 1000 2770 {lab=VSS}
-C {lab_pin.sym} 1000 2630 0 1 {name=lcap20 lab=OUTB}
-C {lab_pin.sym} 1000 2770 0 1 {name=lcap21 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 2700 0 0 {name=c_tail
-model=cparasitic
-C=1.09f
-spiceprefix=X
-}
-N 1200 2670 1200 2630 {lab=TAIL}
-N 1200 2730 1200 2770 {lab=VSS}
-C {lab_pin.sym} 1200 2630 0 1 {name=lcap22 lab=TAIL}
-C {lab_pin.sym} 1200 2770 0 1 {name=lcap23 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 2700 0 0 {name=c_decn
-model=cparasitic
-C=1.12f
-spiceprefix=X
-}
-N 1400 2670 1400 2630 {lab=DECN}
-N 1400 2730 1400 2770 {lab=VSS}
-C {lab_pin.sym} 1400 2630 0 1 {name=lcap24 lab=DECN}
-C {lab_pin.sym} 1400 2770 0 1 {name=lcap25 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 2700 0 0 {name=c_restore_n
-model=cparasitic
-C=1.09f
-spiceprefix=X
-}
 N 1600 2670 1600 2630 {lab=RESTORE_N}
-N 1600 2730 1600 2770 {lab=VSS}
+N 1600 2730 1600 2770 {lab=RBL}
 C {lab_pin.sym} 1600 2630 0 1 {name=lcap26 lab=RESTORE_N}
-C {lab_pin.sym} 1600 2770 0 1 {name=lcap27 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 2700 0 0 {name=c_nand_mid
+C {lab_pin.sym} 1600 2770 0 1 {name=lcap27 lab=RBL}
+C {sg13g2_pr/cap_cpara.sym} 1800 2700 0 0 {name=c_sa_out_sa_en
+model=cparasitic
+C=0.35f
+spiceprefix=X
+}
+N 1800 2670 1800 2630 {lab=SA_OUT}
+N 1800 2730 1800 2770 {lab=SA_EN}
+C {lab_pin.sym} 1800 2630 0 1 {name=lcap28 lab=SA_OUT}
+C {lab_pin.sym} 1800 2770 0 1 {name=lcap29 lab=SA_EN}
+C {sg13g2_pr/cap_cpara.sym} 2000 2700 0 0 {name=c_outa
+model=cparasitic
+C=3.64f
+spiceprefix=X
+}
+N 2000 2670 2000 2630 {lab=OUTA}
+N 2000 2730 2000 2770 {lab=VSS}
+C {lab_pin.sym} 2000 2630 0 1 {name=lcap30 lab=OUTA}
+C {lab_pin.sym} 2000 2770 0 1 {name=lcap31 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2200 2700 0 0 {name=c_outb
+model=cparasitic
+C=3.91f
+spiceprefix=X
+}
+N 2200 2670 2200 2630 {lab=OUTB}
+N 2200 2730 2200 2770 {lab=VSS}
+C {lab_pin.sym} 2200 2630 0 1 {name=lcap32 lab=OUTB}
+C {lab_pin.sym} 2200 2770 0 1 {name=lcap33 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2400 2700 0 0 {name=c_tail
+model=cparasitic
+C=1.18f
+spiceprefix=X
+}
+N 2400 2670 2400 2630 {lab=TAIL}
+N 2400 2730 2400 2770 {lab=VSS}
+C {lab_pin.sym} 2400 2630 0 1 {name=lcap34 lab=TAIL}
+C {lab_pin.sym} 2400 2770 0 1 {name=lcap35 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2600 2700 0 0 {name=c_deca
+model=cparasitic
+C=3.29f
+spiceprefix=X
+}
+N 2600 2670 2600 2630 {lab=DECA}
+N 2600 2730 2600 2770 {lab=VSS}
+C {lab_pin.sym} 2600 2630 0 1 {name=lcap36 lab=DECA}
+C {lab_pin.sym} 2600 2770 0 1 {name=lcap37 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2800 2700 0 0 {name=c_decn
+model=cparasitic
+C=1.70f
+spiceprefix=X
+}
+N 2800 2670 2800 2630 {lab=DECN}
+N 2800 2730 2800 2770 {lab=VSS}
+C {lab_pin.sym} 2800 2630 0 1 {name=lcap38 lab=DECN}
+C {lab_pin.sym} 2800 2770 0 1 {name=lcap39 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3000 2700 0 0 {name=c_restore_n
+model=cparasitic
+C=1.08f
+spiceprefix=X
+}
+N 3000 2670 3000 2630 {lab=RESTORE_N}
+N 3000 2730 3000 2770 {lab=VSS}
+C {lab_pin.sym} 3000 2630 0 1 {name=lcap40 lab=RESTORE_N}
+C {lab_pin.sym} 3000 2770 0 1 {name=lcap41 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3200 2700 0 0 {name=c_nand_mid
 model=cparasitic
 C=0.14f
 spiceprefix=X
 }
-N 1800 2670 1800 2630 {lab=NAND_MID}
-N 1800 2730 1800 2770 {lab=VSS}
-C {lab_pin.sym} 1800 2630 0 1 {name=lcap28 lab=NAND_MID}
-C {lab_pin.sym} 1800 2770 0 1 {name=lcap29 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 2700 0 0 {name=c_sa_out_rbl
+N 3200 2670 3200 2630 {lab=NAND_MID}
+N 3200 2730 3200 2770 {lab=VSS}
+C {lab_pin.sym} 3200 2630 0 1 {name=lcap42 lab=NAND_MID}
+C {lab_pin.sym} 3200 2770 0 1 {name=lcap43 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3400 2700 0 0 {name=c_sa_out
 model=cparasitic
-C=0.50f
+C=1.48f
 spiceprefix=X
 }
-N 2000 2670 2000 2630 {lab=SA_OUT}
-N 2000 2730 2000 2770 {lab=RBL}
-C {lab_pin.sym} 2000 2630 0 1 {name=lcap30 lab=SA_OUT}
-C {lab_pin.sym} 2000 2770 0 1 {name=lcap31 lab=RBL}
-C {sg13g2_pr/cap_cpara.sym} 2200 2700 0 0 {name=c_sa_out
-model=cparasitic
-C=5.25f
-spiceprefix=X
-}
-N 2200 2670 2200 2630 {lab=SA_OUT}
-N 2200 2730 2200 2770 {lab=VSS}
-C {lab_pin.sym} 2200 2630 0 1 {name=lcap32 lab=SA_OUT}
-C {lab_pin.sym} 2200 2770 0 1 {name=lcap33 lab=VSS}
+N 3400 2670 3400 2630 {lab=SA_OUT}
+N 3400 2730 3400 2770 {lab=VSS}
+C {lab_pin.sym} 3400 2630 0 1 {name=lcap44 lab=SA_OUT}
+C {lab_pin.sym} 3400 2770 0 1 {name=lcap45 lab=VSS}

@@ -279,8 +279,8 @@ C {lab_pin.sym} 180 200 0 0 {name=l13 lab=SA_EN}
 C {lab_pin.sym} 290 200 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 220 100 0 1 {name=l15 lab=TAIL}
 C {sg13g2_pr/sg13_lv_nmos.sym} -480 200 0 0 {name=MN_KICK
-l=0.35u
-w=0.4u
+l=0.13u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
