@@ -47,6 +47,11 @@ xothers_nand_p vdd sa_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=15
 xothers_nand_n 0 sa_en 0 0 sg13_lv_nmos w=0.15u l=0.13u m=15
 xothers_wire sa_en 0 cparasitic c=93f
 
+* A 1 TOhm shunt on every node lets the operating point converge in the
+* samples where the MIM's 55 mOhm series resistor stalls it at -20 C (fs
+* sample 18). It changes no other sample's trip point.
+.options rshunt=1e12
+
 .save v(q) v(vdd) v(q_en)
 
 .control

@@ -17,7 +17,7 @@ SAMPLE_BEFORE_NS = 0.05
 # Three sigma of the amplifier's measured offset (9.98 mV at ss), rounded
 VREF_SHIFT_V = 0.03
 
-# Three sigma of the offset at the corner where it is widest, rounded up
+# Three times the 15 mV offset sigma that every corner is held to
 OFFSET_SHIFT_V = 0.045
 
 
