@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: checker netlist layout rules benches unit model params generated default signoff \
-	pending test bist flow crossings mismatch duty clk-low setup-hold vref plots coupling clean
+	pending test bist flow crossings mismatch duty clk-low setup-hold vref vref-tolerance plots coupling clean
 
 # checkerboard at the typical corner, on the netlists and the drawn column
 checker: netlist layout
@@ -14,15 +14,18 @@ checker: netlist layout
 netlist:
 	$(PYTHON) scripts/netlist.py
 
-# the drawn column and its picture
+# the drawn column and its picture, and two columns abutted
 KIT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech
 layout:
 	KLAYOUT_PATH=$(KIT_TECH)/klayout klayout -zz -r layout/column.py
+	KLAYOUT_PATH=$(KIT_TECH)/klayout klayout -zz -r layout/column_pair.py
 
 # the project's own measure of LU.b and of the space beside wide metal
 rules: layout
 	$(PYTHON) scripts/check_latchup.py build/gds/column.gds
 	$(PYTHON) scripts/check_wide_space.py build/gds/column.gds
+	$(PYTHON) scripts/check_latchup.py build/gds/column_pair.gds
+	$(PYTHON) scripts/check_wide_space.py build/gds/column_pair.gds
 
 benches:
 	$(PYTHON) scripts/benchgen.py
@@ -118,6 +121,11 @@ vref: netlist layout
 	$(SIGNOFF) sim signoff/nerve_store.toml read_vref --corner ss,ff \
 	  --at vref_shift_v=-0.5,-0.4,-0.35,-0.3,-0.25,-0.2,-0.15,-0.1,0.1,0.12,0.15,0.18,0.2 --out build/signoff/vref
 
+# the VREF tolerance: both reads with VREF moved against each, every corner
+vref-tolerance: netlist layout
+	$(SIGNOFF) sim signoff/nerve_store.toml read_offset_vref --corner tt,ss,ff,sf,fs \
+	  --at vref_tolerance_v=0.06,0.08,0.1 --out build/signoff/vref_tolerance
+
 # the datasheet's plots: the extracted read at tt, butterflies at ff and
 # offsets at ss under mismatch; the column layout comes with make layout
 plots: netlist layout
@@ -133,7 +141,6 @@ PAIR_EXTRACTION = crashbackups stop; drc off; gds read ../gds/column_pair.gds; l
   ext2spice lvs; ext2spice hierarchy off; ext2spice cthresh 0; ext2spice -o column_pair.spice; quit -noprompt
 
 coupling: layout
-	KLAYOUT_PATH=$(KIT_TECH)/klayout klayout -zz -r layout/column_pair.py
 	rm -rf build/coupling && mkdir -p build/coupling
 	cd build/coupling && echo "$(PAIR_EXTRACTION)" \
 	  | magic -dnull -noconsole -rcfile $(KIT_TECH)/magic/ihp-sg13g2.magicrc > magic.log 2>&1

@@ -10,7 +10,8 @@ PNG = os.path.join(ROOT, "doc", "column_layout.png")
 
 POLY, CONT, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
 NWELL = (31, 0)
-LABEL = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
+PSD = (14, 0)
+LABEL = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
 
 # Column pitch and wordline pitch. A row decoder must stack its two drivers
 # (WWL and RWL) of one row within the 2.68 um wordline pitch.
@@ -104,7 +105,20 @@ class Chain:
 X0 = 0.11
 BITLINES = {"WBL": X0 + 0.15, "RBL": X0 + 2.19, "WBLB": X0 + 3.72}
 WORDLINES = {"WWL": 0.435, "RWL": 0.845}
-STRAPS = {"VSS": X0 + 1.12, "VDD": X0 + 2.62}
+STRAPS = {"VDDA": X0 + 2.62, "VSSA": 3.35, "VDD": 1.40, "VSS": 0.80}
+
+# The cells' rails (VSSA below, VDDA above) stop short of the left edge,
+# where each boundary holds a tie on a piece of Metal1 of its own: a
+# substrate tie up to VSS on the VSSA side, a well tie up to VDD on the VDDA
+# side. The rails of neighbouring columns therefore do not touch, and VSSA
+# and VDDA cross the tile on Metal3 in every row instead.
+RAIL_VSSA = (1.20, WIDTH)
+RAIL_VDDA = (1.31, WIDTH)
+TIE_X = 0.80
+ISLAND = (0.55, 1.02)
+VSSA_LINK = 3.0
+SUPPLY_LINES = {"VSSA": PITCH - 0.9, "VDDA": PITCH - 0.45}
+
 # Heights follow from the pads between the strips: wordline gate pads under
 # strip A and B, the QB and Q gate contacts at two levels over them.
 STRIP_Y = 0.72
@@ -122,24 +136,37 @@ def draw_bitcell():
     top = STRIP_Y + 0.3
     pmos_top = PMOS_Y + 0.28
 
-    # Rails, well and bitlines
-    box(cell, M1, 0, -RAIL / 2, WIDTH, RAIL / 2)
-    box(cell, M1, 0, PITCH - RAIL / 2, WIDTH, PITCH + RAIL / 2)
+    # Cell rails and bitlines
+    box(cell, M1, RAIL_VSSA[0], -RAIL / 2, RAIL_VSSA[1], RAIL / 2)
+    box(cell, M1, RAIL_VDDA[0], PITCH - RAIL / 2, RAIL_VDDA[1], PITCH + RAIL / 2)
     box(cell, NWELL, 0, NWELL_Y, WIDTH, PITCH)
     for x in BITLINES.values():
         box(cell, M2, x - 0.1, 0, x + 0.1, PITCH)
 
-    # Ground strap on Metal2, supply strap on Metal4, clear of RBL
-    x = STRAPS["VSS"]
-    box(cell, M2, x - 0.1, 0, x + 0.1, PITCH)
-    box(cell, VIA1, x - 0.095, -0.095, x + 0.095, 0.095)
-    x = STRAPS["VDD"]
-    box(cell, M4, x - 0.105, 0, x + 0.105, PITCH)
+    # Supply lines on Metal4 from edge to edge, and VSSA and VDDA across on Metal3
+    for x in STRAPS.values():
+        box(cell, M4, x - 0.105, 0, x + 0.105, PITCH)
+    for name, y in SUPPLY_LINES.items():
+        box(cell, M3, 0, y - 0.1, WIDTH, y + 0.1)
+        x = STRAPS[name]
+        box(cell, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    # VDDA rail up to its Metal4 line, and its Metal3 line
+    x = STRAPS["VDDA"]
     box(cell, VIA1, x - 0.095, PITCH - 0.095, x + 0.095, PITCH + 0.095)
     box(cell, M2, x - 0.1, PITCH - 0.36, x + 0.1, PITCH + 0.36)
     box(cell, VIA2, x - 0.095, PITCH - 0.095, x + 0.095, PITCH + 0.095)
-    box(cell, M3, x - 0.145, PITCH - 0.25, x + 0.145, PITCH + 0.25)
+    box(cell, M3, x - 0.145, SUPPLY_LINES["VDDA"] - 0.1, x + 0.145, PITCH + 0.25)
     box(cell, VIA3, x - 0.095, PITCH - 0.095, x + 0.095, PITCH + 0.095)
+
+    # VSSA rail up to its Metal4 line; the Metal2 pad runs long for its least area
+    x, x4 = VSSA_LINK, STRAPS["VSSA"]
+    box(cell, M1, x - 0.145, -0.105, x + 0.145, 0.105)
+    box(cell, VIA1, x - 0.095, -0.095, x + 0.095, 0.095)
+    box(cell, M2, 2.61, -0.105, 3.30, 0.105)
+    box(cell, VIA2, x - 0.095, -0.095, x + 0.095, 0.095)
+    box(cell, M3, x - 0.30, -0.1, x4 + 0.25, 0.1)
+    box(cell, VIA3, x4 - 0.095, -0.095, x4 + 0.095, 0.095)
 
     # Bitline contacts, widened for Via1 and for the least Metal1 area
     for x in (BITLINES["WBL"], BITLINES["WBLB"]):
@@ -167,7 +194,7 @@ def draw_bitcell():
         box(cell, CONT, x - 0.08, pad_y - 0.08, x + 0.08, pad_y + 0.08)
         box(cell, M1, x - 0.13 if x < m1_x else x + 0.13, 0.33, m1_x, 0.54)
         box(cell, VIA1, via_x - 0.095, 0.34, via_x + 0.095, 0.53)
-        box(cell, M2, via_x - 0.145, 0.30, via_x + 0.145, 0.80)
+        box(cell, M2, via_x - 0.145, 0.315, via_x + 0.145, 0.815)
         box(cell, VIA2, via_x - 0.095, 0.34, via_x + 0.095, 0.53)
     gate = strip_a.gate(3)
     x = gate.center().x
@@ -176,12 +203,12 @@ def draw_bitcell():
     box(cell, CONT, x - 0.08, pad_y - 0.08, x + 0.08, pad_y + 0.08)
     box(cell, M1, via_x - 0.145, 0.33, x + 0.13, 0.54)
     box(cell, VIA1, via_x - 0.095, 0.34, via_x + 0.095, 0.53)
-    box(cell, M2, via_x - 0.145, 0.30, via_x + 0.145, 1.0)
+    box(cell, M2, via_x - 0.145, 0.315, via_x + 0.145, 1.0)
     box(cell, VIA2, via_x - 0.095, 0.75, via_x + 0.095, 0.94)
 
-    # Wordlines, kept 0.105 um inside each edge so that abutted columns stay apart
+    # Wordlines from edge to edge, so that abutted columns share them
     for name, y in WORDLINES.items():
-        box(cell, M3, 0.105, y - 0.1, WIDTH - 0.105, y + 0.1)
+        box(cell, M3, 0, y - 0.1, WIDTH, y + 0.1)
 
     # QB gates of PD_Q and RD joined over the ground contact, up to PU_Q
     g1, g2 = strip_a.gate(1), strip_a.gate(2)
@@ -209,59 +236,114 @@ def draw_bitcell():
     return cell, q, qb
 
 
-# Array
+# Array tile
+#
+# Sixteen rows from y = 0 to 16 wordline pitches. Every net that the array
+# shares runs from edge to edge: wordlines across, bitlines and supply lines
+# from the bottom edge to the top edge. Shapes on the top and bottom rails
+# straddle the edge, so that a stacked tile draws them again in place.
 
-def draw_array(column):
+ARRAY_HEIGHT = 16 * PITCH
+
+
+def draw_array_tile():
     bitcell, q, qb = draw_bitcell()
+    tile = layout.create_cell("column_array")
     for row in range(16):
         if row % 2:
             where = pya.Trans(pya.Trans.M0, 0, um((row + 1) * PITCH))
         else:
             where = pya.Trans(0, um(row * PITCH))
-        column.insert(pya.CellInstArray(bitcell.cell_index(), where))
+        tile.insert(pya.CellInstArray(bitcell.cell_index(), where))
 
-    # One substrate tie on each ground rail and one well tie on each supply rail
-    ptap = pcell("ptap1", w="1u", l="0.3u")
-    ntap = pcell("ntap1", w="1u", l="0.52u")
+    # Ties on the left of every rail, each on an island of Metal1, up to the
+    # VSS and VDD lines on Metal4
+    ptap = pcell("ptap1", w="0.5u", l="0.3u")
+    ntap = pcell("ntap1", w="0.52u", l="0.52u")
     for boundary in range(17):
-        tie, half = (ptap, 0.15) if boundary % 2 == 0 else (ntap, 0.26)
-        column.insert(pya.CellInstArray(tie.cell_index(), pya.Trans(um(X0 + 1.55), um(boundary * PITCH - half))))
+        y = boundary * PITCH
+        box(tile, M1, ISLAND[0], y - 0.15, ISLAND[1], y + 0.15)
+        via1(tile, TIE_X, y)
+        box(tile, VIA2, TIE_X - 0.095, y - 0.095, TIE_X + 0.095, y + 0.095)
+        if boundary % 2 == 0:
+            tile.insert(pya.CellInstArray(ptap.cell_index(), pya.Trans(um(TIE_X - 0.25), um(y - 0.15))))
+            # pSD grown to its least area, clear of the wordline gate pads
+            box(tile, PSD, TIE_X - 0.30, y - 0.22, TIE_X + 0.30, y + 0.22)
+            box(tile, M2, 0.57, y - 0.105, 1.30, y + 0.105)
+            box(tile, M3, TIE_X - 0.55, y - 0.1, TIE_X + 0.25, y + 0.1)
+            box(tile, VIA3, TIE_X - 0.095, y - 0.095, TIE_X + 0.095, y + 0.095)
+        else:
+            tile.insert(pya.CellInstArray(ntap.cell_index(), pya.Trans(um(TIE_X - 0.26), um(y - 0.26))))
+            x4 = STRAPS["VDD"]
+            box(tile, M2, TIE_X - 0.145, y - 0.3, TIE_X + 0.145, y + 0.3)
+            box(tile, M3, TIE_X - 0.145, y - 0.1, x4 + 0.145, y + 0.1)
+            box(tile, VIA3, x4 - 0.095, y - 0.095, x4 + 0.095, y + 0.095)
 
-    # Ground strap past the end rails, and down to the periphery on Metal4
-    x = STRAPS["VSS"]
-    box(column, M2, x - 0.1, -0.2, x + 0.1, 0)
-    box(column, M2, x - 0.1, 16 * PITCH, x + 0.1, 16 * PITCH + 0.2)
-    box(column, VIA2, x - 0.095, -0.095, x + 0.095, 0.095)
-    box(column, M3, x - 0.35, -0.105, x + 0.35, 0.105)
-    box(column, VIA3, x - 0.095, -0.095, x + 0.095, 0.095)
+    # Close the lines whose vias sit on the tile's edges
+    for y in (0, ARRAY_HEIGHT):
+        for x in (STRAPS["VSS"], STRAPS["VSSA"]):
+            box(tile, M4, x - 0.105, y - 0.15, x + 0.105, y + 0.15)
+    return tile, q, qb
 
-    # Port and probe labels
-    label(column, M1, "VSS", WIDTH / 2, 0)
-    label(column, M1, "VDD", WIDTH / 2, PITCH)
+
+def label_array(column):
     for row in range(16):
         flip = row % 2
         for name, y in WORDLINES.items():
             y_row = (row + 1) * PITCH - y if flip else row * PITCH + y
             label(column, M3, f"{name}{row}", WIDTH / 2, y_row)
     for name, x in BITLINES.items():
-        label(column, M2, name, x, 16 * PITCH - 0.5)
+        label(column, M2, name, x, ARRAY_HEIGHT - 0.5)
+    for name, x in STRAPS.items():
+        label(column, M4, name, x, ARRAY_HEIGHT - 1.0)
+
+
+def label_probes(column, q, qb):
     top_row = 15
     y_probe = (top_row + 1) * PITCH - 1.85
     label(column, M1, "xcell15_Q", q.center().x, y_probe)
     label(column, M1, "xcell15_QB", qb.center().x, y_probe)
-    return bitcell
 
 
-# Periphery
+# Sense tile
 #
 # Every device of the precharge and the amplifier stands in one column on the
 # left, turned so that its gates run across. Gates leave on the left through
 # Metal3, diffusions on the right through Metal1, and each net has a Metal2
 # track. Supplies use a Metal1 spine on the right and Metal4 lines.
 #
-# OUTA, OUTB and DECN set the decision time, so their tracks never run beside
-# a net that swings against them: DECN (OUTB inverted) stays short, between
-# the two inverters, and SA_EN and SA_OUT cross the amplifier on Metal4.
+# OUTA and OUTB are drawn as mirror images: each pair of the amplifier puts
+# its two drains on inner diffusions with a dummy at each end of the same
+# diffusion. RBL ends at the top of the input pair and TAIL starts there, so
+# the two never run side by side. SA_EN runs on Metal4 over the middle track.
+
+# Device sizes of xschem/pfos_sense_amp.sch and xschem/precharge.sch:
+# finger width (um), length (um), fingers. A chain below draws devices of one
+# width and length, and each row of SENSE names the devices that it holds.
+DEVICES = {
+    "MP": (1.0, 0.13, 1),
+    "MP_RESTORE": (0.15, 0.8, 1),
+    "MP_NANDA": (0.15, 0.13, 1),
+    "MP_NANDB": (0.15, 0.13, 1),
+    "MN_NANDA": (0.15, 0.13, 1),
+    "MN_NANDB": (0.15, 0.13, 1),
+    "MN_KICK": (0.4, 0.35, 1),
+    "MN_RBL": (0.5, 0.5, 2),
+    "MN_REF": (0.5, 0.5, 2),
+    "MN_TAIL": (0.3, 0.2, 1),
+    "MN_INVA": (0.15, 0.13, 1),
+    "MN_INV1": (0.15, 0.13, 1),
+    "MN_INV2": (0.8, 0.13, 1),
+    "MP_INV2": (0.3, 0.13, 1),
+    "MP_INVA": (1.2, 0.13, 1),
+    "MP_INV1": (1.2, 0.13, 1),
+    "MP_RESETA": (0.15, 0.13, 1),
+    "MP_RESETB": (0.15, 0.13, 1),
+    "MP_LOADA": (0.5, 0.2, 2),
+    "MP_LOADB": (0.5, 0.2, 2),
+    "MP_CROSSA": (1.15, 0.2, 2),
+    "MP_CROSSB": (1.15, 0.2, 2),
+}
 
 LEFT = 0.80
 SPINE = (3.55, 3.85)
@@ -270,54 +352,77 @@ SUPPLIES = ("VDD", "VSS")
 GAP = 0.25
 RBL_X = BITLINES["RBL"]
 
-LOGIC = {"SA_EN": 1.07, "RESTORE_N": 1.48, "PRE_N": 1.89, "TAIL": 1.89, "RBL": RBL_X, "SA_OUT": 3.12}
-PAIR = {"OUTA": 1.07, "TAIL": 1.89, "RBL": RBL_X, "OUTB": 2.71, "SA_OUT": 3.12}
-INVERTERS = {"OUTA": 1.07, "DECN": 1.89, "OUTB": 2.71, "SA_OUT": 3.12}
+LOGIC = {"SA_EN": 1.07, "RESTORE_N": 1.48, "PRE_N": 1.89, "RBL": RBL_X, "DECA": 3.12}
+PAIR = {"OUTA": 1.07, "TAIL": 1.89, "RBL": RBL_X, "OUTB": 2.71}
+INVERTERS = {"OUTA": 1.07, "DECA": 1.48, "SA_OUT": 1.89, "DECN": 2.30, "OUTB": 2.71}
 LOADS = {"OUTA": 1.07, "SA_EN": 1.89, "OUTB": 2.71}
-SA_EN_M4 = 1.48
+SA_EN_M4 = 1.89
+# SA_OUT leaves the inverters on Metal3 to the left edge and runs down to the
+# bottom edge on Metal4 there. DECA climbs to the restore gate on Metal5 at
+# the right, far from RBL, because it rises as soon as OUTA starts to fall.
+LEFT_M4 = 0.41
+DECA_M5 = 3.25
+VIA4, M5 = (66, 0), (67, 0)
+SHARED = ("PRE_N", "SA_EN")
 
-# From the array down: name, kind, w, l, then diffusion and gate nets from the
-# bottom up. A tie names the Metal4 lines that it feeds. The well boundary
-# between the inverters has no ties, to keep OUTA, OUTB and DECN short: the
-# ties at the far ends of those two sections stay within the 20 um of LU.a and LU.b.
+# Gates of one net that are joined in poly on the left, and which of them
+# (first or last from the bottom) takes the net's Metal3
+JOINED = {"VREF": 0, "RBL": -1}
+
+# From the array down: name, devices, kind, then diffusion and gate nets from
+# the bottom up; a gate on the net of a diffusion beside it is tied to that
+# diffusion on the left, which also makes the dummies at the chain ends. A tie
+# names the Metal4 lines that it feeds. The well boundary between the
+# inverters has no ties, to keep OUTA, OUTB and DECN short: the ties at the far
+# ends of those two sections stay within the 20 um of LU.a and LU.b.
 SENSE = [
     ("TRACKS", LOGIC),
     ("WELL",),
     ("TIE", "ntap1", [SPINE_X, STRAPS["VDD"]]),
-    ("MP_PRECHARGE", "pmos", 1.0, 0.13, ["VDD", "RBL"], ["PRE_N"]),
-    ("MP_RESTORE", "pmos", 0.15, 0.8, ["VDD", "RBL"], ["RESTORE_N"]),
-    ("MP_NAND", "pmos", 0.15, 0.13, ["RESTORE_N", "VDD", "RESTORE_N"], ["SA_EN", "SA_OUT"]),
+    ("MP_PRECHARGE", ["MP"], "pmos", ["VDD", "RBL"], ["PRE_N"]),
+    ("MP_RESTORE", ["MP_RESTORE"], "pmos", ["VDD", "RBL"], ["RESTORE_N"]),
+    ("MP_NAND", ["MP_NANDB", "MP_NANDA"], "pmos", ["RESTORE_N", "VDD", "RESTORE_N"], ["SA_EN", "DECA"]),
     ("TIE", "ntap1", [SPINE_X]),
     ("WELL",),
     ("TIE", "ptap1", [STRAPS["VSS"]]),
-    ("MN_NAND", "nmos", 0.15, 0.13, ["VSS", "NAND_MID", "RESTORE_N"], ["SA_EN", "SA_OUT"]),
-    ("LIFT", "SA_OUT"),
-    ("MN_KICK", "nmos", 0.4, 0.35, ["SA_EN", "SA_EN"], ["RBL"]),
-    ("MN_TAIL", "nmos", 0.3, 0.2, ["VSS", "TAIL"], ["SA_EN"]),
+    ("MN_NAND", ["MN_NANDB", "MN_NANDA"], "nmos", ["VSS", "NAND_MID", "RESTORE_N"], ["SA_EN", "DECA"]),
+    ("RIGHT", "DECA"),
+    ("MN_KICK", ["MN_KICK"], "nmos", ["SA_EN", "SA_EN"], ["RBL"]),
     ("LIFT", "SA_EN"),
     ("TRACKS", PAIR),
-    ("MN_PAIR_DUMMY", "nmos", 0.5, 0.5, ["VSS", "VSS"], ["VSS"]),
-    ("MN_PAIR", "nmos", 0.5, 0.5, ["OUTA", "TAIL", "OUTB", "TAIL", "OUTA"], ["RBL", "VREF", "VREF", "RBL"]),
-    ("MN_PAIR_DUMMY", "nmos", 0.5, 0.5, ["VSS", "VSS"], ["VSS"]),
+    ("MN_PAIR", ["MN_REF", "MN_RBL"], "nmos", ["TAIL", "TAIL", "OUTB", "TAIL", "OUTA", "TAIL", "TAIL"],
+     ["TAIL", "VREF", "VREF", "RBL", "RBL", "TAIL"]),
+    ("MN_TAIL", ["MN_TAIL"], "nmos", ["VSS", "TAIL"], ["SA_EN"]),
     ("TRACKS", INVERTERS),
-    ("MN_INV1", "nmos", 0.15, 0.13, ["VSS", "VSS", "DECN"], ["OUTA", "OUTB"]),
-    ("DROP", "SA_OUT"),
-    ("MN_INV2", "nmos", 0.8, 0.13, ["VSS", "SA_OUT"], ["DECN"]),
+    ("MN_INV1", ["MN_INVA", "MN_INV1"], "nmos", ["DECA", "VSS", "DECN"], ["OUTA", "OUTB"]),
+    ("RIGHT", "DECA"),
+    ("LEFT", "SA_OUT"),
+    ("MN_INV2", ["MN_INV2"], "nmos", ["VSS", "SA_OUT"], ["DECN"]),
     ("WELL",),
-    ("MP_INV2", "pmos", 0.3, 0.13, ["VDD", "SA_OUT"], ["DECN"]),
-    ("MP_INV1", "pmos", 1.2, 0.13, ["VDD", "VDD", "DECN"], ["OUTA", "OUTB"]),
+    ("MP_INV2", ["MP_INV2"], "pmos", ["VDD", "SA_OUT"], ["DECN"]),
+    ("MP_INV1", ["MP_INVA", "MP_INV1"], "pmos", ["DECA", "VDD", "DECN"], ["OUTA", "OUTB"]),
     ("TRACKS", LOADS),
-    ("MP_RESET", "pmos", 0.15, 0.13, ["OUTB", "VDD", "OUTA"], ["SA_EN", "SA_EN"]),
+    ("MP_RESET", ["MP_RESETB", "MP_RESETA"], "pmos", ["OUTB", "VDD", "OUTA"], ["SA_EN", "SA_EN"]),
     ("DROP", "SA_EN"),
-    ("MP_LOAD_DUMMY", "pmos", 0.35, 0.2, ["VDD", "VDD"], ["VDD"]),
-    ("MP_LOAD", "pmos", 0.35, 0.2, ["OUTA", "VDD", "OUTB", "VDD", "OUTA"], ["OUTA", "OUTB", "OUTB", "OUTA"]),
-    ("MP_LOAD_DUMMY", "pmos", 0.35, 0.2, ["VDD", "VDD"], ["VDD"]),
-    ("MP_CROSS_DUMMY", "pmos", 0.8, 0.2, ["VDD", "VDD"], ["VDD"]),
-    ("MP_CROSS", "pmos", 0.8, 0.2, ["OUTA", "VDD", "OUTB", "VDD", "OUTA"], ["OUTB", "OUTA", "OUTA", "OUTB"]),
-    ("MP_CROSS_DUMMY", "pmos", 0.8, 0.2, ["VDD", "VDD"], ["VDD"]),
+    ("MP_LOAD", ["MP_LOADB", "MP_LOADA"], "pmos", ["VDD", "VDD", "OUTB", "VDD", "OUTA", "VDD", "VDD"],
+     ["VDD", "OUTB", "OUTB", "OUTA", "OUTA", "VDD"]),
+    ("MP_CROSS", ["MP_CROSSB", "MP_CROSSA"], "pmos", ["VDD", "VDD", "OUTB", "VDD", "OUTA", "VDD", "VDD"],
+     ["VDD", "OUTA", "OUTA", "OUTB", "OUTB", "VDD"]),
     ("TIE", "ntap1", [SPINE_X]),
     ("WELL",),
 ]
+
+
+def chain_size(name, devices, gates, diffusions):
+    """Finger width and length of a chain, checked against the devices that it draws"""
+    sizes = {DEVICES[device][:2] for device in devices}
+    if len(sizes) != 1:
+        raise ValueError(f"{name}: {devices} differ in finger width or length")
+    dummies = sum(1 for n, net in enumerate(gates) if net == diffusions[n] == diffusions[n + 1])
+    fingers = sum(DEVICES[device][2] for device in devices)
+    if fingers + dummies != len(gates):
+        raise ValueError(f"{name}: {len(gates)} gates for {fingers} fingers and {dummies} dummies")
+    return sizes.pop()
 
 
 def bar_right(cell, bar, x_end, via_x=None):
@@ -356,7 +461,10 @@ def stack(cell, x, y):
     box(cell, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
-def draw_periphery(column):
+def draw_sense_tile():
+    column = layout.create_cell("column_sense")
+    ports = {}
+    buses = set()
     tracks = {}
     spans = {}
     segment = {}
@@ -378,11 +486,25 @@ def draw_periphery(column):
         if name == "TRACKS":
             tracks = item[1]
             continue
-        if name in ("LIFT", "DROP"):
+        if name in ("LIFT", "DROP", "LEFT", "RIGHT"):
             net = item[1]
             y = cursor - 0.25
             use(net, y)
-            stack(column, tracks[net], y)
+            if name == "RIGHT":
+                x = tracks[net]
+                box(column, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+                box(column, M3, x - 0.145, y - 0.1, DECA_M5 + 0.145, y + 0.1)
+                box(column, VIA3, DECA_M5 - 0.095, y - 0.095, DECA_M5 + 0.095, y + 0.095)
+                box(column, M3, DECA_M5 - 0.105, y - 0.35, DECA_M5 + 0.105, y + 0.35)
+                box(column, M4, DECA_M5 - 0.105, y - 0.35, DECA_M5 + 0.105, y + 0.35)
+                box(column, VIA4, DECA_M5 - 0.095, y - 0.095, DECA_M5 + 0.095, y + 0.095)
+            elif name == "LEFT":
+                x = tracks[net]
+                box(column, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+                box(column, M3, LEFT_M4 - 0.145, y - 0.1, x + 0.145, y + 0.1)
+                box(column, VIA3, LEFT_M4 - 0.095, y - 0.095, LEFT_M4 + 0.095, y + 0.095)
+            else:
+                stack(column, tracks[net], y)
             lifts.setdefault(net, []).append((tracks[net], y))
             if name == "LIFT":
                 segment[net] = segment.get(net, 0) + 1
@@ -410,69 +532,96 @@ def draw_periphery(column):
             cursor = y - GAP - (0.1 if item[1] == "ntap1" else 0)
             continue
 
-        kind, w, l, diffusions, gates = item[1:]
+        devices, kind, diffusions, gates = item[1:]
+        w, l = chain_size(name, devices, gates, diffusions)
         count = len(gates)
         probe = pcell(kind, model=f"sg13_lv_{kind}", w=f"{w}u", l=f"{l}u", ng="1")
         metal = shapes_of(probe, M1)
         step = (metal[1].left - metal[0].left) * layout.dbu
         length = count * step + 0.3
         chain = Chain(column, kind, w, l, count, LEFT, cursor - length, vertical=True)
-        if name.endswith("DUMMY"):
-            gate_left(column, chain.gate(0), pad_only=True)
-            low, high = chain.diffusion(0), chain.diffusion(1)
-            for bar in (low, high):
+        for n, net in enumerate(diffusions):
+            bar = chain.diffusion(n)
+            if net in SUPPLIES:
+                bar_right(column, bar, SPINE[0] + 0.05)
+            elif net in ("OUTA", "OUTB"):
+                # Both outputs' bars run as far as the farther track, so that they match
+                bar_right(column, bar, max(tracks["OUTA"], tracks["OUTB"]) + 0.145, tracks[net])
+                use(net, bar.center().y)
+            elif net in tracks:
+                bar_right(column, bar, tracks[net] + 0.145, tracks[net])
+                use(net, bar.center().y)
+            else:
+                bar_right(column, bar, bar.left)
+        joined = {net: [gate for gate, name in zip(chain.gates, gates) if name == net]
+                  for net in JOINED if net in gates and gates.count(net) > 1}
+        for net, group in joined.items():
+            box(column, POLY, LEFT - 0.55, group[0].center().y, LEFT - 0.25, group[-1].center().y)
+        for n, net in enumerate(gates):
+            gate = chain.gate(n)
+            if net in joined and gate is not joined[net][JOINED[net]]:
+                gate_left(column, gate, pad_only=True)
+                continue
+            if net == "VREF":
+                gate_left(column, gate, pad_only=True)
+                continue
+
+            # A gate on the net of its own drain (the diode loads) is tied on the left,
+            # which keeps OUTA and OUTB off each other's Metal3
+            drain = n if diffusions[n] == net else n + 1 if diffusions[n + 1] == net else None
+            if diffusions[n] == diffusions[n + 1] == net and n == count - 1:
+                # a dummy at the top end ties to the outer diffusion, clear of its neighbour's pad
+                drain = n + 1
+            if drain is not None:
+                gate_left(column, gate, pad_only=True)
+                bar = chain.diffusion(drain)
                 box(column, M1, LEFT - 0.62, bar.bottom, bar.right, bar.top)
-            box(column, M1, LEFT - 0.62, low.bottom, LEFT, high.top)
-            bar_right(column, high, SPINE[0] + 0.05)
-        else:
-            for n, net in enumerate(diffusions):
-                bar = chain.diffusion(n)
-                if net in SUPPLIES:
-                    bar_right(column, bar, SPINE[0] + 0.05)
-                elif net in tracks:
-                    bar_right(column, bar, tracks[net] + 0.145, tracks[net])
-                    use(net, bar.center().y)
-                else:
-                    bar_right(column, bar, bar.left)
-            vref = [gate for gate, net in zip(chain.gates, gates) if net == "VREF"]
-            for n, net in enumerate(gates):
-                gate = chain.gate(n)
-                if net == "VREF":
-                    gate_left(column, gate, pad_only=gate is not vref[0])
-                    continue
+                y = gate.center().y
+                box(column, M1, LEFT - 0.62, min(y, bar.bottom), LEFT - 0.20, max(y, bar.top))
+                continue
+            gate_left(column, gate)
+            if net not in tracks:
+                # SA_EN below its lift: straight up from the gate's Metal3 to its Metal4
+                y = gate.center().y
+                box(column, M3, LEFT - 0.545, y - 0.10, SA_EN_M4 + 0.145, y + 0.10)
+                box(column, VIA3, SA_EN_M4 - 0.095, y - 0.095, SA_EN_M4 + 0.095, y + 0.095)
+                continue
+            jumper(column, gate.center().y, LEFT - 0.40, tracks[net])
+            use(net, gate.center().y)
+            if net in SHARED and net not in buses:
+                y = gate.center().y
+                box(column, M3, 0, y - 0.10, WIDTH, y + 0.10)
+                ports[net] = (M3, WIDTH / 2, y)
+                buses.add(net)
 
-                # A gate on the net of its own drain (the diode loads) is tied on the left,
-                # which keeps OUTA and OUTB off each other's Metal3
-                drain = n if diffusions[n] == net else n + 1 if diffusions[n + 1] == net else None
-                if drain is not None:
-                    gate_left(column, gate, pad_only=True)
-                    bar = chain.diffusion(drain)
-                    box(column, M1, LEFT - 0.62, bar.bottom, bar.right, bar.top)
-                    y = gate.center().y
-                    box(column, M1, LEFT - 0.62, min(y, bar.bottom), LEFT - 0.20, max(y, bar.top))
-                    continue
-                gate_left(column, gate)
-                jumper(column, gate.center().y, LEFT - 0.40, tracks[net])
-                use(net, gate.center().y)
-
-            # Join the two VREF gates in poly, and label them on a short Metal3 stub
-            if vref:
-                y = vref[0].center().y
-                box(column, POLY, LEFT - 0.55, y, LEFT - 0.25, vref[-1].center().y)
-                box(column, M3, LEFT - 0.545, y - 0.10, 1.60, y + 0.10)
-                label(column, M3, "VREF", 1.40, y)
+        # VREF crosses the tile on Metal3, with a VSS shield between it and RBL
+        if "VREF" in gates:
+            vref = [gate for gate, net in zip(chain.gates, gates) if net == "VREF"][JOINED["VREF"]]
+            y = vref.center().y
+            gate_left(column, vref)
+            box(column, M3, 0, y - 0.10, WIDTH, y + 0.10)
+            ports["VREF"] = (M3, WIDTH / 2, y)
+            rbl = [gate.center().y for gate, net in zip(chain.gates, gates) if net == "RBL"]
+            near = min(rbl, key=lambda g: abs(g - y))
+            y_shield = (y + near) / 2
+            box(column, M3, 0, y_shield - 0.10, WIDTH, y_shield + 0.10)
+            via1(column, SPINE_X, y_shield)
+            box(column, M2, SPINE_X - 0.145, y_shield - 0.26, SPINE_X + 0.145, y_shield + 0.26)
+            box(column, VIA2, SPINE_X - 0.095, y_shield - 0.095, SPINE_X + 0.095, y_shield + 0.095)
         cursor -= length + GAP
 
     # Tracks
     for (net, x, part), (low, high) in spans.items():
         high = 0.0 if net == "RBL" else max(high + 0.15, low + 0.6)
         box(column, M2, x - 0.1, low - 0.15, x + 0.1, high)
-    for net in ("PRE_N", "SA_EN", "SA_OUT"):
-        x = LOGIC[net]
-        label(column, M2, net, x, spans[(net, x, 0)][0])
-    # SA_OUT on Metal4 over its own track, SA_EN over the empty track between OUTA and DECN
-    (x, high), (_, low) = lifts["SA_OUT"]
-    box(column, M4, x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+    # DECA on Metal5, SA_OUT on Metal4 down to the bottom edge, and SA_EN over
+    # the middle track
+    bottom = cursor
+    (_, high), (_, low) = lifts["DECA"]
+    box(column, M5, DECA_M5 - 0.105, low - 0.145, DECA_M5 + 0.105, high + 0.145)
+    (_, high), = lifts["SA_OUT"]
+    box(column, M4, LEFT_M4 - 0.105, bottom, LEFT_M4 + 0.105, high + 0.145)
+    ports["SA_OUT"] = (M4, LEFT_M4, bottom + 0.3)
     (x_high, high), (x_low, low) = lifts["SA_EN"]
     for x, y in ((x_high, high), (x_low, low)):
         box(column, M4, min(x, SA_EN_M4) - 0.105, y - 0.145, max(x, SA_EN_M4) + 0.105, y + 0.145)
@@ -494,18 +643,26 @@ def draw_periphery(column):
         for x in targets:
             box(column, M3, min(x, SPINE_X) - 0.145, y - 0.105, max(x, SPINE_X) + 0.145, y + 0.105)
             box(column, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-            low, high = reach.get(x, (y, y if x == SPINE_X else 0.2))
+            low, high = reach.get(x, (y, y if x == SPINE_X else 0.0))
             reach[x] = (min(low, y), max(high, y))
     for x, (low, high) in reach.items():
         box(column, M4, x - 0.105, low - 0.145, x + 0.105, high + (0.145 if x == SPINE_X else 0))
+    return column, ports, bottom
 
 
 def main():
+    array, q, qb = draw_array_tile()
+    sense, ports, bottom = draw_sense_tile()
+
+    # Abut the array tile on the sense tile, and label the ports in the top cell
     column = layout.create_cell("column")
-    draw_array(column)
-    draw_periphery(column)
-    size = column.dbbox()
-    print(f"column is {WIDTH:.2f} um wide (pitch) and {size.height():.2f} um tall")
+    column.insert(pya.CellInstArray(array.cell_index(), pya.Trans()))
+    column.insert(pya.CellInstArray(sense.cell_index(), pya.Trans()))
+    label_array(column)
+    label_probes(column, q, qb)
+    for name, (layer, x, y) in ports.items():
+        label(column, layer, name, x, y)
+    print(f"array tile is {WIDTH:.2f} um by {ARRAY_HEIGHT:.2f} um, sense tile {WIDTH:.2f} um by {-bottom:.2f} um")
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     layout.write(GDS)
     print(f"wrote {GDS}")
