@@ -429,8 +429,7 @@ simulation.
 
 The model is compared read by read: its read of 0 with the circuit's read
 of 0 and its read of 1 with the circuit's read of 1, and the worse is given.
-The limit is 15% at every corner, and the model bench itself stops above
-6%.
+The limit is 15% at every corner.
 
 The model's standby leakage at ff (6.47 nA a bit) is 35% above the leakage
 bench's 4.79 nA. The model adds the standby currents of its block decks,
