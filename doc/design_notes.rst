@@ -205,6 +205,54 @@ Q_EN before the extracted decision
    the latest decision at ff (read and read_late at every corner). The
    250 MHz checkerboard then read clean at ss.
 
+Offset measured away from the read
+   The first offset bench held RBL at each level from a DC source through
+   about 13 kOhm and judged SA_OUT 1.6 ns after SA_EN. The kick at SA_EN
+   recovered through the resistor and the restore lifted RBL by up to 38 mV,
+   while a read floats RBL and closes the output latch about 0.9 ns after
+   SA_EN. ``bench/offset.sp`` now precharges a floating RBL through the
+   precharge device to each level and loads it with the drawn column's wire
+   (17.7 fF then, 16.2 fF on the tiled column) and sixteen read ports. The control makes PRE_N, SA_EN and
+   Q_EN, and a dout_latch takes the decision when Q_EN closes. The fifteen
+   other amplifiers kick VREF down by about 15 mV at tt, so their input
+   pairs, tails and SA_EN loads are in the bench as kit devices. On this
+   bench the signed-off amplifier gave a trip point of -22.3 mV at tt and a
+   sigma of 11.9 mV at ss over the locked row's 30 samples (against -7 mV
+   and 9.98 mV before).
+
+Read of 1 lost at fs
+   At fs (fast NMOS, slow PMOS, 1.08 V, -20 C) a read of 1 failed once VREF
+   was more than 50 mV above VDD - 0.20 V. With RBL and VREF near VDD the
+   input pair draws a large tail current, and the slow 0.7 um diode loads
+   and 1.6 um cross-coupled loads need most of the supply to carry it, so
+   OUTA and OUTB both sat near 0.3 to 0.5 V and never regenerated. INV1's
+   high trip point then read OUTB as a 0. The loads were widened to 1.0 and
+   2.3 um at the same ratio and length, and a read of 1 then held up to
+   106 mV above nominal at fs (the offset bench with RBL precharged to VDD
+   and VREF stepped, schematic amplifier). With MN_KICK later sized on the
+   extraction it holds up to 97 mV.
+
+Restore on in every read
+   The restore gate was a NAND of SA_EN and SA_OUT, and SA_OUT rests high,
+   so RESTORE_N fell about 0.12 ns after SA_EN in every read and the restore
+   fought a discharging cell at fs. The dummy inverter on OUTA became INVA,
+   a copy of INV1, and the restore gate is now a NAND of SA_EN and INVA's
+   output (DECA). OUTA falls only when the amplifier decides a 1, so the
+   restore stays off through a read of 0 and OUTA and OUTB keep equal loads.
+   Without the early restore's lift the nominal trip point at fs moved from
+   +0.4 to +24.6 mV, which the wider loads brought to -12.1 mV.
+
+Restore held the pair at balance
+   With the restore gate as a NAND of DECA and SA_EN, a read of 0 near the
+   trip point at fs and sf let both outputs fall to about 0.45 V (0.53 V at
+   sf) before they parted. That is below INVA's high trip point, so DECA rose
+   and the restore turned fully on in a read of 0. It lifted RBL by about
+   70 mV, and the pair stayed at its common level until SA_EN fell. A third
+   input from SA_OUT makes the gate a NAND3, so the restore needs OUTB high
+   as well as OUTA low. At the same point RESTORE_N now dips to 0.16 V for
+   about 50 ps while INV2 turns over, then stays high, and the outputs part.
+   The trip point and the read-1 limit did not move.
+
 Pulsed read timing
 ------------------
 
@@ -319,6 +367,170 @@ with six sense stages; four are used now):
        RD_PH driver (control 1.07 pJ, decoder 0.14 pJ, clock 0.14 pJ).
        Smaller SA_EN, Q_EN, CLKB and PRE_N drivers would meet it at the cost
        of timing. The whole read is within the limit and the stretch row.
+
+Amplifier at every corner
+-------------------------
+
+Both reads must hold at every corner with VREF moved against them by 3 sigma
+of that corner's offset, about the nominal run. The nominal run already holds
+the systematic part of the offset, so the mean is not added again. The
+amplifier keeps the PFOS topology: an NMOS pair on RBL and VREF, diode and
+cross-coupled PMOS loads that regenerate, and an inverter on each output.
+Five things changed against the signed-off amplifier:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Signed off
+     - Now
+     - Reason
+   * - MP_LOADA, MP_LOADB
+     - 0.7 / 0.2 um
+     - 1.0 / 0.2 um
+     - carry the fs tail current with RBL and VREF near VDD
+   * - MP_CROSSA, MP_CROSSB
+     - 1.6 / 0.2 um
+     - 2.3 / 0.2 um
+     - keep 2.3 times the diode load
+   * - MP_INVA, MN_INVA
+     - dummy gate load on OUTA
+     - INVA, a copy of INV1, drives DECA
+     - the restore waits for OUTA to fall, and OUTA and OUTB keep equal loads
+   * - MP_NANDC, MN_NANDC
+     - none (NAND of SA_OUT and SA_EN)
+     - NAND3 of DECA, SA_OUT and SA_EN
+     - the restore turns on only once OUTA has fallen and OUTB has not
+   * - MN_KICK
+     - 0.4 / 0.35 um
+     - 0.15 / 0.13 um
+     - sized on the tiled column's extraction, where it took the drawn trip
+       point from -46.3 to -6.4 mV at tt (-6.4 mV at ss)
+
+Note that fs is fast NMOS and slow PMOS (sf the reverse), both at 1.08 V and
+-20 C. The read of 1 is hardest at fs, and the read of 0 at sf, where the
+slow read stack develops RBL least by the time SA_EN rises.
+
+Read budget
+~~~~~~~~~~~
+
+The control does not change: four sense stages set t_sense, fourteen decide
+stages open Q_EN and five pulse stages close it. The nominal VREF stays at
+VDD - 0.20 V. At fs the offset bench with RBL precharged to VDD reads a 1 up
+to 97 mV of VREF above nominal (50 mV with the signed-off amplifier), which
+holds the dip of RBL when the amplifiers switch and leaves 60 mV after
+3 sigma (12.3 mV). At sf the SA_EN margin row (60 mV) holds down to about
+VDD - 0.33 V. VDD - 0.20 V lies inside both with room. Moving it to the middle
+(about VDD - 0.24 V) was weighed and not done, since the read of 1 keeps
+enough margin on the extracted column (below) and every signed-off figure
+and the datasheet's VREF range would move with it.
+
+The budget lines come from ``bench/read_offset.sp`` on the slice with the
+extracted column, VREF moved by 45 mV against each read
+(``signoff sim signoff/nerve_store.toml read_offset --corner
+tt,ss,ff,sf,fs -j 3``), and from the read bench at nominal VREF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read-1 dip (mV)
+     - Read-1 margin, VREF + 45 mV (mV)
+     - Read-0 margin, VREF - 45 mV (mV)
+     - Bits wrong
+     - SA_EN margin at nominal VREF (mV)
+   * - tt
+     - 32.7
+     - 122.3
+     - 254.8
+     - 0
+     - not rerun
+   * - ss
+     - 26.5
+     - 128.4
+     - 158.3
+     - 0
+     - not rerun
+   * - ff
+     - 36.6
+     - 118.7
+     - 303.9
+     - 0
+     - not rerun
+   * - sf
+     - 25.1
+     - 129.7
+     - 140.7
+     - 0
+     - 185.1 (187 signed off)
+   * - fs
+     - 31.0
+     - 124.0
+     - 264.1
+     - 0
+     - 308.7 (316 signed off)
+
+The read-1 dip is VDD minus the lowest RBL from SA_EN to the end of the
+latch pulse. The read-1 margin is that RBL minus the highest VREF over the
+same window, and the read-0 margin is VREF minus RBL when SA_EN crosses half
+supply. The SA_EN margin is read.sa_margin_mv (``signoff sim
+signoff/nerve_store.toml read --corner fs`` and ``--corner sf``). The read
+access at those corners is 1.789 ns at fs and 1.716 ns at sf (1.79 and
+1.71 ns signed off), and t_sense keeps its four stages.
+
+These runs used the tiled column's extraction (branch tiles, commit
+234836f) for the critical column. Its amplifier is drawn from the device
+list of commit ddf761a, with the NAND restore gate and the 0.4 by 0.35 um
+MN_KICK. The fifteen load columns carry the amplifier of commit cb4cac8
+with the tiled column's wiring. The critical column's figures therefore
+stand for the final amplifier only once the sense tile is redrawn with the
+NAND3 gate and the smaller MN_KICK, and the column's LVS stays pending until
+then.
+
+Rows with VREF moved
+~~~~~~~~~~~~~~~~~~~~
+
+read_one_offset and read_zero_offset in ``signoff/nerve_store.toml`` count the
+bits read wrong in those two reads, at every corner. One shift of 45 mV
+serves every corner. It is three times the 15 mV that the outside-CI row
+offset_every_corner allows at every corner, so an offset that grows past the
+shift's assumption fails that row.
+
+VREF tolerance
+~~~~~~~~~~~~~~
+
+``make vref-tolerance`` runs the same two reads with VREF moved by 60, 80
+and 100 mV (``bench/read_offset_vref.sp``, extracted column). For this change
+only the 80 mV step was run, ``signoff sim signoff/nerve_store.toml
+read_offset_vref --corner C --at vref_tolerance_v=0.08`` at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read of 1, VREF + 80 mV: bits wrong, margin (mV)
+     - Read of 0, VREF - 80 mV: bits wrong, margin (mV)
+   * - tt
+     - 0, 89.4
+     - 0, 218.2
+   * - ss
+     - 0, 96.1
+     - 0, 123.8
+   * - ff
+     - 0, 89.7
+     - 0, 269.5
+   * - sf
+     - 0, 98.2
+     - 0, 105.8
+   * - fs
+     - 0, 91.3
+     - 0, 228.8
+
+Both reads are clean at every corner with VREF anywhere from VDD - 0.28 V to
+VDD - 0.12 V, so the runs support a VREF tolerance of 80 mV either way of
+VDD - 0.20 V, with the margins above still to spare. The 60 and 100 mV steps
+were not run. The extracted column in these runs is the tiled column with
+the NAND restore gate (see "Read budget").
 
 Schematic redraw
 ----------------
@@ -560,39 +772,63 @@ tt.
 Mismatch beyond the locked rows
 -------------------------------
 
-``signoff sim signoff/extra/mismatch.toml offset --corner tt,ss,ff,sf,fs``
-runs the offset bench with 30 mismatch samples at every corner (schematic):
+``signoff sim signoff/extra/mismatch.toml offset --corner tt,ss,ff,sf,fs -j 3``
+(the offset half of ``make mismatch``) runs the offset bench with 30
+mismatch samples at every corner. The bench reads in read conditions (see
+the failure "Offset measured away from the read"), and the amplifier is the
+one with 1.0 and 2.3 um loads and the NAND3 restore gate (commit 429ccb5,
+schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Mean (mV)
      - Sigma (mV)
      - Range (mV)
    * - tt
-     - 11.5
-     - -29.7 to 14.7
+     - 20.8
+     - 11.8
+     - -5.9 to 44.1
    * - ss
-     - 10.6
-     - -23.4 to 17.8
+     - 13.4
+     - 11.4
+     - -12.1 to 36.3
    * - ff
-     - 13.2
-     - -32.2 to 19.7
+     - 10.1
+     - 13.3
+     - -22.3 to 24.6
    * - sf
-     - 8.7
-     - -30.3 to 5.3
+     - 9.9
+     - 10.6
+     - -15.2 to 27.7
    * - fs
-     - 24.5
-     - -10.3 to 94.7
+     - 23.5
+     - 12.3
+     - -5.9 to 49.6
 
-The specification holds the offset at ss and 1.08 V, where it is met. At fs
-(slow NMOS, fast PMOS, -20 C) the sigma is 24.5 mV around a mean of +25 mV,
-because the input pair runs at its smallest overdrive there. This is recorded
-as a failure of the 15 mV figure at fs, not a miss of the specification's row.
-A positive offset moves the trip point toward VDD, so it eats into the read-1
-margin of 200 mV and not the read of 0. The read bench under mismatch
-therefore also runs at fs (below). The seeds of this run differ from those of
-the locked row, which gives 9.98 mV at ss in CI.
+One fs sample (18) did not reach an operating point in the run itself. The
+MIM's 55 mOhm series resistor stalls the operating point at -20 C in some
+samples, and a 1 TOhm shunt on every node (``.options rshunt=1e12``, now in
+the bench) mends it without moving any other sample's trip point (fs sample
+1 gave 30.86 mV both ways). Sample 18 was rerun that way from signoff's own
+deck and gave 25.39 mV, which is in the fs row.
+
+The offset is RBL minus VREF where the decision changes, so a positive mean
+means that RBL must rise further above VREF for a 1. The mean is set by
+MN_KICK, which is now sized on the tiled column's extraction. The schematic
+has no wiring to kick RBL up, so its trip point sits about 10 to 25 mV above
+VREF, while the drawn amplifier's is -6.4 mV at tt and ss. The mean is part
+of the nominal run, so the read rows move VREF by 3 sigma only. The sigmas replace those of the first
+offset bench (11.5, 10.6, 13.2, 8.7 and 24.5 mV at tt, ss, ff, sf and fs),
+which held RBL through a resistor. The large fs figure of that bench came
+from the stalled outputs of the failure "Read of 1 lost at fs": fs is fast
+NMOS and slow PMOS, so the input pair draws a large current that the slow
+loads cannot carry, and a small input difference left both outputs low.
+The wider loads removed it. The specification holds the offset at ss and
+1.08 V. The locked row (pfos_offset) draws the same seeds as this run, so
+its figure at ss is the 11.4 mV above. It was not run again on its own
+after the node shunt was added, which moved no sample that was checked.
 
 The read bench under mismatch, ``signoff sim signoff/extra/mismatch.toml
 read --out build/signoff/mismatch_read`` (the read half of ``make mismatch``),
@@ -670,6 +906,27 @@ measured for those two samples.
      - 1.816
      - 257
      - 0.724
+
+The stalled operating point of those two samples is the one that the
+offset bench met at fs sample 18 (see the offset table above): node vref
+carries the MIM, whose subcircuit puts a 55 mOhm resistor in series with
+the capacitor, and without that capacitor the operating point converges.
+With the new amplifier and the tiled column, samples 1 to 6 at sf were run
+with a private copy of the read deck that adds ``.options rshunt=1e12``
+(``signoff sim`` on a private configuration with ``--corner sf --samples
+6``). Samples 1 to 4 and 6 read no bit wrong (access 1.696 to 1.748 ns,
+SA_EN margin 176 to 230 mV), and sample 5 stalled at node vref in the same
+way. Sample 3 also reached its operating point without the shunt on the
+same circuit (``signoff sim signoff/extra/mismatch.toml read --corner sf
+--samples 3``). The stall therefore moves between samples as the circuit
+changes, and the shunt is not a mend for the slice. The cause is traced to
+the MIM at vref, and the read decks keep no shunt. This stays a listed miss
+of the outside-CI run.
+
+The read under mismatch at fs with 100 samples (``signoff sim
+signoff/extra/mismatch.toml read --samples 100 --corner fs -j 3``) was not
+run: at about four minutes a sample on three cores it takes over two hours,
+more than was left for this change. It stays a listed run to be made.
 
 Shortest CLK high time
 ----------------------
