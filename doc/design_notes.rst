@@ -916,10 +916,11 @@ with a private copy of the read deck that adds ``.options rshunt=1e12``
 (``signoff sim`` on a private configuration with ``--corner sf --samples
 6``). Samples 1 to 4 and 6 read no bit wrong (access 1.696 to 1.748 ns,
 SA_EN margin 176 to 230 mV), and sample 5 stalled at node vref in the same
-way. Sample 3 also reached its operating point without the shunt on the
-same circuit (``signoff sim signoff/extra/mismatch.toml read --corner sf
---samples 3``). The stall therefore moves between samples as the circuit
-changes, and the shunt is not a mend for the slice. The cause is traced to
+way. Without the shunt on the same circuit (``signoff sim
+signoff/extra/mismatch.toml read --corner sf --samples 3``) sample 3 reached
+its operating point and read as before (access 1.737 ns), while sample 2
+stalled. The stall therefore moves between samples with the circuit and the
+shunt, and the shunt is not a mend for the slice. The cause is traced to
 the MIM at vref, and the read decks keep no shunt. This stays a listed miss
 of the outside-CI run.
 
