@@ -444,7 +444,7 @@ tt,ss,ff,sf,fs -j 3``), and from the read bench at nominal VREF:
      - 122.3
      - 254.8
      - 0
-     - not rerun
+     - 297.9 (308 signed off)
    * - ss
      - 26.5
      - 128.4
@@ -474,8 +474,8 @@ The read-1 dip is VDD minus the lowest RBL from SA_EN to the end of the
 latch pulse. The read-1 margin is that RBL minus the highest VREF over the
 same window, and the read-0 margin is VREF minus RBL when SA_EN crosses half
 supply. The SA_EN margin is read.sa_margin_mv (``signoff sim
-signoff/nerve_store.toml read --corner fs`` and ``--corner sf``). The read
-access at those corners is 1.789 ns at fs and 1.716 ns at sf (1.79 and
+signoff/nerve_store.toml read --corner tt``, then fs and sf). The read
+access is 1.373 ns at tt, 1.789 ns at fs and 1.716 ns at sf (1.37, 1.79 and
 1.71 ns signed off), and t_sense keeps its four stages.
 
 These runs used the tiled column's extraction (branch tiles, commit
