@@ -925,9 +925,11 @@ the MIM at vref, and the read decks keep no shunt. This stays a listed miss
 of the outside-CI run.
 
 The read under mismatch at fs with 100 samples (``signoff sim
-signoff/extra/mismatch.toml read --samples 100 --corner fs -j 3``) was not
-run: at about four minutes a sample on three cores it takes over two hours,
-more than was left for this change. It stays a listed run to be made.
+signoff/extra/mismatch.toml read --samples 100 --corner fs -j 2``) was
+started and stopped after 9 samples, since a sample takes about four
+minutes. Those 9 samples read no bit wrong, with access 1.778 to 1.817 ns
+and an SA_EN margin of 283 mV or more. The other 91 samples were not run,
+so the 100-sample figure is still owed.
 
 Shortest CLK high time
 ----------------------
