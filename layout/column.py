@@ -354,7 +354,7 @@ RBL_X = BITLINES["RBL"]
 
 LOGIC = {"SA_EN": 1.07, "RESTORE_N": 1.48, "PRE_N": 1.89, "RBL": RBL_X, "DECA": 3.12}
 PAIR = {"OUTA": 1.07, "TAIL": 1.89, "RBL": RBL_X, "OUTB": 2.71}
-INVERTERS = {"OUTA": 1.07, "DECA": 1.48, "SA_OUT": 1.89, "DECN": 2.30, "OUTB": 2.71}
+INVERTERS = {"OUTA": 1.07, "DECN": 1.48, "SA_OUT": 1.89, "DECA": 2.30, "OUTB": 2.71}
 LOADS = {"OUTA": 1.07, "SA_EN": 1.89, "OUTB": 2.71}
 SA_EN_M4 = 1.89
 # SA_OUT leaves the inverters on Metal3 to the left edge and runs down to the
