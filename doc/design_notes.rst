@@ -729,22 +729,293 @@ and Q keeps the value of the read before. With six sense stages the same
 runs gave 2.0 ns at ss as the shortest clean read bench and 23 wrong bits in
 the checkerboard at 2.0 ns.
 
+Drawn column
+------------
+
+``layout/column.py`` draws the column as two tiles that abut, and a top cell
+``column`` that places them and carries every label. The array tile
+(``column_array``, 4.10 um by 42.88 um) holds the sixteen cells at the
+2.68 um wordline pitch. The sense tile (``column_sense``, 4.10 um by
+37.76 um) sits below it and holds the precharge and the amplifier. A bank
+can stack further array tiles on the same sense tile, because every net
+that tiles share reaches the tile edge on a set track:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Layer and track
+     - Reaches
+   * - RWL0 to RWL15, WWL0 to WWL15
+     - Metal3, y = 0.435 and 0.845 um in each row (mirrored in odd rows)
+     - left and right edges of the array tile
+   * - RBL, WBL, WBLB
+     - Metal2, x = 2.30, 0.26 and 3.83 um
+     - bottom and top edges of the array tile
+   * - VDDA, VSSA (cell supply and ground)
+     - Metal4 at x = 2.73 (VDDA) and 3.35 um (VSSA), and Metal3 across every row
+     - all four edges of the array tile
+   * - VDD, VSS (well and substrate ties, periphery)
+     - Metal4 at x = 1.40 (VDD) and 0.80 um (VSS)
+     - bottom and top edges of the array tile, into the sense tile
+   * - PRE_N, SA_EN, VREF and a VSS shield beside VREF
+     - Metal3 across the sense tile at the gate of MP_PRECHARGE, MP_NANDB and MN_REF
+     - left and right edges of the sense tile
+   * - SA_OUT
+     - Metal4 at x = 0.41 um
+     - bottom edge of the sense tile
+
+The cells' own supply and ground (VDDA, VSSA) are nets of their own, apart
+from the periphery's VDD and VSS and from the ties, so that a later
+retention footer does not lift the substrate. Each rail of the array stops
+short of the left edge, and the tie of that boundary (a substrate tie under
+a VSSA rail, a well tie under a VDDA rail) sits there on an island of
+Metal1 with its own via stack up to the VSS or VDD line. Because the rails
+of neighbouring columns no longer touch, VSSA and VDDA cross every row on
+Metal3 as well. The schematic levels above the column (``column_load``,
+``slice``, ``nerve_store``) and the decks that instantiate ``column`` or
+``bitcell`` directly (``column_read``, ``model_column``, ``bitcell_char``,
+``snm``) join VDDA to VDD and VSSA to VSS, so the generated slice decks need
+no change (``make generated`` passes).
+
+Amplifier
+~~~~~~~~~
+
+The devices of the amplifier and the precharge stand in one column on the
+left of the sense tile, and their sizes are kept in the table ``DEVICES`` at
+the head of the sense tile's code, under the names of
+``xschem/pfos_sense_amp.sch``. A chain that does not add up to the fingers
+of the devices that it names stops the script. The amplifier drawn is the
+one of the change that gates the restore with DECA (not OUTA) and widens the
+PMOS loads to 1.0 um and 2.3 um. The drawing follows these rules:
+
+- The input pair, the diode loads and the cross-coupled pair each put the
+  OUTA and OUTB drains on inner diffusions of one chain, with a dummy at each
+  end of the same diffusion, shorted to the chain's end net.
+- The RBL gates of the input pair are joined in poly and take RBL at the top
+  of the pair, so the RBL track ends there. MN_TAIL sits below the pair, so
+  TAIL never runs beside RBL, and MN_KICK sits directly above the pair.
+- VREF crosses the pair on Metal3 with a VSS shield between it and the RBL
+  gates. SA_EN comes down the middle track on Metal4, equally far from OUTA
+  and OUTB.
+- Each inverter output runs beside the other amplifier output (DECN beside
+  OUTA, DECA beside OUTB), so that its coupling helps the decision instead of
+  loading its own input. DECA climbs to the restore gate on Metal5 at the
+  right, away from RBL, and SA_OUT leaves on Metal4 at the left edge.
+- The diffusion bars of OUTA and OUTB run to the same length.
+
+Extracted wiring (``signoff extract signoff/column.toml column``, fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net or pair
+     - Signed-off column
+     - Tiled column, redrawn amplifier
+   * - OUTA total
+     - 6.65
+     - 7.80
+   * - OUTB total
+     - 7.85
+     - 7.78
+   * - TAIL to RBL
+     - 1.44
+     - 0.53
+   * - RBL total
+     - 18.58
+     - 16.22
+   * - SA_OUT to OUTB
+     - 0.70
+     - 0.11
+
+Results
+~~~~~~~
+
+Figures are from the extracted column unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (command)
+     - Signed off
+     - Now
+   * - column_read, RWL15 to SA_OUT, ss / tt / ff / sf / fs (``signoff run signoff/column.toml -j 2``)
+     - 1.18 / 0.93 / 0.86 / 1.03 / 0.99 ns
+     - 1.33 / 1.01 / 0.91 / 1.14 / 1.08 ns, missed at ss (limit 1.2 ns)
+   * - column_read on the schematic column, ss (the same with ``--schematic``, a copy of the deck with hierarchical names)
+     - 0.95 ns
+     - 1.00 ns
+   * - pair_read, tt (``signoff sim signoff/column_pair.toml pair_read --corner tt -j 2``)
+     - none
+     - 0.96 ns
+   * - read on the slice, tt: access, SA_EN margin, bit errors (``signoff sim signoff/nerve_store.toml read --corner tt -j 1``)
+     - 1.37 ns, 308 mV, 0
+     - 1.37 ns, 328 mV, 0
+   * - write on the slice, tt (``signoff sim signoff/nerve_store.toml write --corner tt -j 1``)
+     - 0.19 ns
+     - 0.19 ns
+   * - offset_drawn, tt (``signoff sim signoff/column.toml offset_drawn --corner tt -j 2``)
+     - +22.7 mV
+     - see below
+   * - area of the column (LVS, ``signoff run signoff/column.toml -j 2``)
+     - 342.9 um2
+     - 333.0 um2
+
+The wire load of the new amplifier costs the column's own read 0.14 ns at ss
+against the signed-off column: the schematic column reads in 1.00 ns with the
+new amplifier and 0.95 ns with the old one, and the extracted one 1.32 ns
+against 1.18 ns. The tiles alone cost little (1.197 ns at ss with the old
+amplifier in the first tiled layout). The column_read row is therefore missed
+at ss, and it is not in the pending list because it was met before.
+
+Trip point of the drawn amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bench/offset_drawn.sp`` holds both amplifiers in the conditions of the
+offset bench (RBL floating at a level set through the precharge device,
+PRE_N, SA_EN and Q_EN from the control, the decision taken from an output
+latch) and prints the drawn amplifier's trip point minus the schematic's
+(``scripts/offset_drawn.py``). The drawn one is the extracted column with
+its wordlines low and its own precharge held off. Its RBL is reached as
+``xdrawn.rbl``. The schematic one gets the extracted RBL wire load (16.2 fF)
+and sixteen read ports. Each measured read follows a read of 0 at -150 mV on
+both, because a read of 1 leaves RBL at VDD through the restore and the
+next precharge leaves it about 17 mV above its level, which made the two
+bisections depend on their own histories. The row offset_drawn (within
+5 mV either way, every corner) is open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout and amplifier
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - signed-off layout, signed-off amplifier
+     - +22.7
+     -
+     -
+     -
+     -
+   * - redrawn amplifier, signed-off amplifier (bench without the read of 0 before each read)
+     - -2.3
+     - 0
+     - -25
+     - 0
+     - -6.3
+   * - redrawn, amplifier with DECA and wider loads, MN_KICK 0.4 um (``signoff run signoff/column.toml -j 2``)
+     - -21.1
+     - -18.8
+     - -39.8
+     - -16.4
+     - -16.4
+
+Figures are offset_drawn_mv in mV from ``signoff sim signoff/column.toml
+offset_drawn`` unless the row names the sign-off run. With the new amplifier the drawn trip point moves most
+through the wire load on OUTA and OUTB (7.8 fF each): their common fall
+after SA_EN is slower, so less of it couples onto RBL through the input
+device and RBL stays higher than on the schematic (10 to 17 mV higher 0.1 to
+0.4 ns after SA_EN at tt). Balancing the two totals to 0.02 fF and moving
+DECA off the left edge left the figure at -21 to -29 mV at tt. At ff
+neither amplifier regenerates fully near its trip point (OUTA and OUTB stay
+near 0.72 V in a read 50 mV below VREF), so a read of 0 that is decided
+late reads as 1, and intermediate layouts gave -25 to -100 mV there.
+
+MN_KICK sized on the extraction: with the kit's minimum (0.15 um by
+0.13 um) the drawn amplifier trips at -6.4 mV at tt and at ss, against
+-46.3 mV with today's 0.4 um by 0.35 um and -24.0 mV with 0.2 um by 0.35 um
+(``signoff sim signoff/column.toml offset_drawn --corner tt,ss -j 2``, with
+the schematic and the device table edited on a copy). The layout keeps
+0.4 um by 0.35 um until the schematic carries the new size, because LVS
+compares the two.
+
+Two columns abutted
+~~~~~~~~~~~~~~~~~~~
+
+``layout/column_pair.py`` places two columns at the 4.10 um pitch, flattens
+them and gives each column's own nets (WBL, WBLB, RBL, SA_OUT and the probed
+cell nodes) a side, ``_L`` or ``_R``. Every shared net keeps one name.
+``signoff/column_pair.toml`` checks the pair by DRC and LVS against the
+hand-drawn ``xschem/column_pair.sch``, an instance array of two columns that
+share RWL, WWL, PRE_N, SA_EN, VREF, VDD, VSS, VDDA and VSSA. Its one bench,
+``pair_read``, reads 0 on the left column beside a read of 1 on the right
+one on the same RWL15, PRE_N, SA_EN and VREF, which reach the right column
+only through the left column's tracks. Its rows are the read time (1.2 ns,
+as column_read) and the drawn area of the pair (690 um2 or less, so that
+abutment adds nothing). ``make rules`` runs the LU.b and wide-metal scripts
+on the column and on the pair.
+
+Failures met while tiling
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Well tie over the cell's PMOS
+   A well tie of 0.52 um by 0.6 um put its buried layer over the edge of
+   PU_Q, and LVS found eight pnpmpa devices and sixteen PMOS missing. The tie
+   is 0.52 um by 0.52 um, whose buried layer stops short of the PMOS.
+
+No room for a tie's Metal2 landing
+   A tie in the middle of the rail, with the rail cut on both sides, needed
+   a Metal2 pad of 0.144 um2 between the VSSA strap, RBL and the RWL gate
+   pad, and there was none. The ties moved to the left end of each rail, the
+   Metal2 VSSA strap was removed, and VSSA and VDDA cross every row on
+   Metal3.
+
+Dummy ties beside a gate pad
+   A dummy at the top end of a chain tied to its inner diffusion, whose
+   Metal1 came 0.17 um from the next gate's pad. Top dummies tie to the outer
+   diffusion.
+
+Inverter outputs beside their own inputs
+   DECN beside OUTB and DECA beside OUTA (0.41 um apart) gave 1.5 fF of
+   Miller load on each output, and column_read went to 1.37 ns at ss.
+   Exchanged, each inverter output sits beside the other amplifier output,
+   which gave 1.33 ns. Moving OUTA and OUTB to 1.48 and 2.30 um beside DECN
+   gave 1.35 ns and was taken back.
+
+DECA beside RBL
+   DECA on Metal4 at the left edge ran over the RBL gate pads (0.68 fF) and
+   rises as soon as OUTA starts to fall. It climbs on Metal5 at the right,
+   which left 0.48 fF, most of it where DECA crosses RBL to reach the restore
+   gate.
+
+History in the offset measurement
+   A bisection that reads each level right after the one before gave trip
+   points that depended on whether the previous read was a 1 (RBL 17 mV
+   above its level after the precharge). Each measured read now follows a
+   read of 0 at a fixed level.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/sa_en_beside_rbl.patch`` places SA_EN's track in the logic
+section of the sense tile at 2.71 um, beside RBL for about 6 um. LVS cannot
+see it. On a patched copy, ``signoff sim signoff/column.toml offset_drawn
+--corner tt`` gave -86.7 mV against -24.6 mV on the design, and its
+[[fault]] entry expects offset_drawn to fail. Note that the row is open on
+the design as well, so the entry shows that the figure moves, not that a
+met row is lost. ``tests/faults/rbl_via_missing.patch`` was rewritten
+against the tiled script and still removes the RBL contact's Via1.
+
 Neighbour coupling
 ------------------
 
 ``make coupling`` abuts two drawn columns at the 4.10 um pitch
-(``layout/column_pair.py``), extracts capacitance only with Magic under the
-same settings that signoff uses, and prints the coupling between the two
-read bitlines (``scripts/coupling.py``). The run of 24 December 2026 gave
-0.054 fF between the two RBLs, against 17.7 fF of wiring on each, 0.31% of
-the bitline (extracted). The wiring total leaves out the junction and gate
+(``layout/column_pair.py``, the same pair that signoff checks), extracts
+capacitance only with Magic under the same settings that signoff uses, and
+prints the coupling between the two read bitlines (``scripts/coupling.py``).
+The shared nets keep one name, and only each column's own nets get a side.
+On the tiled column it gave 0.053 fF between the two RBLs, against 16.2 fF
+of wiring on each, 0.33% of the bitline (extracted; 0.054 fF and 0.31%
+before the tiles). The wiring total leaves out the junction and gate
 capacitance of the devices, so the true share is smaller still. RBL couples
 nothing measurable to the neighbour's WBL and WBLB. With both neighbours
-falling 0.4 V the droop is about 2.5 mV against the 150 mV read-1 margin.
+falling 0.4 V the droop is about 2.6 mV against the 150 mV read-1 margin.
 The coupling is under 2% of the bitline, so the slice holds no capacitor
 between neighbouring RBLs. The neighbours' write bitlines couple 6.6 fF to
-each other (WBL of one column to WBLB of the next), which matters only if
-they are ever left floating.
+each other (WBL of the right column to WBLB of the left one), which matters
+only if they are ever left floating.
 
 Real-number model
 -----------------
