@@ -95,7 +95,7 @@ class Chain:
 
 # Bit cell
 #
-# Row 0 orientation: VSS rail on the bottom edge, VDD rail and n-well on the
+# Row 0 orientation: VSSA rail on the bottom edge, VDDA rail and n-well on the
 # top edge. Odd rows are mirrored, so that each rail, its tie and the n-well
 # are shared by two rows. Strip A holds WBL | PG_Q | Q | PD_Q | VSS | RD |
 # STACK | RA | RBL, strip B holds VSS | PD_QB | QB | PG_QB | WBLB, so RBL lies
