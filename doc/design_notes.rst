@@ -776,7 +776,11 @@ Metal3 as well. The schematic levels above the column (``column_load``,
 ``slice``, ``nerve_store``) and the decks that instantiate ``column`` or
 ``bitcell`` directly (``column_read``, ``model_column``, ``bitcell_char``,
 ``snm``) join VDDA to VDD and VSSA to VSS, so the generated slice decks need
-no change (``make generated`` passes).
+no change (``make generated`` passes). The two bit cell decks give the same
+figures as before the change at tt (schematic, ``signoff sim
+signoff/nerve_store.toml bitcell_char --corner tt`` and ``snm --corner tt
+--samples 0``): read current 59.34 uA, cell leakage 0.0330 nA, write
+0.198 ns, hold SNM 483.1 mV.
 
 Amplifier
 ~~~~~~~~~
@@ -845,9 +849,9 @@ Figures are from the extracted column unless a line says otherwise.
    * - column_read on the schematic column, ss (the same with ``--schematic``, a copy of the deck with hierarchical names)
      - 0.95 ns
      - 1.00 ns
-   * - pair_read, tt (``signoff sim signoff/column_pair.toml pair_read --corner tt -j 2``)
+   * - pair_read, ss / tt (``signoff run signoff/column_pair.toml -j 2``)
      - none
-     - 0.96 ns
+     - 1.35 / 1.02 ns, missed at ss (limit 1.2 ns)
    * - read on the slice, tt: access, SA_EN margin, bit errors (``signoff sim signoff/nerve_store.toml read --corner tt -j 1``)
      - 1.37 ns, 308 mV, 0
      - 1.37 ns, 328 mV, 0
@@ -867,6 +871,23 @@ new amplifier and 0.95 ns with the old one, and the extracted one 1.32 ns
 against 1.18 ns. The tiles alone cost little (1.197 ns at ss with the old
 amplifier in the first tiled layout). The column_read row is therefore missed
 at ss, and it is not in the pending list because it was met before.
+
+Where the read time goes, on the extracted column at ss: the column_read
+deck of the sign-off run was simulated again with groups of wire
+capacitors taken out of the extraction (ngspice on a copy of the run
+folder). All the wiring of OUTA and OUTB is worth 0.24 ns, that of DECA and
+DECN 0.17 ns, SA_EN 0.06 ns, SA_OUT 0.055 ns and TAIL 0.03 ns. By pair:
+DECN to OUTA and DECA to OUTB 0.07 ns (both inverters trip during the common
+fall of the outputs, so this coupling slows the decision rather than helping
+it), OUTA and OUTB to VDD 0.05 ns, DECA and DECN to SA_OUT 0.04 ns, OUTA to
+OUTB 0.03 ns. The next attempt should keep DECA and DECN off the output
+tracks entirely, for example with the inverters below the PMOS loads.
+
+The model bench on the tiled column with the new amplifier (``signoff sim
+signoff/nerve_store.toml model --corner tt -j 2``, which runs the changed
+``bench/model_column.sp``) gives read_error_pct = 2.49% (model 1.340 ns
+against 1.374 ns on the slice), against 2.27% before. It prints
+t_amp1_ns = 0, because SA_OUT rests high and no longer moves in a read of 1.
 
 Trip point of the drawn amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -992,10 +1013,11 @@ Planted fault
 ``tests/faults/sa_en_beside_rbl.patch`` places SA_EN's track in the logic
 section of the sense tile at 2.71 um, beside RBL for about 6 um. LVS cannot
 see it. On a patched copy, ``signoff sim signoff/column.toml offset_drawn
---corner tt`` gave -86.7 mV against -24.6 mV on the design, and its
-[[fault]] entry expects offset_drawn to fail. Note that the row is open on
-the design as well, so the entry shows that the figure moves, not that a
-met row is lost. ``tests/faults/rbl_via_missing.patch`` was rewritten
+--corner tt`` gave -82.0 mV against -21.1 mV on the design, and its
+[[fault]] entry expects offset_drawn to fail. Because the row is open on
+the design as well, ``signoff run signoff/column.toml`` leaves this fault
+out of its faults check (a fault must fail a check that passes without it),
+so it is judged only once offset_drawn is met. ``tests/faults/rbl_via_missing.patch`` was rewritten
 against the tiled script and still removes the RBL contact's Via1.
 
 Neighbour coupling
