@@ -315,7 +315,10 @@ def label_probes(column, q, qb):
 # OUTA and OUTB are drawn as mirror images: each pair of the amplifier puts
 # its two drains on inner diffusions with a dummy at each end of the same
 # diffusion. RBL ends at the top of the input pair and TAIL starts there, so
-# the two never run side by side. SA_EN runs on Metal4 over the middle track.
+# the two never run side by side. The inverters and the restore gate sit
+# below the PMOS loads, so OUTA and OUTB end at the first inverter and DECA,
+# DECN and SA_OUT stay short. RESTORE_N climbs back to the restore device on
+# Metal5 at the right.
 
 # Device sizes of xschem/pfos_sense_amp.sch and xschem/precharge.sch:
 # finger width (um), length (um), fingers. A chain below draws devices of one
@@ -325,9 +328,11 @@ DEVICES = {
     "MP_RESTORE": (0.15, 0.8, 1),
     "MP_NANDA": (0.15, 0.13, 1),
     "MP_NANDB": (0.15, 0.13, 1),
+    "MP_NANDC": (0.15, 0.13, 1),
     "MN_NANDA": (0.15, 0.13, 1),
     "MN_NANDB": (0.15, 0.13, 1),
-    "MN_KICK": (0.4, 0.35, 1),
+    "MN_NANDC": (0.15, 0.13, 1),
+    "MN_KICK": (0.15, 0.13, 1),
     "MN_RBL": (0.5, 0.5, 2),
     "MN_REF": (0.5, 0.5, 2),
     "MN_TAIL": (0.3, 0.2, 1),
@@ -352,16 +357,18 @@ SUPPLIES = ("VDD", "VSS")
 GAP = 0.25
 RBL_X = BITLINES["RBL"]
 
-LOGIC = {"SA_EN": 1.07, "RESTORE_N": 1.48, "PRE_N": 1.89, "RBL": RBL_X, "DECA": 3.12}
+LOGIC = {"SA_EN": 1.07, "PRE_N": 1.89, "RBL": RBL_X}
 PAIR = {"OUTA": 1.07, "TAIL": 1.89, "RBL": RBL_X, "OUTB": 2.71}
-INVERTERS = {"OUTA": 1.07, "DECN": 1.48, "SA_OUT": 1.89, "DECA": 2.30, "OUTB": 2.71}
-LOADS = {"OUTA": 1.07, "SA_EN": 1.89, "OUTB": 2.71}
+LOADS = {"OUTA": 1.07, "OUTB": 2.71}
+INVERTERS = {"OUTA": 1.07, "DECN": 1.48, "DECA": 2.30, "OUTB": 2.71, "SA_OUT": 3.12}
+GATE = {"RESTORE_N": 1.89, "DECA": 2.30, "SA_OUT": 3.12}
 SA_EN_M4 = 1.89
 # SA_OUT leaves the inverters on Metal3 to the left edge and runs down to the
-# bottom edge on Metal4 there. DECA climbs to the restore gate on Metal5 at
-# the right, far from RBL, because it rises as soon as OUTA starts to fall.
+# bottom edge on Metal4 there. RESTORE_N runs on Metal5 at the right, and a
+# Metal4 line under it links the two substrate sections to VSS.
 LEFT_M4 = 0.41
-DECA_M5 = 3.25
+RIGHT_M5 = 3.25
+VSS_LINK_X = 3.25
 VIA4, M5 = (66, 0), (67, 0)
 SHARED = ("PRE_N", "SA_EN")
 
@@ -372,45 +379,52 @@ JOINED = {"VREF": 0, "RBL": -1}
 # From the array down: name, devices, kind, then diffusion and gate nets from
 # the bottom up; a gate on the net of a diffusion beside it is tied to that
 # diffusion on the left, which also makes the dummies at the chain ends. A tie
-# names the Metal4 lines that it feeds. The well boundary between the
-# inverters has no ties, to keep OUTA, OUTB and DECN short: the ties at the far
-# ends of those two sections stay within the 20 um of LU.a and LU.b.
+# names the Metal4 lines that it feeds. A gate whose net has no track in its
+# section is SA_EN, which it takes straight from the Metal4 line.
 SENSE = [
     ("TRACKS", LOGIC),
     ("WELL",),
     ("TIE", "ntap1", [SPINE_X, STRAPS["VDD"]]),
     ("MP_PRECHARGE", ["MP"], "pmos", ["VDD", "RBL"], ["PRE_N"]),
     ("MP_RESTORE", ["MP_RESTORE"], "pmos", ["VDD", "RBL"], ["RESTORE_N"]),
-    ("MP_NAND", ["MP_NANDB", "MP_NANDA"], "pmos", ["RESTORE_N", "VDD", "RESTORE_N"], ["SA_EN", "DECA"]),
     ("TIE", "ntap1", [SPINE_X]),
     ("WELL",),
-    ("TIE", "ptap1", [STRAPS["VSS"]]),
-    ("MN_NAND", ["MN_NANDB", "MN_NANDA"], "nmos", ["VSS", "NAND_MID", "RESTORE_N"], ["SA_EN", "DECA"]),
-    ("RIGHT", "DECA"),
+    ("TIE", "ptap1", [STRAPS["VSS"], VSS_LINK_X]),
     ("MN_KICK", ["MN_KICK"], "nmos", ["SA_EN", "SA_EN"], ["RBL"]),
     ("LIFT", "SA_EN"),
     ("TRACKS", PAIR),
     ("MN_PAIR", ["MN_REF", "MN_RBL"], "nmos", ["TAIL", "TAIL", "OUTB", "TAIL", "OUTA", "TAIL", "TAIL"],
      ["TAIL", "VREF", "VREF", "RBL", "RBL", "TAIL"]),
     ("MN_TAIL", ["MN_TAIL"], "nmos", ["VSS", "TAIL"], ["SA_EN"]),
-    ("TRACKS", INVERTERS),
-    ("MN_INV1", ["MN_INVA", "MN_INV1"], "nmos", ["DECA", "VSS", "DECN"], ["OUTA", "OUTB"]),
-    ("RIGHT", "DECA"),
-    ("LEFT", "SA_OUT"),
-    ("MN_INV2", ["MN_INV2"], "nmos", ["VSS", "SA_OUT"], ["DECN"]),
     ("WELL",),
-    ("MP_INV2", ["MP_INV2"], "pmos", ["VDD", "SA_OUT"], ["DECN"]),
-    ("MP_INV1", ["MP_INVA", "MP_INV1"], "pmos", ["DECA", "VDD", "DECN"], ["OUTA", "OUTB"]),
+    ("TIE", "ntap1", [SPINE_X]),
     ("TRACKS", LOADS),
     ("MP_RESET", ["MP_RESETB", "MP_RESETA"], "pmos", ["OUTB", "VDD", "OUTA"], ["SA_EN", "SA_EN"]),
-    ("DROP", "SA_EN"),
     ("MP_LOAD", ["MP_LOADB", "MP_LOADA"], "pmos", ["VDD", "VDD", "OUTB", "VDD", "OUTA", "VDD", "VDD"],
      ["VDD", "OUTB", "OUTB", "OUTA", "OUTA", "VDD"]),
     ("MP_CROSS", ["MP_CROSSB", "MP_CROSSA"], "pmos", ["VDD", "VDD", "OUTB", "VDD", "OUTA", "VDD", "VDD"],
      ["VDD", "OUTA", "OUTA", "OUTB", "OUTB", "VDD"]),
+    ("TRACKS", INVERTERS),
+    ("MP_INV1", ["MP_INV1", "MP_INVA"], "pmos", ["DECN", "VDD", "DECA"], ["OUTB", "OUTA"]),
+    ("MP_INV2", ["MP_INV2"], "pmos", ["SA_OUT", "VDD"], ["DECN"]),
+    ("WELL",),
+    ("MN_INV1", ["MN_INVA", "MN_INV1"], "nmos", ["DECA", "VSS", "DECN"], ["OUTA", "OUTB"]),
+    ("MN_INV2", ["MN_INV2"], "nmos", ["VSS", "SA_OUT"], ["DECN"]),
+    ("TRACKS", GATE),
+    ("TIE", "ptap1", [VSS_LINK_X]),
+    ("MN_NAND", ["MN_NANDB", "MN_NANDC", "MN_NANDA"], "nmos", ["VSS", "NAND_LOW", "NAND_MID", "RESTORE_N"],
+     ["SA_EN", "SA_OUT", "DECA"]),
+    ("RIGHT", "RESTORE_N"),
+    ("WELL",),
+    ("MP_NAND", ["MP_NANDB", "MP_NANDA", "MP_NANDC"], "pmos", ["RESTORE_N", "VDD", "RESTORE_N", "VDD"],
+     ["SA_EN", "DECA", "SA_OUT"]),
+    ("LEFT", "SA_OUT"),
     ("TIE", "ntap1", [SPINE_X]),
     ("WELL",),
 ]
+
+# Metal4 lines that only join ties, as against the supply lines from the array
+LINKS = (SPINE_X, VSS_LINK_X)
 
 
 def chain_size(name, devices, gates, diffusions):
@@ -493,11 +507,11 @@ def draw_sense_tile():
             if name == "RIGHT":
                 x = tracks[net]
                 box(column, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-                box(column, M3, x - 0.145, y - 0.1, DECA_M5 + 0.145, y + 0.1)
-                box(column, VIA3, DECA_M5 - 0.095, y - 0.095, DECA_M5 + 0.095, y + 0.095)
-                box(column, M3, DECA_M5 - 0.105, y - 0.35, DECA_M5 + 0.105, y + 0.35)
-                box(column, M4, DECA_M5 - 0.105, y - 0.35, DECA_M5 + 0.105, y + 0.35)
-                box(column, VIA4, DECA_M5 - 0.095, y - 0.095, DECA_M5 + 0.095, y + 0.095)
+                box(column, M3, x - 0.145, y - 0.1, RIGHT_M5 + 0.145, y + 0.1)
+                box(column, VIA3, RIGHT_M5 - 0.095, y - 0.095, RIGHT_M5 + 0.095, y + 0.095)
+                box(column, M3, RIGHT_M5 - 0.105, y - 0.35, RIGHT_M5 + 0.105, y + 0.35)
+                box(column, M4, RIGHT_M5 - 0.105, y - 0.35, RIGHT_M5 + 0.105, y + 0.35)
+                box(column, VIA4, RIGHT_M5 - 0.095, y - 0.095, RIGHT_M5 + 0.095, y + 0.095)
             elif name == "LEFT":
                 x = tracks[net]
                 box(column, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -506,7 +520,8 @@ def draw_sense_tile():
             else:
                 stack(column, tracks[net], y)
             lifts.setdefault(net, []).append((tracks[net], y))
-            if name == "LIFT":
+            # A track that leaves upwards at a lift starts afresh below it
+            if name == "LIFT" or (name == "RIGHT" and len(lifts[net]) == 1):
                 segment[net] = segment.get(net, 0) + 1
             cursor -= 0.5
             continue
@@ -580,11 +595,25 @@ def draw_sense_tile():
                 box(column, M1, LEFT - 0.62, min(y, bar.bottom), LEFT - 0.20, max(y, bar.top))
                 continue
             gate_left(column, gate)
+            if net == "RESTORE_N" and net not in tracks:
+                # the restore device takes RESTORE_N from Metal5 over its own gate
+                y = gate.center().y
+                box(column, M3, LEFT - 0.545, y - 0.10, RIGHT_M5 + 0.145, y + 0.10)
+                box(column, VIA3, RIGHT_M5 - 0.095, y - 0.095, RIGHT_M5 + 0.095, y + 0.095)
+                box(column, M4, RIGHT_M5 - 0.105, y - 0.35, RIGHT_M5 + 0.105, y + 0.35)
+                box(column, VIA4, RIGHT_M5 - 0.095, y - 0.095, RIGHT_M5 + 0.095, y + 0.095)
+                lifts.setdefault(net, []).append((RIGHT_M5, y))
+                continue
             if net not in tracks:
                 # SA_EN below its lift: straight up from the gate's Metal3 to its Metal4
                 y = gate.center().y
                 box(column, M3, LEFT - 0.545, y - 0.10, SA_EN_M4 + 0.145, y + 0.10)
                 box(column, VIA3, SA_EN_M4 - 0.095, y - 0.095, SA_EN_M4 + 0.095, y + 0.095)
+                lifts.setdefault("SA_EN_GATE", []).append((SA_EN_M4, y))
+                if net in SHARED and net not in buses:
+                    box(column, M3, 0, y - 0.10, WIDTH, y + 0.10)
+                    ports[net] = (M3, WIDTH / 2, y)
+                    buses.add(net)
                 continue
             jumper(column, gate.center().y, LEFT - 0.40, tracks[net])
             use(net, gate.center().y)
@@ -614,17 +643,18 @@ def draw_sense_tile():
     for (net, x, part), (low, high) in spans.items():
         high = 0.0 if net == "RBL" else max(high + 0.15, low + 0.6)
         box(column, M2, x - 0.1, low - 0.15, x + 0.1, high)
-    # DECA on Metal5, SA_OUT on Metal4 down to the bottom edge, and SA_EN over
-    # the middle track
+    # RESTORE_N on Metal5, SA_OUT on Metal4 down to the bottom edge, and SA_EN
+    # down the middle
     bottom = cursor
-    (_, high), (_, low) = lifts["DECA"]
-    box(column, M5, DECA_M5 - 0.105, low - 0.145, DECA_M5 + 0.105, high + 0.145)
+    (_, high), (_, low) = lifts["RESTORE_N"]
+    box(column, M5, RIGHT_M5 - 0.105, low - 0.145, RIGHT_M5 + 0.105, high + 0.145)
     (_, high), = lifts["SA_OUT"]
     box(column, M4, LEFT_M4 - 0.105, bottom, LEFT_M4 + 0.105, high + 0.145)
     ports["SA_OUT"] = (M4, LEFT_M4, bottom + 0.3)
-    (x_high, high), (x_low, low) = lifts["SA_EN"]
-    for x, y in ((x_high, high), (x_low, low)):
+    reach_sa_en = lifts["SA_EN"] + lifts["SA_EN_GATE"]
+    for x, y in lifts["SA_EN"]:
         box(column, M4, min(x, SA_EN_M4) - 0.105, y - 0.145, max(x, SA_EN_M4) + 0.105, y + 0.145)
+    low, high = min(y for _, y in reach_sa_en), max(y for _, y in reach_sa_en)
     box(column, M4, SA_EN_M4 - 0.105, low - 0.145, SA_EN_M4 + 0.105, high + 0.145)
 
     # Spines and wells
@@ -643,10 +673,10 @@ def draw_sense_tile():
         for x in targets:
             box(column, M3, min(x, SPINE_X) - 0.145, y - 0.105, max(x, SPINE_X) + 0.145, y + 0.105)
             box(column, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-            low, high = reach.get(x, (y, y if x == SPINE_X else 0.0))
+            low, high = reach.get(x, (y, y if x in LINKS else 0.0))
             reach[x] = (min(low, y), max(high, y))
     for x, (low, high) in reach.items():
-        box(column, M4, x - 0.105, low - 0.145, x + 0.105, high + (0.145 if x == SPINE_X else 0))
+        box(column, M4, x - 0.105, low - 0.145, x + 0.105, high + (0.145 if x in LINKS else 0))
     return column, ports, bottom
 
 
