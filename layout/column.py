@@ -360,8 +360,8 @@ RBL_X = BITLINES["RBL"]
 LOGIC = {"SA_EN": 1.07, "PRE_N": 1.89, "RBL": RBL_X}
 PAIR = {"OUTA": 1.07, "TAIL": 1.89, "RBL": RBL_X, "OUTB": 2.71}
 LOADS = {"OUTA": 1.07, "OUTB": 2.71}
-INVERTERS = {"OUTA": 1.07, "DECN": 1.48, "DECA": 2.30, "OUTB": 2.71, "SA_OUT": 3.12}
-GATE = {"RESTORE_N": 1.89, "DECA": 2.30, "SA_OUT": 3.12}
+INVERTERS = {"OUTA": 1.07, "DECN": 1.48, "DECA": 2.30, "OUTB": 2.71}
+GATE = {"DECN": 1.48, "RESTORE_N": 1.89, "DECA": 2.30, "SA_OUT": 3.12}
 SA_EN_M4 = 1.89
 # SA_OUT leaves the inverters on Metal3 to the left edge and runs down to the
 # bottom edge on Metal4 there. RESTORE_N runs on Metal5 at the right, and a
@@ -406,16 +406,16 @@ SENSE = [
      ["VDD", "OUTA", "OUTA", "OUTB", "OUTB", "VDD"]),
     ("TRACKS", INVERTERS),
     ("MP_INV1", ["MP_INV1", "MP_INVA"], "pmos", ["DECN", "VDD", "DECA"], ["OUTB", "OUTA"]),
-    ("MP_INV2", ["MP_INV2"], "pmos", ["SA_OUT", "VDD"], ["DECN"]),
     ("WELL",),
     ("MN_INV1", ["MN_INVA", "MN_INV1"], "nmos", ["DECA", "VSS", "DECN"], ["OUTA", "OUTB"]),
-    ("MN_INV2", ["MN_INV2"], "nmos", ["VSS", "SA_OUT"], ["DECN"]),
     ("TRACKS", GATE),
+    ("MN_INV2", ["MN_INV2"], "nmos", ["VSS", "SA_OUT"], ["DECN"]),
     ("TIE", "ptap1", [VSS_LINK_X]),
     ("MN_NAND", ["MN_NANDB", "MN_NANDC", "MN_NANDA"], "nmos", ["VSS", "NAND_LOW", "NAND_MID", "RESTORE_N"],
      ["SA_EN", "SA_OUT", "DECA"]),
     ("RIGHT", "RESTORE_N"),
     ("WELL",),
+    ("MP_INV2", ["MP_INV2"], "pmos", ["SA_OUT", "VDD"], ["DECN"]),
     ("MP_NAND", ["MP_NANDB", "MP_NANDA", "MP_NANDC"], "pmos", ["RESTORE_N", "VDD", "RESTORE_N", "VDD"],
      ["SA_EN", "DECA", "SA_OUT"]),
     ("LEFT", "SA_OUT"),
