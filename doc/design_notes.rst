@@ -736,7 +736,7 @@ Drawn column
 ``column`` that places them and carries every label. The array tile
 (``column_array``, 4.10 um by 42.88 um) holds the sixteen cells at the
 2.68 um wordline pitch. The sense tile (``column_sense``, 4.10 um by
-37.76 um) sits below it and holds the precharge and the amplifier. A bank
+40.56 um) sits below it and holds the precharge and the amplifier. A bank
 can stack further array tiles on the same sense tile, because every net
 that tiles share reaches the tile edge on a set track:
 
@@ -759,7 +759,7 @@ that tiles share reaches the tile edge on a set track:
      - Metal4 at x = 1.40 (VDD) and 0.80 um (VSS)
      - bottom and top edges of the array tile, into the sense tile
    * - PRE_N, SA_EN, VREF and a VSS shield beside VREF
-     - Metal3 across the sense tile at the gate of MP_PRECHARGE, MP_NANDB and MN_REF
+     - Metal3 across the sense tile at the gate of MP_PRECHARGE, MN_TAIL and MN_REF
      - left and right edges of the sense tile
    * - SA_OUT
      - Metal4 at x = 0.41 um
@@ -790,8 +790,27 @@ left of the sense tile, and their sizes are kept in the table ``DEVICES`` at
 the head of the sense tile's code, under the names of
 ``xschem/pfos_sense_amp.sch``. A chain that does not add up to the fingers
 of the devices that it names stops the script. The amplifier drawn is the
-one of the change that gates the restore with DECA (not OUTA) and widens the
-PMOS loads to 1.0 um and 2.3 um. The drawing follows these rules:
+one with the NAND3 restore gate (RESTORE_N = NAND of DECA, SA_OUT and SA_EN)
+and MN_KICK of 0.15 um by 0.13 um. From the array down, the sense tile holds
+five well sections:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - Devices, from the top
+   * - n-well
+     - well tie, MP_PRECHARGE, MP_RESTORE, well tie
+   * - substrate
+     - substrate tie, MN_KICK, MN_REF and MN_RBL, MN_TAIL
+   * - n-well
+     - well tie, MP_RESET, MP_LOAD, MP_CROSS, MP_INV1 and MP_INVA
+   * - substrate
+     - MN_INV1 and MN_INVA, MN_INV2, substrate tie, MN_NAND
+   * - n-well
+     - MP_INV2, MP_NAND, well tie
+
+The drawing follows these rules:
 
 - The input pair, the diode loads and the cross-coupled pair each put the
   OUTA and OUTB drains on inner diffusions of one chain, with a dummy at each
@@ -801,11 +820,15 @@ PMOS loads to 1.0 um and 2.3 um. The drawing follows these rules:
   TAIL never runs beside RBL, and MN_KICK sits directly above the pair.
 - VREF crosses the pair on Metal3 with a VSS shield between it and the RBL
   gates. SA_EN comes down the middle track on Metal4, equally far from OUTA
-  and OUTB.
-- Each inverter output runs beside the other amplifier output (DECN beside
-  OUTA, DECA beside OUTB), so that its coupling helps the decision instead of
-  loading its own input. DECA climbs to the restore gate on Metal5 at the
-  right, away from RBL, and SA_OUT leaves on Metal4 at the left edge.
+  and OUTB, and every SA_EN gate below the kick device takes it straight from
+  that line.
+- The inverters and the restore gate sit below the PMOS loads. OUTA and OUTB
+  end at the gates of the first inverters, and DECA and DECN run beside them
+  only across MP_INV1 and MN_INV1. DECN, SA_OUT and DECA reach the second
+  inverter and the NAND3 in the lowest two sections, and SA_OUT leaves on
+  Metal4 at the left edge.
+- RESTORE_N climbs from the NAND3 to MP_RESTORE on Metal5 at the right. A
+  Metal4 line under it joins the tie of the lower substrate section to VSS.
 - The diffusion bars of OUTA and OUTB run to the same length.
 
 Extracted wiring (``signoff extract signoff/column.toml column``, fF):
@@ -815,61 +838,94 @@ Extracted wiring (``signoff extract signoff/column.toml column``, fF):
 
    * - Net or pair
      - Signed-off column
-     - Tiled column, redrawn amplifier
+     - Tiled column, first redrawn amplifier
+     - Tiled column, inverters below the loads
    * - OUTA total
      - 6.65
      - 7.80
+     - 6.69
    * - OUTB total
      - 7.85
      - 7.78
+     - 6.87
+   * - DECA total
+     -
+     - 6.96
+     - 5.74
+   * - DECN total
+     -
+     - 3.60
+     - 3.37
+   * - SA_OUT total
+     -
+     - 3.26
+     - 4.67
+   * - DECN to OUTA, DECA to OUTB
+     -
+     -
+     - 0.67, 0.71
    * - TAIL to RBL
      - 1.44
+     - 0.53
      - 0.53
    * - RBL total
      - 18.58
      - 16.22
+     - 15.43
    * - SA_OUT to OUTB
      - 0.70
      - 0.11
+     - 0.01
 
 Results
 ~~~~~~~
 
-Figures are from the extracted column unless a line says otherwise.
+Figures are from the extracted column unless a line says otherwise. The
+last column is the NAND3 amplifier with the inverters below the loads.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (command)
      - Signed off
-     - Now
-   * - column_read, RWL15 to SA_OUT, ss / tt / ff / sf / fs (``signoff run signoff/column.toml -j 2``)
+     - First redrawn amplifier
+     - Inverters below the loads
+   * - column_read, RWL15 to SA_OUT, ss / tt / ff / sf / fs (``signoff run signoff/column.toml -j 2``, last column ``-j 3``)
      - 1.18 / 0.93 / 0.86 / 1.03 / 0.99 ns
      - 1.33 / 1.01 / 0.91 / 1.14 / 1.08 ns, missed at ss (limit 1.2 ns)
+     - 1.29 / 0.98 / 0.89 / 1.11 / 1.05 ns, missed at ss
    * - column_read on the schematic column, ss (the same with ``--schematic``, a copy of the deck with hierarchical names)
      - 0.95 ns
      - 1.00 ns
-   * - pair_read, ss / tt (``signoff run signoff/column_pair.toml -j 2``)
+     - not run
+   * - pair_read, ss / tt (``signoff run signoff/column_pair.toml -j 2``, last column ``-j 3``)
      - none
      - 1.35 / 1.02 ns, missed at ss (limit 1.2 ns)
+     - PAIR_FIGURES
    * - read on the slice, tt: access, SA_EN margin, bit errors (``signoff sim signoff/nerve_store.toml read --corner tt -j 1``)
      - 1.37 ns, 308 mV, 0
      - 1.37 ns, 328 mV, 0
+     - SLICE_FIGURES
    * - write on the slice, tt (``signoff sim signoff/nerve_store.toml write --corner tt -j 1``)
      - 0.19 ns
      - 0.19 ns
+     - not run
    * - offset_drawn, tt (``signoff sim signoff/column.toml offset_drawn --corner tt -j 2``)
      - +22.7 mV
      - see below
-   * - area of the column (LVS, ``signoff run signoff/column.toml -j 2``)
+     - see below
+   * - area of the column (LVS, ``signoff run signoff/column.toml``)
      - 342.9 um2
      - 333.0 um2
+     - 344.4 um2
 
-The wire load of the new amplifier costs the column's own read 0.14 ns at ss
-against the signed-off column: the schematic column reads in 1.00 ns with the
-new amplifier and 0.95 ns with the old one, and the extracted one 1.32 ns
-against 1.18 ns. The tiles alone cost little (1.197 ns at ss with the old
-amplifier in the first tiled layout). The column_read row is therefore missed
+The wire load of the first redrawn amplifier cost the column's own read
+0.14 ns at ss against the signed-off column: the schematic column reads in
+1.00 ns with that amplifier and 0.95 ns with the old one, and the extracted
+one 1.32 ns against 1.18 ns. The tiles alone cost little (1.197 ns at ss with
+the old amplifier in the first tiled layout). With the inverters and the
+NAND3 below the loads, DECA's long Metal5 run is gone and OUTA and OUTB are
+about 1 fF lighter, which gave 1.29 ns. The column_read row is still missed
 at ss, and it is not in the pending list because it was met before.
 
 Where the read time goes, on the extracted column at ss: the column_read
@@ -880,8 +936,8 @@ DECN 0.17 ns, SA_EN 0.06 ns, SA_OUT 0.055 ns and TAIL 0.03 ns. By pair:
 DECN to OUTA and DECA to OUTB 0.07 ns (both inverters trip during the common
 fall of the outputs, so this coupling slows the decision rather than helping
 it), OUTA and OUTB to VDD 0.05 ns, DECA and DECN to SA_OUT 0.04 ns, OUTA to
-OUTB 0.03 ns. The next attempt should keep DECA and DECN off the output
-tracks entirely, for example with the inverters below the PMOS loads.
+OUTB 0.03 ns. These figures are for the first redrawn amplifier. The same
+split on the present layout is under "Read time still over the limit" below.
 
 The model bench on the tiled column with the new amplifier (``signoff sim
 signoff/nerve_store.toml model --corner tt -j 2``, which runs the changed
@@ -932,6 +988,12 @@ bisections depend on their own histories. The row offset_drawn (within
      - -39.8
      - -16.4
      - -16.4
+   * - NAND3 amplifier, MN_KICK 0.15 um, inverters below the loads (``signoff run signoff/column.toml -j 3``)
+     - -18.8
+     - -15.2
+     - -38.7
+     - -14.1
+     - -15.2
 
 Figures are offset_drawn_mv in mV from ``signoff sim signoff/column.toml
 offset_drawn`` unless the row names the sign-off run. With the new amplifier the drawn trip point moves most
@@ -948,9 +1010,13 @@ MN_KICK sized on the extraction: with the kit's minimum (0.15 um by
 0.13 um) the drawn amplifier trips at -6.4 mV at tt and at ss, against
 -46.3 mV with today's 0.4 um by 0.35 um and -24.0 mV with 0.2 um by 0.35 um
 (``signoff sim signoff/column.toml offset_drawn --corner tt,ss -j 2``, with
-the schematic and the device table edited on a copy). The layout keeps
-0.4 um by 0.35 um until the schematic carries the new size, because LVS
-compares the two.
+the schematic and the device table edited on a copy). Those were the drawn
+trip points, taken with the NAND2 schematic. With the NAND3 schematic on
+both sides the schematic amplifier trips at +26.4 mV at tt and the drawn one
+at +2.9 mV (-23.4 mV) with MP_INV2 beside MP_INV1, and -18.8 mV with
+MP_INV2 in the lowest section, where SA_OUT no longer runs beside OUTB
+(``signoff sim signoff/column.toml offset_drawn --corner tt -j 1``). The row
+stays open.
 
 Two columns abutted
 ~~~~~~~~~~~~~~~~~~~
@@ -1007,17 +1073,52 @@ History in the offset measurement
    above its level after the precharge). Each measured read now follows a
    read of 0 at a fixed level.
 
+RESTORE_N on one track from top to bottom
+   With the NAND3 below the loads, RESTORE_N took the same Metal2 track at
+   the top and at the bottom of the tile, and the script drew it as one
+   track beside OUTB (4.2 fF between the two, column_read 1.38 ns at ss).
+   A track that leaves upwards at a lift now starts afresh below it, and
+   RESTORE_N reaches MP_RESTORE only on Metal5.
+
+Restore lift beside the substrate link
+   The Metal4 pad of RESTORE_N's lift came 0.16 um from the end of the
+   Metal4 line that joins the lower substrate tie to VSS (M3.b, M4.b). The
+   lift sits below MN_NAND instead of above it.
+
+SA_OUT beside DECN
+   SA_OUT on the track beside DECN gave 1.1 fF between a rising and a
+   falling node of the read of 0, and column_read 1.30 ns at ss. On the
+   track beside DECA it gave 1.29 ns. SA_OUT is on the outer track, and
+   MP_INV2 moved below the lower substrate section so that SA_OUT no longer
+   runs beside OUTB.
+
+Read time still over the limit
+   The redrawn sense tile reads in 1.29 ns at ss against 1.33 ns before, and
+   the limit is 1.2 ns. On its extraction, column_read was simulated again
+   with groups of wire capacitors taken out (ngspice on a copy of the run
+   folder of ``signoff sim signoff/column.toml column_read --corner ss``,
+   extracted): all of OUTB's wiring is worth 0.18 ns, of which OUTB to VDD
+   and VSS (3.6 fF) is 0.08 ns and OUTB to OUTA 0.03 ns, DECN's wiring
+   0.10 ns and SA_OUT's 0.04 ns. OUTA's own load costs nothing (OUTA's bars
+   cut to its own track gave 1.285 ns either way), because a read of 0 is
+   decided by OUTB falling, DECN rising and SA_OUT falling. Moving OUTB to
+   1.89 um, next to the devices, gave 1.29 ns, and DECN on the middle track
+   1.30 ns. OUTB's load to the supplies has not been split by layer, and
+   it is the next load to reduce.
+
 Planted fault
 ~~~~~~~~~~~~~
 
 ``tests/faults/sa_en_beside_rbl.patch`` places SA_EN's track in the logic
-section of the sense tile at 2.71 um, beside RBL for about 6 um. LVS cannot
-see it. On a patched copy, ``signoff sim signoff/column.toml offset_drawn
---corner tt`` gave -82.0 mV against -21.1 mV on the design, and its
-[[fault]] entry expects offset_drawn to fail. Because the row is open on
-the design as well, ``signoff run signoff/column.toml`` leaves this fault
-out of its faults check (a fault must fail a check that passes without it),
-so it is judged only once offset_drawn is met. ``tests/faults/rbl_via_missing.patch`` was rewritten
+section of the sense tile at 2.71 um, beside RBL. LVS cannot see it. On the
+first redrawn amplifier, where that track ran about 6 um from the NAND
+gate to MN_KICK, a patched copy gave -82.0 mV against -21.1 mV on the
+design (``signoff sim signoff/column.toml offset_drawn --corner tt``). With
+the NAND3 below the loads the track serves MN_KICK alone and is much
+shorter. The patch applies to the current script and has not been
+simulated on it. It is not listed as a [[fault]] in
+``signoff/column.toml``, because a fault must fail a check that passes
+without it and offset_drawn is still open. ``tests/faults/rbl_via_missing.patch`` was rewritten
 against the tiled script and still removes the RBL contact's Via1.
 
 Neighbour coupling

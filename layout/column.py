@@ -316,9 +316,9 @@ def label_probes(column, q, qb):
 # its two drains on inner diffusions with a dummy at each end of the same
 # diffusion. RBL ends at the top of the input pair and TAIL starts there, so
 # the two never run side by side. The inverters and the restore gate sit
-# below the PMOS loads, so OUTA and OUTB end at the first inverter and DECA,
-# DECN and SA_OUT stay short. RESTORE_N climbs back to the restore device on
-# Metal5 at the right.
+# below the PMOS loads: OUTA and OUTB end at the first inverter, DECN and
+# SA_OUT stay short and off the output tracks, and RESTORE_N climbs back to
+# the restore device on Metal5 at the right.
 
 # Device sizes of xschem/pfos_sense_amp.sch and xschem/precharge.sch:
 # finger width (um), length (um), fingers. A chain below draws devices of one
@@ -380,7 +380,8 @@ JOINED = {"VREF": 0, "RBL": -1}
 # the bottom up; a gate on the net of a diffusion beside it is tied to that
 # diffusion on the left, which also makes the dummies at the chain ends. A tie
 # names the Metal4 lines that it feeds. A gate whose net has no track in its
-# section is SA_EN, which it takes straight from the Metal4 line.
+# section takes SA_EN straight from its Metal4 line (or RESTORE_N from Metal5),
+# and the first such SA_EN gate carries the SA_EN bus across the tile.
 SENSE = [
     ("TRACKS", LOGIC),
     ("WELL",),
