@@ -901,7 +901,7 @@ last column is the NAND3 amplifier with the inverters below the loads.
    * - pair_read, ss / tt (``signoff run signoff/column_pair.toml -j 2``, last column ``-j 3``)
      - none
      - 1.35 / 1.02 ns, missed at ss (limit 1.2 ns)
-     - PAIR_FIGURES
+     - 1.31 / 1.00 ns, missed at ss
    * - read on the slice, tt: access, SA_EN margin, bit errors (``signoff sim signoff/nerve_store.toml read --corner tt -j 1``)
      - 1.37 ns, 308 mV, 0
      - 1.37 ns, 328 mV, 0
@@ -1032,7 +1032,10 @@ one on the same RWL15, PRE_N, SA_EN and VREF, which reach the right column
 only through the left column's tracks. Its rows are the read time (1.2 ns,
 as column_read) and the drawn area of the pair (690 um2 or less, so that
 abutment adds nothing). ``make rules`` runs the LU.b and wide-metal scripts
-on the column and on the pair.
+on the column and on the pair. With the NAND3 amplifier the sense tile is
+40.56 um tall, and the pair's bounding box is 688.9 um2 (``signoff run
+signoff/column_pair.toml -j 3``), so the area row has 1.1 um2 left. A
+further well section in the sense tile would miss it.
 
 Failures met while tiling
 ~~~~~~~~~~~~~~~~~~~~~~~~~
