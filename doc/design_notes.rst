@@ -905,7 +905,7 @@ last column is the NAND3 amplifier with the inverters below the loads.
    * - read on the slice, tt: access, SA_EN margin, bit errors (``signoff sim signoff/nerve_store.toml read --corner tt -j 1``)
      - 1.37 ns, 308 mV, 0
      - 1.37 ns, 328 mV, 0
-     - SLICE_FIGURES
+     - 1.37 ns, 375 mV, 0
    * - write on the slice, tt (``signoff sim signoff/nerve_store.toml write --corner tt -j 1``)
      - 0.19 ns
      - 0.19 ns
