@@ -40,7 +40,7 @@ xq_wire q 0 cparasitic c=10f
 * (-22.3 against -24.6 mV).
 xothers_ref vdd vref others_tail 0 sg13_lv_nmos w=1u l=0.5u ng=2 m=15
 xothers_rbl vdd vdd others_tail 0 sg13_lv_nmos w=1u l=0.5u ng=2 m=15
-xothers_tail others_tail sa_en 0 0 sg13_lv_nmos w=0.3u l=0.2u m=15
+xothers_tail others_tail sa_en 0 0 sg13_lv_nmos w=0.5u l=0.2u m=15
 xothers_kick sa_en vdd sa_en 0 sg13_lv_nmos w=0.15u l=0.13u m=15
 xothers_reset vdd sa_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=30
 xothers_nand_p vdd sa_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=15

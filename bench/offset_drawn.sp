@@ -59,7 +59,7 @@ xq_drawn_wire q_drawn 0 cparasitic c=10f
 * bench, which stands in for fifteen
 xothers_ref vdd vref others_tail 0 sg13_lv_nmos w=1u l=0.5u ng=2 m=14
 xothers_rbl vdd vdd others_tail 0 sg13_lv_nmos w=1u l=0.5u ng=2 m=14
-xothers_tail others_tail sa_en 0 0 sg13_lv_nmos w=0.3u l=0.2u m=14
+xothers_tail others_tail sa_en 0 0 sg13_lv_nmos w=0.5u l=0.2u m=14
 xothers_kick sa_en vdd sa_en 0 sg13_lv_nmos w=0.4u l=0.35u m=14
 xothers_reset vdd sa_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=28
 xothers_nand_p vdd sa_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=14

@@ -187,7 +187,7 @@ its common level.} 2100 820 0 0 0.2 0.2 {layer=13}
 T {1 um x 0.5 um, two fingers,
 for about 9 mV of pair offset} -280 1980 0 0 0.2 0.2 {layer=13}
 T {switch on SA_EN: about
-33 uA at ss and 63 uA at tt} 140 1980 0 0 0.2 0.2 {layer=13}
+46 uA at ss and 90 uA at tt} 140 1980 0 0 0.2 0.2 {layer=13}
 T {mirror of MN_RBL} 560 1980 0 0 0.2 0.2 {layer=13}
 T {MN_KICK cancels the kickback of the input pair.
 The tail falls about 0.7 V as SA_EN rises and pulls
@@ -416,7 +416,7 @@ C {lab_pin.sym} 660 1500 0 1 {name=lamp11 lab=VREF}
 C {lab_pin.sym} 550 1500 0 0 {name=lamp12 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1700 0 0 {name=MN_TAIL
 l=0.2u
-w=0.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -40,7 +40,7 @@ its common level.} 2100 -680 0 0 0.2 0.2 {layer=13}
 T {1 um x 0.5 um, two fingers,
 for about 9 mV of pair offset} -280 480 0 0 0.2 0.2 {layer=13}
 T {switch on SA_EN: about
-33 uA at ss and 63 uA at tt} 140 480 0 0 0.2 0.2 {layer=13}
+46 uA at ss and 90 uA at tt} 140 480 0 0 0.2 0.2 {layer=13}
 T {mirror of MN_RBL} 560 480 0 0 0.2 0.2 {layer=13}
 T {MN_KICK cancels the kickback of the input pair.
 The tail falls about 0.7 V as SA_EN rises and pulls
@@ -269,7 +269,7 @@ C {lab_pin.sym} 660 0 0 1 {name=l11 lab=VREF}
 C {lab_pin.sym} 550 0 0 0 {name=l12 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MN_TAIL
 l=0.2u
-w=0.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
