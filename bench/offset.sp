@@ -60,10 +60,10 @@ echo "# level_v q_v vdd_v q_en_peak_v q_en_end_v" > trip.txt
 
 * Each cycle reads the level set during the CLK low phase before it and
 * stops just before CLK falls, once Q_EN has closed. The level is then moved
-* by bisection over -200 to +200 mV and the run resumes, so the search costs
-* one transient of nine cycles, 0.8 mV apart at the end.
-let below = -0.2
-let above = 0.2
+* by bisection over -100 to +100 mV and the run resumes, so the search costs
+* one transient of seven cycles, 1.6 mV apart at the end.
+let below = -0.1
+let above = 0.1
 let level = 0
 let cycle = 0
 let edge = 1n
@@ -71,7 +71,7 @@ let stop_at = edge + 2.45n
 alter vstep dc = $&level
 stop when time > $&stop_at
 tran 10p 44n
-while cycle < 9
+while cycle < 7
   let last = length(v(q)) - 1
   let q_now = v(q)[last]
   let vdd_now = v(vdd)[last]
@@ -86,7 +86,7 @@ while cycle < 9
   end
   let level = (below + above) / 2
   let cycle = cycle + 1
-  if cycle < 9
+  if cycle < 7
     let edge = edge + 5n
     let stop_at = stop_at + 5n
     alter vstep dc = $&level
