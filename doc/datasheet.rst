@@ -69,8 +69,9 @@ Ports
      - Read data. Q changes only in a read and holds its value until the next read.
    * - VREF
      - analog input
-     - Sense reference, VDD - 0.20 V nominal. Feed it through about 1 kOhm and
-       decouple it with about 1 pF to VSS, as the benches do.
+     - Sense reference, VDD - 0.20 V nominal, held within 45 mV. Feed it
+       through about 1 kOhm and decouple it with about 1 pF to VSS, as the
+       benches do.
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V.
@@ -158,31 +159,31 @@ stretch goals, and the project's own requirements are marked as such.
      - 15 mV
      - ss, 1.08 V, 30 mismatch samples
      - offset
-     - 10.6 mV
+     - 11.9 mV
      - schematic
    * - Standby leakage per bit
      - 12 nA
      - ff, 1.32 V, 85 C, worst of all 0, all 1 and checkerboard
      - leakage
-     - 4.79 nA
+     - 5.09 nA
      - extracted
    * - Energy per 16-bit read
      - 5 pJ
      - tt, worst of six data and row cases
      - energy
-     - 3.09 pJ
+     - 3.90 pJ
      - extracted
    * - Energy per 16-bit read (target)
      - 3.5 pJ
      - tt
      - energy
-     - 3.09 pJ
+     - 3.90 pJ, missed
      - extracted
    * - Model read access against the circuit
      - 15%
      - every corner, read of 0 and read of 1 each
      - model
-     - 3.9% (ss)
+     - 4.2% (sf)
      - model and extracted
    * - Self-test against the model
      - 0 failures
@@ -214,18 +215,42 @@ stretch goals, and the project's own requirements are marked as such.
      - read
      - 0
      - extracted
+   * - Read of 1 with VREF raised 45 mV (project requirement)
+     - 0 bit errors
+     - every corner, all-1 word
+     - read_offset
+     - 0
+     - extracted
+   * - Read of 0 with VREF lowered 45 mV (project requirement)
+     - 0 bit errors
+     - every corner, all-0 word
+     - read_offset
+     - 0
+     - extracted
    * - SA_EN margin, VREF minus RBL when SA_EN rises (project requirement)
      - 60 mV or more
      - every corner
      - read
-     - 187 mV (sf)
+     - 253 mV (sf)
      - extracted
    * - Q in a late read of 0 with VREF moved 30 mV (project requirement)
      - 10% of VDD
      - every corner
      - read_late
-     - 0.09% (ff)
+     - 0.087% (ff)
      - extracted
+   * - Column read, RWL15 to SA_OUT, read of 0 (project requirement)
+     - 1.2 ns
+     - every corner
+     - column_read
+     - 1.151 ns (ss)
+     - extracted
+   * - Drawn amplifier's trip point against the schematic's (project requirement)
+     - 5 mV either way
+     - every corner
+     - offset_drawn
+     - -32.8 mV (ff), missed
+     - extracted and schematic
 
 *Extracted* means that the drawn column is simulated from its Magic
 extraction (capacitance only) with the other blocks from their schematics.
@@ -304,7 +329,7 @@ Timing
      - 2.24 ns
      - 1.37 ns
      - 0.95 ns
-     - extracted; limit 3.5 ns at every corner. sf 1.71 ns, fs 1.79 ns.
+     - extracted; limit 3.5 ns at every corner. sf 1.72 ns, fs 1.79 ns.
    * - Write time, WWL rising to the cell flipping
      - 0.32 ns
      - 0.19 ns
@@ -335,32 +360,37 @@ Supplies and reference
    * - VREF, nominal
      - VDD - 0.20 V
      - Through 1 kOhm and a 30 um x 30 um MIM capacitor in every bench.
-   * - VREF range that the reads stand
-     - VDD - 0.50 V to VDD - 0.10 V (ss); VDD - 0.55 V to VDD - 0.08 V (ff)
-     - extracted; reads fail 0.05 V lower and 0.02 V to 0.03 V higher. Hold
-       VREF within 0.05 V of nominal, which keeps the SA_EN margin above
-       60 mV at ss.
+   * - VREF tolerance
+     - 45 mV either way of nominal
+     - extracted; a read of 1 with VREF raised 45 mV and a read of 0 with
+       VREF lowered 45 mV read clean at every corner, with RBL at least
+       31.6 mV above the raised VREF (ff) and 208 mV below the lowered one
+       (sf). The 45 mV is three times the specification's 15 mV offset
+       sigma and covers the 11.9 mV measured at ss. Hold VREF within it,
+       ripple included.
    * - Standby leakage, ff, 1.32 V, 85 C
-     - 4.79 nA per bit, 1.23 uA for the macro
+     - 5.09 nA per bit, 1.30 uA for the macro
      - extracted column; clock stopped, wordlines low, bitlines precharged,
        sense off. Limit 12 nA per bit.
    * - Read energy, worst case, tt, 1.2 V, 27 C
-     - 3.09 pJ per 16-bit read
-     - extracted; a read of 0 after a read of 1 on another row, with the
+     - 3.90 pJ per 16-bit read
+     - extracted; a read of 1 after a read of 0 on another row, with the
        address moving again inside the cycle. Without a change of row a
-       read of 0 takes 2.94 pJ and a read of 1 after 1 takes 2.56 pJ.
+       read of 1 after a 0 takes 3.75 pJ and a read of 0 after a 0
+       3.34 pJ. Sixteen amplifier tails of 0.5 um carry most of it.
    * - Hold SNM, mean minus 3 sigma, 1.08 V
      - 371 mV (worst corner ff)
      - schematic, 30 mismatch samples a corner. Limit 100 mV.
    * - Amplifier offset sigma, ss, 1.08 V
-     - 10.6 mV
-     - schematic, 30 mismatch samples. Limit 15 mV. At fs it is 24.5 mV.
+     - 11.9 mV
+     - schematic, 30 mismatch samples, mean +22.2 mV. Limit 15 mV.
 
 Area
 ----
 
-The drawn column is 4.10 um by 83.64 um, 342.92 um2, so the sixteen columns
-take 5,487 um2. The row decoder, control, write drivers and output latches
+The drawn column is 4.10 um by 84.01 um, 344.44 um2 (an array tile of
+43.10 um and a sense tile of 40.91 um), so the sixteen columns take
+5,511 um2. The row decoder, control, write drivers and output latches
 are not drawn yet. The floorplan's pitches give the macro about 111 um
 across (sixteen tiles of 4.10 um and a decoder of about 45 um) and about
 143 um high (write drivers, array, sense tiles and output latches), so
@@ -407,32 +437,32 @@ simulation.
      - Read of 1, model and circuit (ns)
      - Worse difference
    * - tt
-     - 1.338, 1.355
-     - 1.329, 1.370
-     - 3.0%
+     - 1.339, 1.355
+     - 1.330, 1.373
+     - 3.1%
    * - ss
-     - 2.158, 2.204
-     - 2.156, 2.244
-     - 3.9%
+     - 2.158, 2.202
+     - 2.156, 2.241
+     - 3.8%
    * - ff
-     - 0.945, 0.952
-     - 0.931, 0.951
-     - 2.1%
+     - 0.945, 0.954
+     - 0.930, 0.954
+     - 2.5%
    * - sf
-     - 1.662, 1.690
-     - 1.645, 1.708
-     - 3.7%
+     - 1.661, 1.688
+     - 1.644, 1.715
+     - 4.2%
    * - fs
-     - 1.721, 1.748
-     - 1.722, 1.786
-     - 3.6%
+     - 1.720, 1.750
+     - 1.720, 1.790
+     - 3.9%
 
 The model is compared read by read: its read of 0 with the circuit's read
 of 0 and its read of 1 with the circuit's read of 1, and the worse is given.
 The limit is 15% at every corner.
 
-The model's standby leakage at ff (6.47 nA a bit) is 35% above the leakage
-bench's 4.79 nA. The model adds the standby currents of its block decks,
+The model's standby leakage at ff (9.21 nA a bit) is 81% above the leakage
+bench's 5.09 nA. The model adds the standby currents of its block decks,
 each taken at one data state (the column deck's other rows all at 0, the
 output latches and write drivers as the control deck leaves them), while the
 leakage bench sets every storage node of the macro and takes the worst of
@@ -504,33 +534,24 @@ Sources of the figures
 
    * - Figures
      - Run
-   * - Clock period, read access, write time, leakage, hold SNM, offset at ss
-     - ``.ci/run`` on a clean clone of commit 17c82b8 (``signoff run
-       signoff/nerve_store.toml``), benches checker, checker_250, read, write,
-       leakage, snm and offset
-   * - Model against the extracted column
-     - ``signoff sim signoff/nerve_store.toml model`` at tt, ff, sf and fs
-       and ``make params`` (ss), 25 December 2026
-   * - Flow
-     - ``make flow``, 25 December 2026
-   * - Self-test against the model
-     - ``make bist``, 25 December 2026
-   * - Read energy
-     - ``signoff sim signoff/nerve_store.toml energy --corner tt``, 25
-       December 2026
+   * - Every figure of the requirements table, clock period, read access,
+       write time, leakage, energy, hold SNM, offset at ss, VREF tolerance,
+       model against the extracted column, self-test and flow
+     - ``.ci/run`` on a clean clone of commit d68a28f, 25 December 2026
+       (``signoff run`` on ``signoff/column.toml``,
+       ``signoff/column_pair.toml`` and ``signoff/nerve_store.toml``)
    * - Minimum CLK high
      - ``make duty``, 24 December 2026
    * - Minimum CLK low
      - ``make clk-low``, 24 December 2026
    * - Setup and hold
      - ``make setup-hold``, 24 December 2026
-   * - VREF range
-     - ``make vref``, 24 December 2026
-   * - Offset at fs
-     - ``make mismatch``, 24 December 2026
    * - Column area and layout plot
-     - ``make layout``
+     - LVS of ``signoff/column.toml`` in the same CI run, and ``make layout``
    * - Read waveform, butterflies, offset spread
      - ``make plots``, 24 December 2026
 
-The runs outside CI are recorded with their tables in the design notes.
+The minimum CLK high and low times, setup and hold, and the plots come from
+runs of 24 December 2026 on the amplifier before its loads, tail and
+restore gate changed, and have not been run again. The runs outside CI are
+recorded with their tables in the design notes.

@@ -394,7 +394,7 @@ of that corner's offset, about the nominal run. The nominal run already holds
 the systematic part of the offset, so the mean is not added again. The
 amplifier keeps the PFOS topology: an NMOS pair on RBL and VREF, diode and
 cross-coupled PMOS loads that regenerate, and an inverter on each output.
-Five things changed against the signed-off amplifier:
+Six things changed against the signed-off amplifier:
 
 .. list-table::
    :header-rows: 1
@@ -419,6 +419,11 @@ Five things changed against the signed-off amplifier:
      - none (NAND of SA_OUT and SA_EN)
      - NAND3 of DECA, SA_OUT and SA_EN
      - the restore turns on only once OUTA has fallen and OUTB has not
+   * - MN_TAIL
+     - 0.3 / 0.2 um
+     - 0.5 / 0.2 um
+     - reads the drawn column in time at ss (the failure "Drawn column read
+       late at ss")
    * - MN_KICK
      - 0.4 / 0.35 um
      - 0.15 / 0.13 um
@@ -444,9 +449,9 @@ enough margin on the extracted column (below) and every signed-off figure
 and the datasheet's VREF range would move with it.
 
 The budget lines come from ``bench/read_offset.sp`` on the slice with the
-extracted column, VREF moved by 45 mV against each read
-(``signoff sim signoff/nerve_store.toml read_offset --corner
-tt,ss,ff,sf,fs -j 3``), and from the read bench at nominal VREF:
+extracted column, VREF moved by 45 mV against each read, and from the read
+bench at nominal VREF, both in the CI run of commit d68a28f (extracted
+column with the 0.5 um tail and the NAND3 restore gate):
 
 .. list-table::
    :header-rows: 1
@@ -458,52 +463,52 @@ tt,ss,ff,sf,fs -j 3``), and from the read bench at nominal VREF:
      - Bits wrong
      - SA_EN margin at nominal VREF (mV)
    * - tt
-     - 32.7
-     - 122.3
-     - 254.8
+     - 105.5
+     - 49.5
+     - 338.2
      - 0
-     - 297.9 (308 signed off)
+     - 382.3
    * - ss
-     - 26.5
-     - 128.4
-     - 158.3
+     - 87.2
+     - 67.7
+     - 224.4
      - 0
-     - not rerun
+     - 268.8
    * - ff
-     - 36.6
-     - 118.7
-     - 303.9
+     - 124.3
+     - 31.6
+     - 407.0
      - 0
-     - not rerun
+     - 452.1
    * - sf
-     - 25.1
-     - 129.7
-     - 140.7
+     - 78.1
+     - 76.6
+     - 208.2
      - 0
-     - 185.1 (187 signed off)
+     - 252.7
    * - fs
-     - 31.0
-     - 124.0
-     - 264.1
+     - 95.2
+     - 59.7
+     - 340.7
      - 0
-     - 308.7 (316 signed off)
+     - 384.7
 
 The read-1 dip is VDD minus the lowest RBL from SA_EN to the end of the
 latch pulse. The read-1 margin is that RBL minus the highest VREF over the
 same window, and the read-0 margin is VREF minus RBL when SA_EN crosses half
-supply. The SA_EN margin is read.sa_margin_mv (``signoff sim
-signoff/nerve_store.toml read --corner tt``, then fs and sf). The read
-access is 1.373 ns at tt, 1.789 ns at fs and 1.716 ns at sf (1.37, 1.79 and
-1.71 ns signed off), and t_sense keeps its four stages.
+supply. The SA_EN margin is read.sa_margin_mv. The read access is 1.373 ns
+at tt, 2.241 ns at ss, 0.954 ns at ff, 1.715 ns at sf and 1.790 ns at fs,
+and t_sense keeps its four stages. The dip grew from about 30 mV (0.3 um
+tail, MN_KICK of 0.4 um) to 78 to 124 mV: the minimum MN_KICK lifts RBL
+less, and the wider tail kicks it harder. The read of 1 at ff, where the
+dip is largest, is the tightest case, with 31.6 mV left over the raised
+VREF.
 
-These runs used the tiled column's extraction (branch tiles, commit
-234836f) for the critical column. Its amplifier is drawn from the device
-list of commit ddf761a, with the NAND restore gate and the 0.4 by 0.35 um
-MN_KICK. The fifteen load columns carry the amplifier of commit cb4cac8
-with the tiled column's wiring. The critical column's figures therefore
-stand for the final amplifier only once the sense tile is redrawn with the
-NAND3 gate and the smaller MN_KICK, and the column's LVS stays pending until
-then.
+The fifteen load columns carry the amplifier of the schematic, drawn flat
+in ``xschem/column_load.sch``, with wire loads taken from the tiled column's
+extraction before the sense tile was last redrawn (OUTA and OUTB 7.8 and
+6.9 fF there, 6.7 and 6.9 fF on the final layout). They have not been
+taken again from the final extraction.
 
 Rows with VREF moved
 ~~~~~~~~~~~~~~~~~~~~
@@ -544,11 +549,12 @@ read_offset_vref --corner C --at vref_tolerance_v=0.08`` at each corner:
      - 0, 91.3
      - 0, 228.8
 
-Both reads are clean at every corner with VREF anywhere from VDD - 0.28 V to
-VDD - 0.12 V, so the runs support a VREF tolerance of 80 mV either way of
-VDD - 0.20 V, with the margins above still to spare. The 60 and 100 mV steps
-were not run. The extracted column in these runs is the tiled column with
-the NAND restore gate (see "Read budget").
+These runs were made before the tail went to 0.5 um and before the sense
+tile was redrawn with the NAND3 gate, on the tiled column with the NAND
+restore gate and a 0.4 um MN_KICK, and have not been run again. The 60 and
+100 mV steps were not run. On the final design the CI rows hold the reads
+at 45 mV, where the read of 1 at ff keeps 31.6 mV, so the datasheet gives a
+tolerance of 45 mV either way of VDD - 0.20 V.
 
 Schematic redraw
 ----------------
@@ -806,8 +812,11 @@ Mismatch beyond the locked rows
 (the offset half of ``make mismatch``) runs the offset bench with 30
 mismatch samples at every corner. The bench reads in read conditions (see
 the failure "Offset measured away from the read"), and the amplifier is the
-one with 1.0 and 2.3 um loads and the NAND3 restore gate (commit 429ccb5,
-schematic):
+one with 1.0 and 2.3 um loads, the NAND3 restore gate and the 0.3 um tail
+(commit 429ccb5, schematic). The run has not been repeated with the 0.5 um
+tail. With it, the locked row alone (ss, the same 30 seeds) gave a sigma of
+11.9 mV around a mean of +22.2 mV in the CI run of commit d68a28f. The
+table is the run with the 0.3 um tail:
 
 .. list-table::
    :header-rows: 1
@@ -1024,9 +1033,9 @@ Drawn column
 
 ``layout/column.py`` draws the column as two tiles that abut, and a top cell
 ``column`` that places them and carries every label. The array tile
-(``column_array``, 4.10 um by 42.88 um) holds the sixteen cells at the
+(``column_array``, 4.10 um by 43.10 um) holds the sixteen cells at the
 2.68 um wordline pitch. The sense tile (``column_sense``, 4.10 um by
-40.56 um) sits below it and holds the precharge and the amplifier. A bank
+40.91 um) sits below it and holds the precharge and the amplifier. A bank
 can stack further array tiles on the same sense tile, because every net
 that tiles share reaches the tile edge on a set track:
 
@@ -1170,70 +1179,35 @@ Extracted wiring (``signoff extract signoff/column.toml column``, fF):
 Results
 ~~~~~~~
 
-Figures are from the extracted column unless a line says otherwise. The
-last column is the NAND3 amplifier with the inverters below the loads.
+The figures below come from the CI run of commit d68a28f (``.ci/run`` on a
+clean clone, ``signoff run signoff/column.toml`` and ``signoff run
+signoff/column_pair.toml``), on the extracted column with the 0.5 um tail.
+The signed-off column (one tile, the first amplifier) is given beside them.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (command)
+   * - Figure
      - Signed off
-     - First redrawn amplifier
-     - Inverters below the loads
-   * - column_read, RWL15 to SA_OUT, ss / tt / ff / sf / fs (``signoff run signoff/column.toml -j 2``, last column ``-j 3``)
+     - Now
+   * - column_read, RWL15 to SA_OUT, ss / tt / ff / sf / fs (limit 1.2 ns)
      - 1.18 / 0.93 / 0.86 / 1.03 / 0.99 ns
-     - 1.33 / 1.01 / 0.91 / 1.14 / 1.08 ns, missed at ss (limit 1.2 ns)
-     - 1.29 / 0.98 / 0.89 / 1.11 / 1.05 ns, missed at ss
-   * - column_read on the schematic column, ss (the same with ``--schematic``, a copy of the deck with hierarchical names)
-     - 0.95 ns
-     - 1.00 ns
-     - not run
-   * - pair_read, ss / tt (``signoff run signoff/column_pair.toml -j 2``, last column ``-j 3``)
+     - 1.151 / 0.912 / 0.839 / 1.005 / 0.967 ns
+   * - pair_read, the same read in each column of the abutted pair, ss / tt / ff / sf / fs
      - none
-     - 1.35 / 1.02 ns, missed at ss (limit 1.2 ns)
-     - 1.31 / 1.00 ns, missed at ss
-   * - read on the slice, tt: access, SA_EN margin, bit errors (``signoff sim signoff/nerve_store.toml read --corner tt -j 1``)
-     - 1.37 ns, 308 mV, 0
-     - 1.37 ns, 328 mV, 0
-     - 1.37 ns, 375 mV, 0
-   * - write on the slice, tt (``signoff sim signoff/nerve_store.toml write --corner tt -j 1``)
-     - 0.19 ns
-     - 0.19 ns
-     - not run
-   * - offset_drawn, tt (``signoff sim signoff/column.toml offset_drawn --corner tt -j 2``)
-     - +22.7 mV
-     - see below
-     - see below
-   * - area of the column (LVS, ``signoff run signoff/column.toml``)
+     - 1.177 / 0.928 / 0.849 / 1.022 / 0.989 ns
+   * - offset_drawn, drawn minus schematic trip point, tt / ss / ff / sf / fs (limit 5 mV either way)
+     - +22.7 mV at tt
+     - -12.9 / -8.2 / -32.8 / -7.0 / -12.9 mV, missed
+   * - area of the column and of the pair (LVS)
      - 342.9 um2
-     - 333.0 um2
-     - 344.4 um2
+     - 344.4 and 688.9 um2
+   * - DRC, LVS of the column and of the pair
+     - column only
+     - 0 errors, match, both
 
-The wire load of the first redrawn amplifier cost the column's own read
-0.14 ns at ss against the signed-off column: the schematic column reads in
-1.00 ns with that amplifier and 0.95 ns with the old one, and the extracted
-one 1.32 ns against 1.18 ns. The tiles alone cost little (1.197 ns at ss with
-the old amplifier in the first tiled layout). With the inverters and the
-NAND3 below the loads, DECA's long Metal5 run is gone and OUTA and OUTB are
-about 1 fF lighter, which gave 1.29 ns. The column_read row is still missed
-at ss, and it is not in the pending list because it was met before.
-
-Where the read time goes, on the extracted column at ss: the column_read
-deck of the sign-off run was simulated again with groups of wire
-capacitors taken out of the extraction (ngspice on a copy of the run
-folder). All the wiring of OUTA and OUTB is worth 0.24 ns, that of DECA and
-DECN 0.17 ns, SA_EN 0.06 ns, SA_OUT 0.055 ns and TAIL 0.03 ns. By pair:
-DECN to OUTA and DECA to OUTB 0.07 ns (both inverters trip during the common
-fall of the outputs, so this coupling slows the decision rather than helping
-it), OUTA and OUTB to VDD 0.05 ns, DECA and DECN to SA_OUT 0.04 ns, OUTA to
-OUTB 0.03 ns. These figures are for the first redrawn amplifier. The same
-split on the present layout is under "Read time still over the limit" below.
-
-The model bench on the tiled column with the new amplifier (``signoff sim
-signoff/nerve_store.toml model --corner tt -j 2``, which runs the changed
-``bench/model_column.sp``) gives read_error_pct = 2.49% (model 1.340 ns
-against 1.374 ns on the slice), against 2.27% before. It prints
-t_amp1_ns = 0, because SA_OUT rests high and no longer moves in a read of 1.
+The column is 4.10 um by 84.01 um. The failures met on the way are in the
+notes "Drawn column read late at ss" and those of the sense tile below.
 
 Trip point of the drawn amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1284,6 +1258,12 @@ bisections depend on their own histories. The row offset_drawn (within
      - -38.7
      - -14.1
      - -15.2
+   * - the same with the 0.5 um tail (CI run of d68a28f)
+     - -12.9
+     - -8.2
+     - -32.8
+     - -7.0
+     - -12.9
 
 Figures are offset_drawn_mv in mV from ``signoff sim signoff/column.toml
 offset_drawn`` unless the row names the sign-off run. With the new amplifier the drawn trip point moves most
@@ -1385,19 +1365,28 @@ SA_OUT beside DECN
    MP_INV2 moved below the lower substrate section so that SA_OUT no longer
    runs beside OUTB.
 
-Read time still over the limit
-   The redrawn sense tile reads in 1.29 ns at ss against 1.33 ns before, and
-   the limit is 1.2 ns. On its extraction, column_read was simulated again
-   with groups of wire capacitors taken out (ngspice on a copy of the run
-   folder of ``signoff sim signoff/column.toml column_read --corner ss``,
-   extracted): all of OUTB's wiring is worth 0.18 ns, of which OUTB to VDD
-   and VSS (3.6 fF) is 0.08 ns and OUTB to OUTA 0.03 ns, DECN's wiring
-   0.10 ns and SA_OUT's 0.04 ns. OUTA's own load costs nothing (OUTA's bars
-   cut to its own track gave 1.285 ns either way), because a read of 0 is
-   decided by OUTB falling, DECN rising and SA_OUT falling. Moving OUTB to
-   1.89 um, next to the devices, gave 1.29 ns, and DECN on the middle track
-   1.30 ns. OUTB's load to the supplies has not been split by layer, and
-   it is the next load to reduce.
+Drawn column read late at ss
+   The first redrawn amplifier read in 1.33 ns at ss on the extracted column
+   (column_read, limit 1.2 ns), and with the inverters and the NAND3 moved
+   below the loads 1.29 ns. On that extraction column_read was simulated
+   again with groups of wire capacitors taken out (ngspice on a copy of the
+   run folder of ``signoff sim signoff/column.toml column_read --corner
+   ss``): all of OUTB's wiring is worth 0.18 ns, of which OUTB to VDD and
+   VSS (3.6 fF) is 0.08 ns and OUTB to OUTA 0.03 ns, DECN's wiring 0.10 ns
+   and SA_OUT's 0.04 ns. OUTA's own load costs nothing, because a read of 0
+   is decided by OUTB falling, DECN rising and SA_OUT falling. Moving OUTB
+   next to the devices, or DECN to the middle track, gained nothing. The
+   0.3 um tail of the schematic then set the pace: with the same extraction
+   and only MN_TAIL changed in the netlist, the read took 1.174 ns at
+   0.45 um and 1.117 ns at 0.6 um. MN_TAIL is now 0.5 um in the schematic,
+   the load columns' copy and the layout. The tail draws 46 uA at ss and
+   90 uA at tt (sense_char, schematic). column_read is now 1.151 ns at ss
+   (CI run of d68a28f), and both reads with VREF moved by 45 mV stay clean
+   at every corner (read_offset). The price is energy: the worst read at tt
+   takes 3.90 pJ against 3.20 pJ with the 0.3 um tail, within the
+   specification's 5 pJ but over the 3.5 pJ target, which it met before.
+   Ending the tail current at the decision, or a layout that reads in time
+   with a smaller tail, would win it back.
 
 Planted fault
 ~~~~~~~~~~~~~

@@ -353,10 +353,11 @@ No requirement was eased, and every fix is a design change or a test.
        2 sigma of mismatch breaks a column.
      - An amplifier that regenerates at every corner with the reference
        moved by 3 sigma of that corner's offset.
-     - A row on each read (1 and 0) with VREF moved against it by 3 sigma of
-       that corner's offset about the nominal run, every corner, extracted
-       column; the read under mismatch at fs with at least 100 samples,
-       outside CI.
+     - read_one_offset and read_zero_offset at every corner on the extracted
+       column, VREF moved by 45 mV (3 times 15 mV; the widest measured
+       3 sigma, taken with the 0.3 um tail, is 40 mV at ff): 0 bits wrong at every corner in the CI run of d68a28f, with RBL 31.6 mV or more above the raised VREF (ff) and 208 mV or more below the lowered one (sf). The read under mismatch at fs ran 9
+       of its 100 samples outside CI, with 0 bits wrong (design notes); the
+       other 91 are still to come.
    * - E2
      - serious
      - The offset bench drives RBL from a DC source through about 13 kOhm,
@@ -365,7 +366,8 @@ No requirement was eased, and every fix is a design change or a test.
        closes the latch after about 0.9 ns.
      - The offset is measured on a floating, precharged RBL of the column's
        capacitance, with the decision taken where Q_EN closes.
-     - offset (the locked row stays and its bench reads as a read does).
+     - offset at ss (pfos_offset), 11.9 mV over 30 samples with a mean of +22.2 mV in the CI run of d68a28f; make mismatch at every corner
+       (design notes).
    * - E3
      - serious
      - The drawn amplifier's trip point is 23 mV above VREF at tt and 38 mV
@@ -375,14 +377,20 @@ No requirement was eased, and every fix is a design change or a test.
      - OUTA and OUTB mirrored, TAIL shielded from RBL, SA_OUT moved,
        MN_KICK beside MN_RBL and sized on the extraction, dummies in their
        pair's diffusion.
-     - An offset row in read conditions on the extracted column.
+     - offset_drawn in signoff/column.toml, every corner. Still open: the
+       drawn amplifier trips 7.0 to 32.8 mV (ff) below the schematic one, against 5 mV
+       either way, and the row stays in signoff/pending. The TAIL to RBL
+       coupling fell from 1.44 to 0.53 fF, and OUTA and OUTB carry 6.7 and
+       6.9 fF.
    * - E4
      - serious
      - Two abutted columns break every wordline: RWL and WWL stop 0.105 um
        inside each edge, and the coupling extraction renames every label per
        side, which hides it.
      - Wordlines edge to edge on Metal3.
-     - LVS of a two-column array against a schematic with shared wordlines.
+     - LVS of the two-column array (signoff/column_pair.toml) against
+       xschem/column_pair.sch, which shares RWL, WWL, PRE_N, SA_EN, VREF and
+       every supply: a match in the CI run of d68a28f, with pair_read 1.177 ns at ss.
    * - E5
      - serious
      - The model agreement took the slower read of each side, so at tt it
@@ -482,7 +490,8 @@ findings above, and worked cases through it. The plan was fixed as follows.
      - Every shared net runs edge to edge on a set track, SA_OUT reaches the
        bottom edge and the bitlines the top edge.
      - LVS of the two-column array sharing RWL, WWL, PRE_N, SA_EN, VREF, VDD
-       and VSS; LVS of the whole macro.
+       and VSS (signoff/column_pair.toml, a match in the CI run of d68a28f). LVS of the whole macro is
+       still to come.
    * - P2
      - serious
      - A control placed from the kit's standard cells by the OpenROAD flow
@@ -508,7 +517,8 @@ findings above, and worked cases through it. The plan was fixed as follows.
      - The shift is 3 sigma about the nominal run. The nominal VREF is
        chosen again from the fs figures, the dip is a budget line, and
        t_sense and the SA_EN margin are budgeted again at sf.
-     - The two read rows of E1.
+     - The two read rows of E1. The nominal VREF stays at VDD - 0.20 V, and
+       the read-1 dip is printed as read_offset.one_dip_mv (78 to 124 mV in the CI run of d68a28f).
    * - P5
      - moderate
      - The area budget of 13,000 um2 was below the plan's own device count
@@ -522,7 +532,9 @@ findings above, and worked cases through it. The plan was fixed as follows.
        share one RBL, since each ends in its own amplifier.
      - The column becomes an array tile and a sense tile, and the cells'
        rails are nets of their own, joined at the macro's pins for now.
-     - LVS of the tiles and of the macro.
+     - LVS of the column drawn as an array tile and a sense tile, with VDDA
+       and VSSA as ports of their own (signoff/column.toml), and of the
+       two-column array. LVS of the macro is still to come.
    * - P7
      - minor
      - nerve_store.sch and row_decoder.sch hold estimated wire capacitors,
@@ -531,3 +543,96 @@ findings above, and worked cases through it. The plan was fixed as follows.
      - A drawn block's schematic holds no wire capacitors. Estimates stay
        only between undrawn blocks.
      - LVS of row_decoder and of the macro.
+
+Review of the gated restore
+---------------------------
+
+Before it was built, the change that gates the restore by the amplifier's
+decision of 1 and widens the amplifier's PMOS loads was given, with the
+specification and the plan only, to a reviewer who had no part in it. The
+reviewer worked each read at its worst corner with the reference moved by
+3 sigma, the rest state, the restore against a discharging cell and against
+leakage, the falling-edge order, energy and the kick on VREF, partly with an
+amplifier of its own drawn from the change's text, and found the faults
+below. The budgets of access at ss, bitline development, the restore window,
+energy, leakage, the rest state and the falling-edge order held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - serious
+     - The read-1 limit at fs (106 mV) came from the schematic amplifier, while
+       the row runs on the extracted column. With 3 sigma of 25 mV and the
+       drawn amplifier's 23 to 38 mV of systematic offset, a read of 1 at fs
+       kept 8 mV, or lost 7 mV.
+     - The drawn amplifier's residual offset is a layout budget of 10 mV or
+       less, held by its own row on the extraction, and the read of 1 is
+       judged on the extracted column.
+     - read_one_offset at every corner on the extracted column (met in the
+       CI run of d68a28f). offset_drawn at every corner (signoff/column.toml)
+       is still missed, at 7 to 33 mV, and stays in signoff/pending.
+   * - G2
+     - moderate
+     - The VREF window took the middle of a read-1 limit with no offset allowed
+       and a read-0 limit that already held 3 sigma, so its centre was not the
+       point of equal margin.
+     - Not adopted. Measured on the read-condition offset bench, sigma at fs
+       is 12.3 mV (0.3 um tail), not 25 mV. With VREF at VDD - 0.20 V and a
+       45 mV shift, the CI run of d68a28f leaves RBL 59.7 mV above VREF in
+       the read of 1 at fs (31.6 mV at ff, the least) and 208 mV below it in
+       the read of 0 at sf. Moving VREF would move every signed-off figure
+       for margin that is not needed.
+     - read_one_offset and read_zero_offset, printing one_margin_mv and
+       zero_margin_mv; make vref-tolerance.
+   * - G3
+     - moderate
+     - The change closed the read budget at fs only, with no sigma at any
+       corner and no read-0 limit.
+     - Both reads are closed at all five corners on the same deck, and sigma
+       and trip point are measured at all five corners.
+     - read_offset at every corner; make mismatch (offset, 30 samples a
+       corner); make vref-tolerance.
+   * - G4
+     - moderate
+     - The change's figures gave a read-1 dip that shrank when the early
+       restore was removed, and the dip had no budget line.
+     - The dip is measured on the slice in the read of 1 (one_dip_mv) and
+       budgeted. The sum of trip point, read-1 limit and dip does not hold,
+       because the amplifier's gain falls at high common mode.
+     - read_offset at every corner (one_dip_mv).
+   * - G5
+     - moderate
+     - The shift of the read rows is typed into the deck, so a later design
+       whose sigma grows would still pass them.
+     - The shift is 45 mV, three times the specification's 15 mV, and the
+       offset is held to 15 mV at every corner by a row run outside CI.
+     - pfos_offset at ss (CI); offset_every_corner in make mismatch.
+   * - G6
+     - moderate
+     - The documents disagreed on which output falls in a read of 1, and a
+       restore of the wrong polarity would pass every read bench.
+     - OUTA is the drain of the RBL input and falls in a read of 1. SA_OUT high
+       means 1 and dout_latch does not invert.
+     - sense_char prints RESTORE_N at the end of each read (high in a read of
+       0, low in a read of 1).
+   * - G7
+     - minor
+     - With DECA and SA_EN alone, an undecided amplifier whose outputs sag
+       below INVA's threshold turns the restore on in a read of 0. At fs and sf
+       the restore then held the pair at its common level.
+     - The restore gate is a NAND3 of DECA, SA_OUT and SA_EN, so both outputs
+       must agree on a 1.
+     - sense_char (RESTORE_N), read_zero_offset at every corner.
+   * - G8
+     - minor
+     - The kick of sixteen amplifiers on VREF depends on the data word, and the
+       trip points fixed no word.
+     - The read of 1 reads an all-1 word and the read of 0 an all-0 word.
+     - read_one_offset and read_zero_offset.
