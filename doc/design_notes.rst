@@ -1365,6 +1365,17 @@ SA_OUT beside DECN
    MP_INV2 moved below the lower substrate section so that SA_OUT no longer
    runs beside OUTB.
 
+Planted fault no longer applied
+   After the amplifier was redrawn, ``tests/faults/sense_inputs_swapped.patch``
+   no longer applied to ``xschem/pfos_sense_amp.sch``, and the slice would not
+   have seen it anyway: the critical column is the extraction and the load
+   columns now hold a flat copy of the amplifier. The patch was rewritten to
+   exchange RBL and VREF at the input pair of both, and is aimed at
+   read_zero_offset, whose deck is shorter than the read deck. On a patched
+   copy the read at tt gave 15 bits wrong (``signoff sim
+   signoff/nerve_store.toml read_offset --corner tt``), and the CI run of
+   d68a28f caught it at every corner.
+
 Drawn column read late at ss
    The first redrawn amplifier read in 1.33 ns at ss on the extracted column
    (column_read, limit 1.2 ns), and with the inverters and the NAND3 moved

@@ -154,7 +154,7 @@ C {lab_pin.sym} 400 730 0 0 {name=l30 lab=VSS}
 T {amplifier of the column, drawn flat so that its inner nets carry the drawn column's wiring} -1000 700 0 0 0.4 0.4 {}
 T {weak and long: holds an
 undischarged RBL at VDD,
-1.5 to 3 uA at RBL = VREF} -840 880 0 0 0.2 0.2 {layer=13}
+2.0 to 3.2 uA at RBL = VREF} -840 880 0 0 0.2 0.2 {layer=13}
 T {minimum: resets OUTA
 while SA_EN is low} -540 880 0 0 0.2 0.2 {layer=13}
 T {1.0 um: carries the

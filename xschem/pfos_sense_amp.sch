@@ -7,7 +7,7 @@ E {}
 T {PFOS sense amplifier} -1000 -800 0 0 0.6 0.6 {}
 T {weak and long: holds an
 undischarged RBL at VDD,
-1.5 to 3 uA at RBL = VREF} -840 -620 0 0 0.2 0.2 {layer=13}
+2.0 to 3.2 uA at RBL = VREF} -840 -620 0 0 0.2 0.2 {layer=13}
 T {minimum: resets OUTA
 while SA_EN is low} -540 -620 0 0 0.2 0.2 {layer=13}
 T {1.0 um: carries the
