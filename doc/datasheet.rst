@@ -338,7 +338,11 @@ Timing
 
 The times are taken at half supply at the macro's pins. Setup and hold are
 the shortest skews, in steps of about 0.05 ns, at which a write and a
-read-back of each input's test pattern stay correct. Drive the inputs from
+read-back of each input's test pattern stay correct. Each setup was measured
+with the input held until 0.5 ns after the edge, and each hold with the input
+set up long before the edge, so a setup and a hold figure do not make a
+window. WE and CS that are valid only from tSU before the edge to tH after it
+fail at ss and ff, because the read becomes a write. Drive the inputs from
 flip-flops clocked by the rising edge of CLK: a flip-flop's clock-to-output
 delay covers the hold time. Corners are named as in the specification: tt
 (1.2 V, 27 C), ss (1.08 V, 85 C), ff (1.32 V, 85 C), sf and fs (1.08 V,

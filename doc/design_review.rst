@@ -464,6 +464,12 @@ No requirement was eased, and every fix is a design change or a test.
        again inside each.
      - energy (read_energy_pj) at tt, 3.09 pJ for a read of 0 after a read
        of 1 on another row.
+   * - E12
+     - minor
+     - WE and CS valid only from tSU to tH: 48 of 80 bits wrong at ss and
+       ff, reads becoming writes.
+     - The datasheet says each figure was measured alone and makes no window.
+     - No bench; not rerun.
 
 Review of the plan for the work after sign-off
 ----------------------------------------------
