@@ -342,11 +342,12 @@ read-back of each input's test pattern stay correct. Each setup was measured
 with the input held until 0.5 ns after the edge, and each hold with the input
 set up long before the edge, so a setup and a hold figure do not make a
 window. WE and CS that are valid only from tSU before the edge to tH after it
-fail at ss and ff, because the read becomes a write. Drive the inputs from
-flip-flops clocked by the rising edge of CLK: a flip-flop's clock-to-output
-delay covers the hold time. Corners are named as in the specification: tt
-(1.2 V, 27 C), ss (1.08 V, 85 C), ff (1.32 V, 85 C), sf and fs (1.08 V,
--20 C).
+fail at ss and ff, because the read becomes a write (a run of the whole macro
+with the extracted columns, which no make target repeats). Drive the inputs
+from flip-flops clocked by the rising edge of CLK: a flip-flop's
+clock-to-output delay covers the hold time. Corners are named as in the
+specification: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ff (1.32 V, 85 C), sf
+and fs (1.08 V, -20 C).
 
 Supplies and reference
 ----------------------

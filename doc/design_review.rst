@@ -466,10 +466,10 @@ No requirement was eased, and every fix is a design change or a test.
        of 1 on another row.
    * - E12
      - minor
-     - WE and CS valid only from tSU to tH: 48 of 80 bits wrong at ss and
-       ff, reads becoming writes.
-     - The datasheet says each figure was measured alone and makes no window.
-     - No bench; not rerun.
+     - WE and CS valid only from tSU to tH, extracted columns: 48 of 80 bits
+       wrong at ss and ff, reads becoming writes.
+     - The datasheet says the figures were measured one side at a time.
+     - None; not rerun.
 
 Review of the plan for the work after sign-off
 ----------------------------------------------
